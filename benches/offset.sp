@@ -1,0 +1,85 @@
+* Edeon sense amplifier offset bench
+
+.include $ROOT/cells/edeon_io.spice
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+
+* column stand-in: 21 fF for 16 access drains and wire, and a precharge, held off here
+.subckt column_standin bl blb pre_b vdd vss
+Cbl bl vss 21f
+Cblb blb vss 21f
+Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xequalise bl pre_b blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends column_standin
+
+* bitlines 50 mV below vdd, split by the search
+* The sources hang from vdd, so the levels follow the corner's supply. The 20 kohm
+* feeds leave the bitlines nearly floating while the amplifier resolves.
+Vbl bl_level vdd dc -0.05
+Vblb blb_level vdd dc -0.05
+Rbl bl_level bl 20k
+Rblb blb_level blb 20k
+
+* control inputs
+Vrst_n rst_n_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Vsae sae_source 0 pwl(0 0 1n 0 1.05n {vdd})
+Xbuffer_rst_n rst_n_source vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+Xbuffer_sae sae_source vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
+Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
+
+* sae load of the 15 other amplifiers, about 7 fF each, and its wire across the row
+Csae sae vss 110f
+
+* device under test
+Xio bl blb low low sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io
+Xcolumn bl blb high vdd vss column_standin
+Cdout dout vss 10f
+
+* Bisect the split (bl - blb) between -100 and +100 mV in 10 steps, 0.2 mV apart at
+* the end. offset_mv is the split at which the amplifier turns over, so a positive
+* offset means bl must sit above blb before sense_one_b falls. The output latch
+* holds 0, and flipping it during the decision adds about +3.6 mV. Each run's plot is
+* destroyed before the search vectors are updated, since a vector made while the
+* run's plot is current would shadow them.
+.control
+let search_low = -0.1
+let search_high = 0.1
+let search_step = 0
+while search_step < 10
+  let search_split = (search_low + search_high) / 2
+  let bl_shift = -0.05 + search_split / 2
+  let blb_shift = -0.05 - search_split / 2
+  alter vbl dc = bl_shift
+  alter vblb dc = blb_shift
+
+  * fire sae and see which output fell
+  tran 2p 2n
+  let last = length(time) - 1
+  let one_end = v(sense_one_b)[last]
+  let zero_end = v(sense_zero_b)[last]
+  if one_end < zero_end
+    set turned = 1
+  else
+    set turned = 0
+  end
+  destroy all
+
+  * keep the half that holds the turning point
+  if $turned = 1
+    let search_high = search_split
+  else
+    let search_low = search_split
+  end
+  let split_mv = 1e3 * search_split
+  echo step $&search_step split $&split_mv mV one fell $turned
+  let search_step = search_step + 1
+end
+let offset_mv = 1e3 * (search_low + search_high) / 2
+echo offset_mv = $&offset_mv
+.endc
+
+.end

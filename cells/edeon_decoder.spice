@@ -1,0 +1,59 @@
+* Edeon row decoder
+.subckt edeon_decoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
+
+* Predecoders
+Xpredecoder_low addr_q0 addr_q1 pa0 pa1 pa2 pa3 vdd vss edeon_predecoder
+Xpredecoder_high addr_q2 addr_q3 pb0 pb1 pb2 pb3 vdd vss edeon_predecoder
+
+* Estimated wire load, predecoded lines down 16 rows of 2.9 um
+Cpa0 pa0 vss 4.6f
+Cpa1 pa1 vss 4.6f
+Cpa2 pa2 vss 4.6f
+Cpa3 pa3 vss 4.6f
+Cpb0 pb0 vss 4.6f
+Cpb1 pb1 vss 4.6f
+Cpb2 pb2 vss 4.6f
+Cpb3 pb3 vss 4.6f
+
+* Wordline drivers, word i on pa(i mod 4) and pb(i div 4)
+Xdriver0 pa0 pb0 wl_en wl0 vdd vss edeon_wordline_driver
+Xdriver1 pa1 pb0 wl_en wl1 vdd vss edeon_wordline_driver
+Xdriver2 pa2 pb0 wl_en wl2 vdd vss edeon_wordline_driver
+Xdriver3 pa3 pb0 wl_en wl3 vdd vss edeon_wordline_driver
+Xdriver4 pa0 pb1 wl_en wl4 vdd vss edeon_wordline_driver
+Xdriver5 pa1 pb1 wl_en wl5 vdd vss edeon_wordline_driver
+Xdriver6 pa2 pb1 wl_en wl6 vdd vss edeon_wordline_driver
+Xdriver7 pa3 pb1 wl_en wl7 vdd vss edeon_wordline_driver
+Xdriver8 pa0 pb2 wl_en wl8 vdd vss edeon_wordline_driver
+Xdriver9 pa1 pb2 wl_en wl9 vdd vss edeon_wordline_driver
+Xdriver10 pa2 pb2 wl_en wl10 vdd vss edeon_wordline_driver
+Xdriver11 pa3 pb2 wl_en wl11 vdd vss edeon_wordline_driver
+Xdriver12 pa0 pb3 wl_en wl12 vdd vss edeon_wordline_driver
+Xdriver13 pa1 pb3 wl_en wl13 vdd vss edeon_wordline_driver
+Xdriver14 pa2 pb3 wl_en wl14 vdd vss edeon_wordline_driver
+Xdriver15 pa3 pb3 wl_en wl15 vdd vss edeon_wordline_driver
+
+* Replica wordline driver, always selected
+Xdriver_replica vdd vdd wl_en rwl vdd vss edeon_wordline_driver
+
+* Estimated wire load, a full row of 17 cells of 4.5 um at 0.1 fF/um
+Cwl0 wl0 vss 7.7f
+Cwl1 wl1 vss 7.7f
+Cwl2 wl2 vss 7.7f
+Cwl3 wl3 vss 7.7f
+Cwl4 wl4 vss 7.7f
+Cwl5 wl5 vss 7.7f
+Cwl6 wl6 vss 7.7f
+Cwl7 wl7 vss 7.7f
+Cwl8 wl8 vss 7.7f
+Cwl9 wl9 vss 7.7f
+Cwl10 wl10 vss 7.7f
+Cwl11 wl11 vss 7.7f
+Cwl12 wl12 vss 7.7f
+Cwl13 wl13 vss 7.7f
+Cwl14 wl14 vss 7.7f
+Cwl15 wl15 vss 7.7f
+Crwl rwl vss 7.7f
+
+.ends edeon_decoder

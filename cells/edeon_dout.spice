@@ -1,0 +1,26 @@
+* Edeon data output latch
+.subckt edeon_dout sense_one_b sense_zero_b rst_n dout vdd vss
+
+* The sense inputs sit at the bottom of each stack. Their channels are then on in
+* either latch state, so both sense outputs carry the same gate load whatever bit
+* is stored. With them at the top, the stored bit gave the amplifier 28 mV of offset.
+
+* set side, q = nand(sense_one_b, q_b)
+Xset_up_sense q sense_one_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same load on both sense outputs
+Xset_up_hold q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xset_down_hold q q_b set_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+Xset_down_sense set_stack sense_one_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26 ; same load on both sense outputs
+
+* clear side, q_b = nand(sense_zero_b, rst_n, q)
+Xclear_up_sense q_b sense_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same load on both sense outputs
+Xclear_up_reset q_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xclear_up_hold q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xclear_down_hold q_b q clear_stack_top vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.55 ; wider, three in series
+Xclear_down_reset clear_stack_top rst_n clear_stack_bottom vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.55 ps=1.55 ; wider, three in series
+Xclear_down_sense clear_stack_bottom sense_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26 ; same load on both sense outputs
+
+* output driver, dout = not(q_b)
+Xdriver_up dout q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 fF in 150 ps at ss and -40 C
+Xdriver_down dout q_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends edeon_dout

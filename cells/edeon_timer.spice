@@ -1,0 +1,105 @@
+* Edeon replica timer
+.subckt edeon_timer acc_q we_q rst_n rbl rwl sense_one_b sense_zero_b wl_en sae we_en pre_b done vdd vss
+
+* Trip inverter on the replica bitline
+* Ratio 2 puts the threshold just under vdd/2, so the split grows a little.
+Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives 22 fF of latch and wl_en gates
+Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nfet, threshold near vdd/2
+
+* Trip latch, set by trip
+* tripped_b = nor(trip, tripped); fans out to five gates
+Xlsetn tripped_b trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set from trip
+Xlsetm tripped_b tripped vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the set state
+Xlsetp1 lset_mid trip vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rises only at release
+Xlsetp2 tripped_b tripped lset_mid vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair
+* tripped = nor(release, tripped_b); feedback only
+Xlresn tripped release vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum-ish, feedback only
+Xlresm tripped tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum-ish, feedback only
+Xlresp1 lres_mid release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
+Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
+
+* Latch release
+* release = !((acc_q | trip) & rst_n): the access has ended and rbl is restored, or reset
+Xreln1 release acc_q rel_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, off the fast path
+Xreln2 release trip rel_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, off the fast path
+Xreln3 rel_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ reset foot
+Xrelp1 rel_pmid acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xrelp2 release trip rel_pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xrelp3 release rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset pulls release high
+
+* Wordline enable chain
+* Two inverters, a NAND2 and the NOR2 make four gates from acc_q, one more than the predecoder.
+Xacc1n acc_b acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds delay only
+Xacc1p acc_b acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds delay only
+Xacc2n acc_delayed acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives one NAND2 input
+Xacc2p acc_delayed acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one NAND2 input
+* hold_b = nand(acc_delayed, tripped_b)
+Xholdn1 hold_b acc_delayed hold_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xholdn2 hold_mid tripped_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xholdp1 hold_b acc_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wl_en NOR2 pfet
+Xholdp2 hold_b tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wl_en NOR2 pfet
+* wl_en = nor(hold_b, trip): trip drops it one gate after rbl crosses, before the latch settles
+Xwlenn1 wl_en hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls wl_en down at the end of an access
+Xwlenn2 wl_en trip vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall from trip into 17 NAND3 inputs
+Xwlenp1 wlen_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
+Xwlenp2 wl_en trip wlen_mid vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
+
+* Write enable
+* we_en = we_q & wl_en, so it falls with wl_en
+Xwen1 we_en_b we_q wen_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwen2 wen_mid wl_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwep1 we_en_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en inverter
+Xwep2 we_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en inverter
+* driver for 16 write drivers
+Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 write drivers, 110 fF, and wire
+Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 write drivers, 110 fF, and wire
+
+* Sense enable, reads only
+* sense_go = nor(tripped_b, we_q)
+Xsgon1 sense_go tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, drives one inverter
+Xsgon2 sense_go we_q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, drives one inverter
+Xsgop1 sgo_mid we_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+Xsgop2 sense_go tripped_b sgo_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+* two-stage driver for 16 amplifier tails
+Xsae1n sae_b sense_go vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out of three
+Xsae1p sae_b sense_go vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of three
+Xsae2n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 amplifier tails, 112 fF, and wire
+Xsae2p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 16 amplifier tails, 112 fF, and wire
+
+* Done, to the access register
+Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate and wire
+Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one register reset gate and wire
+
+* Precharge release conditions
+Xwebn we_b we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xwebp we_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+* settled = nand(we_b, sense_one_b, sense_zero_b): a write, or one amplifier output down
+Xsetn1 settled we_b set_mid1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetn2 set_mid1 sense_one_b set_mid2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetn3 set_mid2 sense_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetp1 settled we_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetp2 settled sense_one_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetp3 settled sense_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xunsn unsettled settled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xunsp unsettled settled vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+* ready = nor(rwl, unsettled): the far end of rwl is down and the column may be precharged
+Xrdyn1 ready rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xrdyn2 ready unsettled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xrdyp1 rdy_mid unsettled vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xrdyp2 ready rwl rdy_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+* waiting = nor(tripped_b, ready): tripped and not yet ready
+Xwaitn1 waiting tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xwaitn2 waiting ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xwaitp1 wait_mid ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwaitp2 waiting tripped_b wait_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+
+* Precharge
+* precharge = nor(acc_q, waiting): two gates from acc_q to pre_b, so precharge ends before wl_en rises
+Xpren1 precharge acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the pre_b inverter
+Xpren2 precharge waiting vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the pre_b inverter
+Xprep1 pre_mid waiting vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, drives 11 um of gate
+Xprep2 precharge acc_q pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, drives 11 um of gate
+* driver for 17 precharge blocks
+Xpredn pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 17 precharge blocks and wire
+Xpredp pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ releases the bitlines fast
+.ends edeon_timer

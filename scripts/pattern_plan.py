@@ -1,0 +1,105 @@
+"""Pattern bench plan"""
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 20.0
+RESET_RELEASE_NS = 5.0
+SAMPLE_AFTER_NS = 9.0
+CHECKERBOARD = (0xAAAA, 0x5555)
+WORDS = 16
+BITS = 16
+
+
+def checkerboard(address, inverse=False):
+    """The checkerboard word at an address, or its inverse."""
+    value = CHECKERBOARD[address % 2]
+    return value ^ 0xFFFF if inverse else value
+
+
+def full():
+    """Write the checkerboard, read each word and write its inverse going up, then read down.
+
+    Reading before each inverse write catches words that alias one another.
+    """
+    operations = [("write", address, checkerboard(address)) for address in range(WORDS)]
+    for address in range(WORDS):
+        operations.append(("read", address, checkerboard(address)))
+        operations.append(("write", address, checkerboard(address, inverse=True)))
+    for address in reversed(range(WORDS)):
+        operations.append(("read", address, checkerboard(address, inverse=True)))
+    return operations
+
+
+def short():
+    """A few cycles for quick runs while designing."""
+    return [
+        ("write", 0, 0xAAAA),
+        ("write", 15, 0x5555),
+        ("read", 0, 0xAAAA),
+        ("read", 15, 0x5555),
+        ("write", 15, 0xAAAA),
+        ("read", 15, 0xAAAA),
+    ]
+
+
+SEQUENCES = {"full": full, "short": short}
+
+
+def operations(name):
+    """The operations of a named sequence."""
+    if name not in SEQUENCES:
+        raise SystemExit(f"unknown sequence {name!r}; choose from {', '.join(SEQUENCES)}")
+    return SEQUENCES[name]()
+
+
+def edge_ns(index):
+    """Rising clock edge that starts operation index."""
+    return FIRST_EDGE_NS + PERIOD_NS * index
+
+
+def energy_reads(sequence):
+    """Indices of the trailing run of reads, over which read energy is taken."""
+    indices = []
+    for index in reversed(range(len(sequence))):
+        if sequence[index][0] != "read":
+            break
+        indices.insert(0, index)
+    return indices
+
+
+def expected_outputs(sequence):
+    """The value dout must hold at the end of each operation: reads change it, writes hold it."""
+    value, expected = 0, []
+    for kind, _, data in sequence:
+        if kind == "read":
+            value = data
+        expected.append(value)
+    return expected
+
+
+# Probes
+CORE = "xdut.xcore"
+UNIT = f"{CORE}.xunit"
+CELL = f"{UNIT}.xdata{{word}}"
+
+
+def probes():
+    """Node voltages and supply currents that the pattern bench saves, by short name."""
+    nodes = {"clk": "clk"}
+    nodes.update({f"dout{bit}": f"dout{bit}" for bit in range(BITS)})
+    nodes.update({f"wl{word}": f"{CORE}.wl{word}" for word in range(WORDS)})
+    for name in ("rwl", "pre_b", "we_en", "sae", "rbl", "bl15", "blb15"):
+        nodes[name] = f"{CORE}.{name}"
+    for word in range(WORDS):
+        cell = CELL.format(word=word)
+        nodes[f"q{word}"] = f"{cell}.q"
+        nodes[f"qb{word}"] = f"{cell}.qb"
+    vectors = {name: f"v({node})" for name, node in nodes.items()}
+    vectors["supply_current"] = "i(vsupply)"
+    vectors["clock_current"] = "i(vclock)"
+    return vectors
+
+
+def cell_nodes():
+    """Storage node q of every data cell, for the power-up state."""
+    columns = [f"{CORE}.xcolumn{column}" for column in range(15)] + [UNIT]
+    return [f"{column}.xdata{word}.q" for column in columns for word in range(WORDS)]
