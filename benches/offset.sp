@@ -42,13 +42,16 @@ Cdout dout vss 10f
 * Bisect the split (bl - blb) between -100 and +100 mV in 10 steps, 0.2 mV apart at
 * the end. offset_mv is the split at which the amplifier turns over, so a positive
 * offset means bl must sit above blb before sense_one_b falls. The output latch
-* holds 0, and flipping it during the decision adds about +3.6 mV. Each run's plot is
-* destroyed before the search vectors are updated, since a vector made while the
-* run's plot is current would shadow them.
+* holds 0, and flipping it during the decision adds about +3.6 mV. A step at which
+* neither output has fallen below vdd/2 stops the search and prints no offset_mv,
+* so the run has no figure and fails. Each run's plot is destroyed before the
+* search vectors are updated, since a vector made while the run's plot is current
+* would shadow them.
 .control
 let search_low = -0.1
 let search_high = 0.1
 let search_step = 0
+set search_failed = 0
 while search_step < 10
   let search_split = (search_low + search_high) / 2
   let bl_shift = -0.05 + search_split / 2
@@ -61,12 +64,25 @@ while search_step < 10
   let last = length(time) - 1
   let one_end = v(sense_one_b)[last]
   let zero_end = v(sense_zero_b)[last]
+  let half_supply = v(vdd)[last] / 2
+  if (one_end < half_supply) | (zero_end < half_supply)
+    set decided = 1
+  else
+    set decided = 0
+  end
   if one_end < zero_end
     set turned = 1
   else
     set turned = 0
   end
   destroy all
+
+  * stop at a step with no decision
+  if $decided = 0
+    set search_failed = 1
+    echo offset search: no decision at step $&search_step
+    break
+  end
 
   * keep the half that holds the turning point
   if $turned = 1
@@ -78,8 +94,12 @@ while search_step < 10
   echo step $&search_step split $&split_mv mV one fell $turned
   let search_step = search_step + 1
 end
-let offset_mv = 1e3 * (search_low + search_high) / 2
-echo offset_mv = $&offset_mv
+
+* print the figure only after a full search
+if $search_failed = 0
+  let offset_mv = 1e3 * (search_low + search_high) / 2
+  echo offset_mv = $&offset_mv
+end
 .endc
 
 .end

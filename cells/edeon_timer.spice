@@ -3,8 +3,8 @@
 
 * Trip inverter on the replica bitline
 * Ratio 2 puts the threshold just under vdd/2, so the split grows a little.
-Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives 22 fF of latch and wl_en gates
-Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the nfet, threshold near vdd/2
+Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF of wl_en, sae and latch gates
+Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, threshold near vdd/2
 
 * Trip latch, set by trip
 * tripped_b = nor(trip, tripped); fans out to five gates
@@ -40,31 +40,36 @@ Xholdp1 hold_b acc_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 
 Xholdp2 hold_b tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wl_en NOR2 pfet
 * wl_en = nor(hold_b, trip): trip drops it one gate after rbl crosses, before the latch settles
 Xwlenn1 wl_en hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls wl_en down at the end of an access
-Xwlenn2 wl_en trip vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall from trip into 17 NAND3 inputs
+Xwlenn2 wl_en trip vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fast fall from trip into 17 NAND3 inputs, ends the wordline
 Xwlenp1 wlen_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
 Xwlenp2 wl_en trip wlen_mid vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
 
 * Write enable
-* we_en = we_q & wl_en, so it falls with wl_en
-Xwen1 we_en_b we_q wen_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xwen2 wen_mid wl_en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xwep1 we_en_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en inverter
-Xwep2 we_en_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en inverter
+* write_go = nor(hold_b, trip) is a lightly loaded copy of wl_en, so we_en rises
+* ahead of the wordline (after pre_b) and the bitline is low when the cell opens.
+Xwgon1 write_go hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ light load, one NAND2 input
+Xwgon2 write_go trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the write with wl_en
+Xwgop1 wgo_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, fast rise into 6 fF
+Xwgop2 write_go trip wgo_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+* we_en = we_q & write_go, so it falls with wl_en
+Xwen1 we_en_b we_q wen_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+Xwen2 wen_mid write_go vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+Xwep1 we_en_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
+Xwep2 we_en_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
 * driver for 16 write drivers
-Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 write drivers, 110 fF, and wire
-Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 write drivers, 110 fF, and wire
+Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write drivers, 110 fF, and wire
+Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 16 write drivers, 110 fF, and wire
 
 * Sense enable, reads only
-* sense_go = nor(tripped_b, we_q)
-Xsgon1 sense_go tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, drives one inverter
-Xsgon2 sense_go we_q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, drives one inverter
-Xsgop1 sgo_mid we_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-Xsgop2 sense_go tripped_b sgo_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-* two-stage driver for 16 amplifier tails
-Xsae1n sae_b sense_go vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out of three
-Xsae1p sae_b sense_go vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of three
-Xsae2n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 amplifier tails, 112 fF, and wire
-Xsae2p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 16 amplifier tails, 112 fF, and wire
+* Take sae from trip itself, not from the latch, to save two gates. trip holds
+* until rbl is restored, which waits for an amplifier output to fall.
+Xsaebn1 sae_b trip sae_mid vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair into the driver gate
+Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases sae, off the fast path
+Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sae low on writes
+* driver for 16 amplifier tails
+Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifier tails, about 80 fF, and wire
+Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 amplifier tails, about 80 fF, and wire
 
 * Done, to the access register
 Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate and wire

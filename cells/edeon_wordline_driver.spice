@@ -7,10 +7,10 @@ Xselect_nb select_mid pb select_low vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad
 Xselect_nc select_b wl_en select_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stack of three
 Xselect_pa select_b pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ off the timing path
 Xselect_pb select_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ off the timing path
-Xselect_pc select_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ ends the wordline, so sized up
+Xselect_pc select_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ ends the wordline, so sized up
 
 * Wordline driver
-Xdriver_n wl select_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall within 100 ps, ends the pulse
+Xdriver_n wl select_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fall within 50 ps at tt, ends the pulse and the bitline swing
 Xdriver_p wl select_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ rise under 150 ps into 17 cells at ss and -40 C
 
 .ends edeon_wordline_driver

@@ -1,0 +1,111 @@
+# Edeon
+
+Edeon is a 16-word by 16-bit single-port 6T SRAM macro for the scratch memory of a SKY130 microcontroller. It is built from the kit's `nfet_01v8` and `pfet_01v8` devices and runs from 1.62 to 1.98 V and -40 to 125 C on a 100 MHz clock. A read starts at the rising clock edge, and `dout` is valid within 5 ns.
+
+A replica column times every access. Four replica cells, each with its storage node tied low, discharge the replica bitline `rbl` four times faster than a data cell discharges its bitline. When `rbl` crosses the trip inverter, the timer ends the wordline and fires the 16 latch-type sense amplifiers, so the sense instant follows the real bitlines over process, supply and temperature without a tuned delay chain.
+
+## Block diagram
+
+```
+ clk rst_n ce we addr[3:0] din[15:0]
+      |
+ +-----------------+ acc_q, we_q            done
+ |   edeon_front   |---------------------------------------------+
+ | registers, kit  | addr_q[3:0]           din_q[15:0]            |
+ | clock gate      |------+                    |                  |
+ +-----------------+      |                    |                  |
+                          v                    |                  |
+ +----------------+  wl[15:0]  +---------------------+----------+ |
+ | edeon_decoder  |----------->| 15 x edeon_column   |edeon_unit| |
+ | predecoders,   |   rwl ---->| 16 cells, precharge |bit 15 and| |
+ | 17 drivers     |----------->|                     | replica  | |
+ +----------------+            +---------------------+----------+ |
+        ^ wl_en                  bl, blb (16 pairs)      rbl |    |
+        |                              |                     |    |
+ +----------------+ sae, we_en, pre_b  v                     |    |
+ |  edeon_timer   |-----------> 16 x edeon_io                |    |
+ | trip, latch,   |        write driver, sense amplifier,    |    |
+ | enables        |<---------------- dout latch and driver   |    |
+ +----------------+ amplifier 0      |                       |    |
+   ^    |                        dout[15:0]                  |    |
+   |    +------------------------------------------------------+--+
+   +---------------------------- rbl -----------------------+
+```
+
+| Block | File | Contents |
+|---|---|---|
+| `edeon_bitcell` | `cells/edeon_bitcell.spice` | 6T cell, 0.42/0.15 access, 0.84/0.15 pull-down, 0.42/0.3 pull-up |
+| `edeon_replica_cell` | `cells/edeon_replica_cell.spice` | the bitcell with `q` tied to `vss` |
+| `edeon_precharge` | `cells/edeon_precharge.spice` | two precharge PMOS and an equaliser |
+| `edeon_column` | `cells/edeon_column.spice` | 16 bitcells, precharge, estimated wire load |
+| `edeon_unit` | `cells/edeon_unit.spice` | column 15 beside the replica column; the part that will be drawn |
+| `edeon_predecoder` | `cells/edeon_predecoder.spice` | 2-to-4 NAND2 predecoder |
+| `edeon_wordline_driver` | `cells/edeon_wordline_driver.spice` | NAND3 of two predecoded lines and `wl_en`, inverting driver |
+| `edeon_decoder` | `cells/edeon_decoder.spice` | two predecoders, 16 wordline drivers, the replica wordline driver |
+| `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, `wl_en`, `sae`, `we_en`, `pre_b`, `done` |
+| `edeon_write_driver` | `cells/edeon_write_driver.spice` | NMOS pull-down on `we_en`, cross-coupled PMOS hold |
+| `edeon_sense_amp` | `cells/edeon_sense_amp.spice` | StrongARM latch with NMOS inputs on the bitlines, no trim |
+| `edeon_dout` | `cells/edeon_dout.spice` | NAND set-reset latch cleared by `rst_n`, output driver |
+| `edeon_io` | `cells/edeon_io.spice` | write driver, sense amplifier and `edeon_dout` |
+| `edeon_core` | `cells/edeon_core.spice` | the array, decoder, timer and 16 `edeon_io` |
+| `edeon_front` | `logic/edeon_front.sv` | input registers, synthesised to `cells/edeon_front.spice` |
+| `edeon_sram16x16` | `cells/edeon_sram16x16.spice` | the macro |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 100 MHz clock; the rising edge samples the inputs and starts an access |
+| `rst_n` | input | active-low asynchronous reset; clears the registers and `dout` and ends an access under way |
+| `ce` | input | chip enable |
+| `we` | input | 1 writes, 0 reads |
+| `addr[3:0]` | input | word address |
+| `din[15:0]` | input | write data |
+| `dout[15:0]` | output | read data, held until the next read; 0 after reset; each bit drives 10 fF |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads; the column is not drawn yet. The run that made each figure is named beside it.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Checkerboard and inverse at `tt_1v80_27c` | 0 wrong bits | 0 | `pattern`, `tt_1v80_27c` |
+| Read access at `tt_1v80_27c` | at most 5 ns | 1.44 ns | `pattern`, `tt_1v80_27c` |
+| Bitline split at `tt_1v80_27c` | at least 100 mV | 1218 mV | `pattern`, `tt_1v80_27c` |
+| Read energy at `tt_1v80_27c` | at most 3 pJ | 5.36 pJ (missed) | `pattern`, `tt_1v80_27c` |
+| Sense offset sigma, 50 samples | at most 15 mV | 10.7 mV | `offset`, `tt_1v80_27c` |
+| Read noise margin, mean - 3 sigma, 30 samples | at least 80 mV | 194 mV (worst, `sf_1v62_125c`) | `rsnm`, five corners |
+| Standby at `ff_1v98_125c` (stretch) | at most 10 uA | 29.1 uA (missed) | `standby`, `ff_1v98_125c` |
+
+The `pattern` run at `tt_1v80_27c` took 9,639 time points and 958 s of analysis on one thread.
+
+## Running it
+
+You need the machine's tools: `signoff` (the project's sign-off command; only its last line `SIGNOFF PASS` means signed off), ngspice, Yosys, Python 3 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`.
+
+Run the main job, the `pattern` bench at the typical corner:
+
+```
+make sim BENCH=pattern CORNER=tt_1v80_27c
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`make check` builds the input registers and the generated benches from source, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/`. Rows that are not met yet are listed in `signoff/pending`, so the run ends `SIGNOFF OPEN` until they are. `make names` lists the benches and corners that `make sim` accepts.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block |
+| `logic/` | SystemVerilog of `edeon_front` and its Yosys script |
+| `benches/` | ngspice benches; `pattern*.sp` and `standby.sp` are generated by `scripts/make_benches.py` |
+| `scripts/` | bench generator, measurement scripts, netlist writer for the registers |
+| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
