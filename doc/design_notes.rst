@@ -9,6 +9,24 @@ Bitcell and array
 Replica cell stronger than a data cell
    The replica cell has its ``q`` tied to ``vss``, so the access device alone sets its current, 1.3 to 1.35 times the read current of a data cell (``unit_split``). The split at the trip is therefore smaller than the replica term of the plan, 142 to 177 mV over the corners against 170 to 240 mV. It still clears the 100 mV limit, so the tie is kept.
 
+Timer and read energy
+---------------------
+
+Write pulse too short for the cell
+   In the first ``pattern`` run at ``tt_1v80_27c`` the written cell flipped at 0.76 of its wordline pulse (``write_flip``, limit 0.5). ``we_en`` came from ``wl_en`` through a NAND2 and an inverter into 110 fF, so it rose about 30 ps after the wordline, and the cell opened on a bitline still near vdd. ``we_en`` now comes from ``write_go``, a lightly loaded copy of ``wl_en``, and rises after ``pre_b`` but ahead of the wordline. The flip fell to 0.28 of the pulse (``pattern_short`` at ``tt_1v80_27c``) without a longer pulse.
+
+Read energy over the limit
+   The first ``pattern`` run at ``tt_1v80_27c`` gave 5.36 pJ a read against the 3 pJ limit, and ``pattern_short`` 5.19 pJ for its one measured read. A copy of the short bench with separate supplies for each block split one read as follows: amplifiers, output latches and drivers 2.53 pJ, timer 1.29 pJ, bitline precharge 0.95 pJ, decoder 0.23 pJ, registers 0.18 pJ and clock driver 0.05 pJ. The replica trips about 30 ps after the wordline rises, and the bitline falls at about 4.5 V/ns, so the 150 to 270 ps from the trip to the end of the wordline sets a swing of 1.4 V. Three attempts were made.
+
+   1. Speed the trip-to-wordline path (a wider trip inverter and ``wl_en`` pull-down, a stronger NAND3 pull-up and wordline pull-down), take ``sae`` from the trip instead of the latch, and halve the latch nfets (3/0.3 to 1.5/0.3) and shrink the tail (3 to 2 um) of the amplifier. The end of the wordline came 50 ps sooner after the trip, the offset sigma rose to 11.0 mV, and the read energy fell to 4.73 pJ.
+   2. Drop the reset devices of the amplifier's inner nodes, which the latch nfets then charge to about vdd - Vt. The offset sigma was 10.7 mV and the read energy 4.56 pJ.
+   3. Lengthen the access devices to 0.2 um and shrink the amplifier tail to 1.5 um. The bitline still swung 1.38 V, because the cell current falls as the bitline drops, and the read energy was 4.48 pJ while the amplifier's resolution at ``ss_1v62_m40c`` slowed from 245 to 274 ps. This change was not kept.
+
+   The figures of the attempts are from ``pattern_short`` at ``tt_1v80_27c``, whose one measured read moves all 16 outputs as every read of ``pattern`` does. With the first two attempts kept, ``pattern`` at ``tt_1v80_27c`` gave 4.74 pJ, and the row stays open. The amplifiers alone take about 1.3 pJ, against 0.5 pJ budgeted with ``sae``, since the 1 um2 input pair that the offset needs also kicks both bitlines down by about 150 mV when ``sae`` fires. Meeting the limit needs a shorter wordline pulse than three gates after the trip allow, and a cheaper amplifier at the same offset.
+
+Standby current over the stretch limit
+   ``standby`` at ``ff_1v98_125c`` gave 29.1 uA against the 10 uA stretch limit. A copy of the bench with separate supplies for each block gave 13.3 uA in the decoder, 8.6 uA in the column periphery, 6.9 uA in the timer, 0.12 uA in the 272 cells and 0.06 uA in the registers. The off pfets of the 17 wordline drivers (4.5 um each) and the wide timer drivers leak most. Longer channels in those drivers are the next step; the row is a stretch row and gates nothing.
+
 Column periphery
 ----------------
 

@@ -134,6 +134,17 @@ def access_times(time, columns, sequence, edges, vdd):
     return times
 
 
+def wordline_pulse(time, columns, vdd, address, edge, index):
+    """Rise and fall of a wordline at vdd/2 within the period that starts at edge."""
+    wordline = columns[f"wl{address}"]
+    end = edge + plan.PERIOD_NS * 1e-9
+    rise = first_crossing(time, wordline, vdd / 2, True, edge, end)
+    fall = None if rise is None else first_crossing(time, wordline, vdd / 2, False, rise, end)
+    if fall is None:
+        raise MeasurementError(f"wordline {address} makes no pulse in operation {index}")
+    return rise, fall
+
+
 def splits(time, columns, sequence, edges, vdd):
     """Per read: bitline difference of column 15 when sae crosses vdd/2; 0 where sae never fires."""
     found = []
@@ -155,12 +166,7 @@ def swings(time, columns, sequence, edges, vdd):
     for index, (kind, address, _) in enumerate(sequence):
         if kind != "read":
             continue
-        edge = edges[index]
-        wordline = columns[f"wl{address}"]
-        rise = first_crossing(time, wordline, vdd / 2, True, edge, edge + plan.PERIOD_NS * 1e-9)
-        fall = None if rise is None else first_crossing(time, wordline, vdd / 2, False, rise, edge + plan.PERIOD_NS * 1e-9)
-        if fall is None:
-            raise MeasurementError(f"wordline {address} makes no pulse in read {index}")
+        _, fall = wordline_pulse(time, columns, vdd, address, edges[index], index)
         low = min(value_at(time, columns["bl15"], fall), value_at(time, columns["blb15"], fall))
         found.append(vdd - low)
     return found
@@ -177,12 +183,8 @@ def flip_ratios(time, columns, sequence, edges, vdd):
         target_one = bool(data >> 15 & 1)
         if (value_at(time, difference, edge) > 0) == target_one:
             continue
-        wordline = columns[f"wl{address}"]
+        rise, fall = wordline_pulse(time, columns, vdd, address, edge, index)
         end = edge + plan.PERIOD_NS * 1e-9
-        rise = first_crossing(time, wordline, vdd / 2, True, edge, end)
-        fall = None if rise is None else first_crossing(time, wordline, vdd / 2, False, rise, end)
-        if fall is None:
-            raise MeasurementError(f"wordline {address} makes no pulse in write {index}")
         flip = first_crossing(time, difference, 0.0, target_one, rise, end)
         found.append(NO_FLIP if flip is None else (flip - rise) / (fall - rise))
     if not found:

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-# Read noise margin from the butterfly
-#
-# The rsnm bench writes two curves of one bitcell in read condition:
-# rsnm_q_curve.txt (qb forced, q read) and rsnm_qb_curve.txt (q forced,
-# qb read). Both are drawn in the plane x = qb, y = q and turned by 45
-# degrees (Seevinck, List and Lohstroh, "Static-noise margin analysis of MOS
-# SRAM cells", section III). Along each line x - y = const the gap between
-# the curves is the diagonal of the largest square in the lobe, so each
-# lobe's square side is its largest gap divided by sqrt(2).
+"""Read noise margin from the butterfly"""
 
 import os
 import sys
@@ -49,6 +41,12 @@ def rotate(x, y):
 
 def lobe_squares(qb_forced, q_read, q_forced, qb_read):
     """Return the square sides of the q = 1 and the q = 0 lobes, in volts.
+
+    Both curves are drawn in the plane x = qb, y = q and turned by 45 degrees
+    (Seevinck, List and Lohstroh, "Static-noise margin analysis of MOS SRAM
+    cells", section III). Along each line x - y = const the gap between the
+    curves is the diagonal of the largest square in the lobe, so each side
+    is the lobe's largest gap divided by sqrt(2).
 
     A lobe that has closed gives a negative side, the gap by which the
     curves overlap there.

@@ -71,14 +71,16 @@ Every figure below is from the schematic with estimated wire loads; the column i
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Checkerboard and inverse at `tt_1v80_27c` | 0 wrong bits | 0 | `pattern`, `tt_1v80_27c` |
-| Read access at `tt_1v80_27c` | at most 5 ns | 1.44 ns | `pattern`, `tt_1v80_27c` |
-| Bitline split at `tt_1v80_27c` | at least 100 mV | 1218 mV | `pattern`, `tt_1v80_27c` |
-| Read energy at `tt_1v80_27c` | at most 3 pJ | 5.36 pJ (missed) | `pattern`, `tt_1v80_27c` |
+| Read access at `tt_1v80_27c` | at most 5 ns | 1.37 ns | `pattern`, `tt_1v80_27c` |
+| Bitline split at `tt_1v80_27c` | at least 100 mV | 987 mV | `pattern`, `tt_1v80_27c` |
+| Read energy at `tt_1v80_27c` | at most 3 pJ | 4.74 pJ (missed) | `pattern`, `tt_1v80_27c` |
 | Sense offset sigma, 50 samples | at most 15 mV | 10.7 mV | `offset`, `tt_1v80_27c` |
 | Read noise margin, mean - 3 sigma, 30 samples | at least 80 mV | 194 mV (worst, `sf_1v62_125c`) | `rsnm`, five corners |
 | Standby at `ff_1v98_125c` (stretch) | at most 10 uA | 29.1 uA (missed) | `standby`, `ff_1v98_125c` |
+| Precharge overlap (own row) | at most 0 ps | 0 ps | `pattern`, `tt_1v80_27c` |
+| Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.30 | `pattern`, `tt_1v80_27c` |
 
-The `pattern` run at `tt_1v80_27c` took 9,639 time points and 958 s of analysis on one thread.
+The `pattern` run at `tt_1v80_27c` took 9,746 time points and 1,039 s of analysis on one thread. Its largest bitline swing when the wordline falls (`swing_mv`) was 1,410 mV. The other corners of the `pattern` rows are run by CI and are not yet recorded here. `pattern_short`, a six-cycle version of the bench, wrote and read without error at all five corners, with access from 1.08 ns (`ff_1v98_125c`) to 2.04 ns (`ss_1v62_m40c`) and the write flip at most 0.36 of the pulse (`fs_1v62_125c`).
 
 ## Running it
 
