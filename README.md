@@ -66,21 +66,35 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; the column is not drawn yet. The run that made each figure is named beside it.
+Every figure below is from the schematic with estimated wire loads; the column is not drawn yet. The figures come from one `signoff run signoff/edeon.toml`, made by `make check` on a clean clone of commit 0e0c337, which ended `SIGNOFF OPEN` with the open rows of `signoff/pending`.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Checkerboard and inverse at `tt_1v80_27c` | 0 wrong bits | 0 | `pattern`, `tt_1v80_27c` |
-| Read access at `tt_1v80_27c` | at most 5 ns | 1.37 ns | `pattern`, `tt_1v80_27c` |
-| Bitline split at `tt_1v80_27c` | at least 100 mV | 987 mV | `pattern`, `tt_1v80_27c` |
-| Read energy at `tt_1v80_27c` | at most 3 pJ | 4.74 pJ (missed) | `pattern`, `tt_1v80_27c` |
-| Sense offset sigma, 50 samples | at most 15 mV | 10.7 mV | `offset`, `tt_1v80_27c` |
-| Read noise margin, mean - 3 sigma, 30 samples | at least 80 mV | 194 mV (worst, `sf_1v62_125c`) | `rsnm`, five corners |
-| Standby at `ff_1v98_125c` (stretch) | at most 10 uA | 29.1 uA (missed) | `standby`, `ff_1v98_125c` |
-| Precharge overlap (own row) | at most 0 ps | 0 ps | `pattern`, `tt_1v80_27c` |
-| Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.30 | `pattern`, `tt_1v80_27c` |
+| Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
+| Read access | at most 5 ns | 2.04 ns | `ss_1v62_m40c` |
+| Bitline split at `sae` | at least 100 mV | 838 mV | `fs_1v62_125c` |
+| Read energy | at most 3 pJ | 4.74 pJ (missed) | `tt_1v80_27c` |
+| Sense offset sigma, 50 samples | at most 15 mV | 10.7 mV | `tt_1v80_27c` |
+| Read noise margin, mean - 3 sigma, 30 samples a corner | at least 80 mV | 194 mV | `sf_1v62_125c` |
+| Standby current (stretch) | at most 10 uA | 28.9 uA (missed) | `ff_1v98_125c` |
+| Precharge overlap (own row) | at most 0 ps | 0 ps | every corner |
+| Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.36 | `fs_1v62_125c` |
 
-The `pattern` run at `tt_1v80_27c` took 9,746 time points and 1,039 s of analysis on one thread. Its largest bitline swing when the wordline falls (`swing_mv`) was 1,410 mV. The other corners of the `pattern` rows are run by CI and are not yet recorded here. `pattern_short`, a six-cycle version of the bench, wrote and read without error at all five corners, with access from 1.08 ns (`ff_1v98_125c`) to 2.04 ns (`ss_1v62_m40c`) and the write flip at most 0.36 of the pulse (`fs_1v62_125c`).
+The `pattern` bench at each corner, from the same run:
+
+| Corner | Wrong bits | Access (ns) | Split (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| `tt_1v80_27c` | 0 | 1.37 | 987 | 1410 | 0.30 | 4.74 | 9,746 | 975 |
+| `ss_1v62_m40c` | 0 | 2.04 | 1056 | 1396 | 0.31 | 3.74 | 9,224 | 990 |
+| `ff_1v98_125c` | 0 | 1.08 | 947 | 1535 | 0.32 | 6.64 | 9,957 | 943 |
+| `sf_1v62_125c` | 0 | 1.63 | 915 | 1347 | 0.26 | 3.88 | 9,176 | 897 |
+| `fs_1v62_125c` | 0 | 1.73 | 838 | 998 | 0.36 | 3.99 | 9,183 | 866 |
+
+Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, and the whole of `make check` took 23 minutes on 8 cores.
+
+![One read at the typical corner](doc/read_waveform.png)
+
+The plot shows read 48 of a `pattern` run at `tt_1v80_27c` (word 15, 0xAAAA) on the same design, drawn by `scripts/plot_read.py` from that run's waveforms. The replica bitline `rbl` crosses the trip point about 50 ps after the wordline rises; the wordline falls and `sae` rises about 0.25 ns later, and `dout15` settles well within the 1.37 ns access of that run. Both bitlines dip when `sae` fires, which is the input pair's kickback.
 
 ## Running it
 
