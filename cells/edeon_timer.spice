@@ -7,7 +7,7 @@ Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, threshold near vdd/2
 
 * Trip latch, set by trip
-* tripped_b = nor(trip, tripped); fans out to five gates
+* tripped_b = nor(trip, tripped); fans out to four gates
 Xlsetn tripped_b trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set from trip
 Xlsetm tripped_b tripped vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the set state
 Xlsetp1 lset_mid trip vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rises only at release
