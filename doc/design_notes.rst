@@ -40,7 +40,7 @@ Offset of 28 mV with no mismatch
    The sense inputs of ``edeon_dout`` sat at the top of their NAND stacks, so the two amplifier outputs carried about 1 fF of different load depending on the stored bit. The sense inputs now sit at the bottom of both stacks, which gave -0.1 mV.
 
 Offset sigma of 22 mV
-   Latch NMOS of 0.84/0.15 have about 24 mV of threshold sigma each, and their offset reaches the input at 0.6 to 0.8. They are now 3/0.3, and the tail was widened to 3 um to win the speed back, which gave 8.5 mV over 50 samples.
+   Latch NMOS of 0.84/0.15 have about 24 mV of threshold sigma each, and their offset reaches the input at 0.6 to 0.8. Raising them to 3/0.3, with the tail widened to 3 um to win the speed back, gave 8.5 mV over 50 samples. The first read-energy attempt later brought them to 1.5/0.3 with a 2 um tail, at 11.0 mV.
 
 Slow output clear after the stack change
    With the sense inputs at the bottom, the inner stack nodes charge too, and the clear delay at ``ss_1v62_m40c`` reached 431 ps (``dout``). Both sense-input PMOS are now 0.84 um, which gave 240 ps. The price is about 3.6 mV of hysteresis, since the latch can flip before the decision is complete when the stored bit differs.
@@ -59,3 +59,12 @@ Isolation cell in ordinary logic
 
 Clock gate delays the data registers
    The ``dlclkp_1`` that drives the 16 ``din`` registers delays their clock by about 0.28 ns at ``tt_1v80_27c`` and 0.48 ns at ``ss_1v62_m40c`` against the other registers (``front``). Before a clock tree is built, the ``din`` hold at the macro pins is therefore longer than the 0.3 ns of the interface. The write path itself has 0.7 ns to spare. This stays open until the routing flow balances the clock.
+
+Benches
+-------
+
+Supply lost between sweeps
+   In ``rsnm``, a vector made in the ``op`` plot could not be read once a ``dc`` plot was current, so the second sweep failed. The supply is now copied into ``set`` variables before the sweeps.
+
+Measure at a measured time
+   In ``unit_split``, ``.meas ... at=`` with a measured value voided the run with an undefined parameter. The split is now taken with ``find ... when v(rbl)='vdd/2' fall=1``.
