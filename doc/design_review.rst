@@ -75,5 +75,5 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - 13
      - No bench measured how soon the written cell flips within the wordline pulse, so a nominal cell that flips at 95% of the pulse passes while a weaker cell in the array loses the write.
      - medium
-     - The ``pattern`` bench prints the flip time of the written column 15 cell as a share of its wordline pulse.
+     - The ``pattern`` bench prints the flip time of the written column 15 cell as a share of its wordline pulse. It runs on the schematic with estimated wire loads; the run on the extracted column comes with the drawn unit, which is on the pending list as ``edeon_unit_layout``.
      - own row ``write_flip`` (``pattern.flip_ratio`` at most 0.5) at every corner
