@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - With ``addr[3:1]`` stuck low, a checkerboard written in full and then read back returns the right parity from words 0 and 1 for every address, so 14 missing words pass.
      - high
      - The sequence writes the checkerboard, then goes up the addresses reading each word and writing its inverse, then reads the inverse from word 15 down. A word that aliases another of the same parity returns the wrong value.
-     - ``pattern_typical`` and ``pattern_corners`` (64 cycles)
+     - ``pattern_typical`` and ``pattern_corners`` (64 cycles); ``tests/test_pattern_plan.py`` runs the sequence on a word memory with each address bit stuck and with single aliased words, and each gives wrong reads
    * - 13
      - No bench measured how soon the written cell flips within the wordline pulse, so a nominal cell that flips at 95% of the pulse passes while a weaker cell in the array loses the write.
      - medium
