@@ -1,5 +1,6 @@
 # Edeon build and checks
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG ?= signoff/edeon.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,7 +8,7 @@ BENCH ?= pattern
 CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp
 
-.PHONY: all front benches update test signoff check sim names clean
+.PHONY: all front benches extracted update test signoff check sim names clean
 
 all: front benches
 
@@ -37,17 +38,38 @@ update: all
 	cp build/front/edeon_front.spice cells/edeon_front.spice
 	cp $(DECKS) benches/
 
+# Extracted unit, as the signoff runs simulate it
+extracted: build/extracted/edeon_unit.spice
+
+build/extracted/edeon_unit.spice: build/layout/edeon_unit.gds signoff/edeon.toml \
+		cells/edeon_unit.spice cells/edeon_bitcell.spice cells/edeon_replica_cell.spice cells/edeon_precharge.spice
+	@echo "make: extracting edeon_unit"
+	signoff extract signoff/edeon.toml edeon_unit
+
 # Measurement and script tests
-test:
+# The deck node test reads the extracted unit.
+test: extracted
 	@echo "make: running the project's own tests"
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
-# Every configuration, whole
+# Every configuration, whole, side by side
+# Lines of each run are shown as they come, marked with the configuration's name.
 signoff: all
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		( set -o pipefail; signoff run $$config 2>&1 | tee build/logs/signoff_$$name.log | sed -u "s/^/$$name: /"; \
+		  echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		status=$$(cat build/logs/signoff_$$name.status 2>/dev/null || echo missing); \
+		echo "make: signoff run $$config exited $$status: $$(tail -n 1 build/logs/signoff_$$name.log)"; \
+		[ "$$status" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 check: all test signoff
 

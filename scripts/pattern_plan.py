@@ -77,9 +77,13 @@ def expected_outputs(sequence):
 
 
 # Probes
+# The drawn unit is simulated as one flat extracted subcircuit, in which the
+# node q of cell xdata0 is named xdata0_q. signoff renames such nodes only where
+# a deck instantiates the drawn cell itself, not inside edeon_core.
 CORE = "xdut.xcore"
 UNIT = f"{CORE}.xunit"
-CELL = f"{UNIT}.xdata{{word}}"
+UNIT_NODE = UNIT + ".xdata{word}_{node}"
+COLUMN_NODE = CORE + ".xcolumn{column}.xdata{word}.{node}"
 
 
 def probes():
@@ -90,9 +94,8 @@ def probes():
     for name in ("rwl", "pre_b", "we_en", "sae", "rbl", "bl15", "blb15"):
         nodes[name] = f"{CORE}.{name}"
     for word in range(WORDS):
-        cell = CELL.format(word=word)
-        nodes[f"q{word}"] = f"{cell}.q"
-        nodes[f"qb{word}"] = f"{cell}.qb"
+        nodes[f"q{word}"] = UNIT_NODE.format(word=word, node="q")
+        nodes[f"qb{word}"] = UNIT_NODE.format(word=word, node="qb")
     vectors = {name: f"v({node})" for name, node in nodes.items()}
     vectors["supply_current"] = "i(vsupply)"
     vectors["clock_current"] = "i(vclock)"
@@ -101,5 +104,5 @@ def probes():
 
 def cell_nodes():
     """Storage node q of every data cell, for the power-up state."""
-    columns = [f"{CORE}.xcolumn{column}" for column in range(15)] + [UNIT]
-    return [f"{column}.xdata{word}.q" for column in columns for word in range(WORDS)]
+    nodes = [COLUMN_NODE.format(column=column, word=word, node="q") for column in range(15) for word in range(WORDS)]
+    return nodes + [UNIT_NODE.format(word=word, node="q") for word in range(WORDS)]
