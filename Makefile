@@ -7,9 +7,9 @@ BENCH ?= pattern
 CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp
 
-.PHONY: all front benches update test signoff check sim names clean
+.PHONY: all front benches layout layout-plot update test signoff check sim names clean
 
-all: front benches
+all: front benches layout
 
 # Input registers, synthesised and typed out as kit cells
 front: build/front/edeon_front.spice
@@ -19,6 +19,16 @@ build/front/edeon_front.spice: logic/edeon_front.sv logic/edeon_front.tcl script
 	@mkdir -p build/front
 	TMPDIR=/tmp yosys -q -l build/front/yosys.log -c logic/edeon_front.tcl
 	$(PYTHON) scripts/front_netlist.py build/front/edeon_front.json $@
+
+# Drawn array unit
+layout: build/layout/edeon_unit.gds
+
+build/layout/edeon_unit.gds: layout/edeon_unit.py
+	$(PYTHON) layout/edeon_unit.py --output $@
+
+# Picture of the drawn unit, for the documents; not part of all
+layout-plot: build/layout/edeon_unit.gds layout/plot_unit.py
+	$(PYTHON) layout/plot_unit.py --gds build/layout/edeon_unit.gds --output doc/edeon_unit_layout.png
 
 # Generated benches
 benches: $(DECKS)

@@ -40,10 +40,4 @@ Xreplica14 rbl rblb vss vdd vss edeon_replica_cell
 Xreplica15 rbl rblb vss vdd vss edeon_replica_cell
 Xreplica_precharge rbl rblb pre_b vdd vss edeon_precharge
 
-* estimated wire loads, 16 cells of 2.9 um and the precharge, 50 um at 0.1 fF/um
-Cwire_bl bl vss 5f
-Cwire_blb blb vss 5f
-Cwire_rbl rbl vss 5f
-Cwire_rblb rblb vss 5f
-
 .ends edeon_unit
