@@ -9,6 +9,15 @@ Bitcell and array
 Replica cell stronger than a data cell
    The replica cell has its ``q`` tied to ``vss``, so the access device alone sets its current, 1.3 to 1.35 times the read current of a data cell (``unit_split``). The split at the trip is therefore smaller than the replica term of the plan, 142 to 177 mV over the corners against 170 to 240 mV. It still clears the 100 mV limit, so the tie is kept.
 
+Drawn unit
+----------
+
+First DRC findings of the drawn cell
+   The first draw of ``edeon_unit`` broke four rules, all mended in ``layout/edeon_unit.py``. The pull-down gate (0.15 um) met the 0.3 um pull-up gate through a 55 nm strip that left a 105 nm neck (poly.1a), so the pull-up gate now reaches 225 nm past its diffusion and the joint is 150 nm wide. The n diffusion widens from the access width to the pull-down width 75 nm above the wordline, and the pull-down gate sat only 205 nm above that step (Magic's poly.7), so it now sits 250 nm above it. The margin wordline contacts of two rows that share a bitline edge were 160 nm apart (poly.2), so the pads now sit 25 nm further from the edge. A 190 nm strip of p implant was left between the opening around the gate contacts and the n-tap island (psdm.2), so the p implant now stays off the centre strip of the cell, which holds no p diffusion.
+
+Bitline load below the estimate
+   The extracted bitlines of the drawn unit carry 4.2 to 4.3 fF of wiring, against the 5 fF estimated for a column of 2.9 um cells, because the drawn cell is 1.55 um high. The lighter column-15 bitline swings further before the wordline ends: ``pattern_short`` at ``tt_1v80_27c`` gave a swing of 1585 mV with the extracted unit against 1412 mV on the schematic, with the access, split and energy nearly unchanged.
+
 Timer and read energy
 ---------------------
 
