@@ -2,6 +2,9 @@
 
 .include $ROOT/cells/edeon_decoder.spice
 
+* Wire load scale, 1 unless the corner sets it
+.param wire_scale=1
+
 * Supplies
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -72,7 +75,7 @@ Xbuffer_addr3 addr3_source vss vss vdd vdd addr_q3 sky130_fd_sc_hd__buf_2
 Xbuffer_wl_en wl_en_source vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_4
 
 * Estimated wire load, wl_en down 16 rows of the decoder
-Cwl_en wl_en vss 5f
+Cwl_en wl_en vss {5f*wire_scale}
 
 * Device under test
 Xdecoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9

@@ -4,6 +4,9 @@
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
+* Wire load scale, 1 unless the corner sets it
+.param wire_scale=1
+
 * Clock: 100 MHz, rising edges at 10, 20, ... 60 ns
 Vclk clk_source 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
 
@@ -73,29 +76,51 @@ Xfront clk rst_n ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din
 + addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10
 + din_q11 din_q12 din_q13 din_q14 din_q15 vdd vss edeon_front
 
-* Stand-in loads: 10 fF for a predecoder, timer or write driver input and its wire
-Cacc_q acc_q vss 10f
-Cwe_q we_q vss 10f
-Caddr_q0 addr_q0 vss 10f
-Caddr_q1 addr_q1 vss 10f
-Caddr_q2 addr_q2 vss 10f
-Caddr_q3 addr_q3 vss 10f
-Cdin_q0 din_q0 vss 10f
-Cdin_q1 din_q1 vss 10f
-Cdin_q2 din_q2 vss 10f
-Cdin_q3 din_q3 vss 10f
-Cdin_q4 din_q4 vss 10f
-Cdin_q5 din_q5 vss 10f
-Cdin_q6 din_q6 vss 10f
-Cdin_q7 din_q7 vss 10f
-Cdin_q8 din_q8 vss 10f
-Cdin_q9 din_q9 vss 10f
-Cdin_q10 din_q10 vss 10f
-Cdin_q11 din_q11 vss 10f
-Cdin_q12 din_q12 vss 10f
-Cdin_q13 din_q13 vss 10f
-Cdin_q14 din_q14 vss 10f
-Cdin_q15 din_q15 vss 10f
+* Stand-in loads: 5 fF for a predecoder, timer or write driver input, and 5 fF for 50 um of wire
+Cacc_q acc_q vss 5f
+Cwe_q we_q vss 5f
+Caddr_q0 addr_q0 vss 5f
+Caddr_q1 addr_q1 vss 5f
+Caddr_q2 addr_q2 vss 5f
+Caddr_q3 addr_q3 vss 5f
+Cdin_q0 din_q0 vss 5f
+Cdin_q1 din_q1 vss 5f
+Cdin_q2 din_q2 vss 5f
+Cdin_q3 din_q3 vss 5f
+Cdin_q4 din_q4 vss 5f
+Cdin_q5 din_q5 vss 5f
+Cdin_q6 din_q6 vss 5f
+Cdin_q7 din_q7 vss 5f
+Cdin_q8 din_q8 vss 5f
+Cdin_q9 din_q9 vss 5f
+Cdin_q10 din_q10 vss 5f
+Cdin_q11 din_q11 vss 5f
+Cdin_q12 din_q12 vss 5f
+Cdin_q13 din_q13 vss 5f
+Cdin_q14 din_q14 vss 5f
+Cdin_q15 din_q15 vss 5f
+Cwire_acc_q acc_q vss {5f*wire_scale}
+Cwire_we_q we_q vss {5f*wire_scale}
+Cwire_addr_q0 addr_q0 vss {5f*wire_scale}
+Cwire_addr_q1 addr_q1 vss {5f*wire_scale}
+Cwire_addr_q2 addr_q2 vss {5f*wire_scale}
+Cwire_addr_q3 addr_q3 vss {5f*wire_scale}
+Cwire_din_q0 din_q0 vss {5f*wire_scale}
+Cwire_din_q1 din_q1 vss {5f*wire_scale}
+Cwire_din_q2 din_q2 vss {5f*wire_scale}
+Cwire_din_q3 din_q3 vss {5f*wire_scale}
+Cwire_din_q4 din_q4 vss {5f*wire_scale}
+Cwire_din_q5 din_q5 vss {5f*wire_scale}
+Cwire_din_q6 din_q6 vss {5f*wire_scale}
+Cwire_din_q7 din_q7 vss {5f*wire_scale}
+Cwire_din_q8 din_q8 vss {5f*wire_scale}
+Cwire_din_q9 din_q9 vss {5f*wire_scale}
+Cwire_din_q10 din_q10 vss {5f*wire_scale}
+Cwire_din_q11 din_q11 vss {5f*wire_scale}
+Cwire_din_q12 din_q12 vss {5f*wire_scale}
+Cwire_din_q13 din_q13 vss {5f*wire_scale}
+Cwire_din_q14 din_q14 vss {5f*wire_scale}
+Cwire_din_q15 din_q15 vss {5f*wire_scale}
 
 * Observers: register words as numbers, outside the circuit
 Baddr_word addr_word 0 v = u(v(addr_q0)-{vdd/2}) + 2*u(v(addr_q1)-{vdd/2}) + 4*u(v(addr_q2)-{vdd/2}) + 8*u(v(addr_q3)-{vdd/2})

@@ -4,6 +4,9 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* Wire load scale, 1 unless the corner sets it
+.param wire_scale=1
+
 * control inputs through kit buffers
 Vpre_in pre_in 0 pwl(0 0 0.5n 0 0.55n {vdd} 3.5n {vdd} 3.55n 0)
 Xpre_buf pre_in vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
@@ -38,7 +41,7 @@ Xrow14 row_bl14 row_blb14 pre_b vdd vss edeon_precharge
 Xrow15 row_bl15 row_blb15 pre_b vdd vss edeon_precharge
 Xrow16 row_bl16 row_blb16 pre_b vdd vss edeon_precharge
 * estimated wire load, a row of 17 cells of 4.5 um at 0.1 fF/um
-Cwire_pre pre_b vss 8f
+Cwire_pre pre_b vss {8f*wire_scale}
 
 .tran 5p 6n
 

@@ -4,6 +4,9 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* Wire load scale, 1 unless the corner sets it
+.param wire_scale=1
+
 * control inputs through kit buffers
 * The wordline buffers stand in for the wordline drivers of the decoder.
 Vpre_in pre_in 0 pwl(0 0 0.5n 0 0.55n {vdd})
@@ -17,8 +20,10 @@ Xunit bl blb rbl wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 
 * stand-in for the rest of a row: 15 data cells of two access gates each,
 * and the row wire of 17 cells of 4.5 um at 0.1 fF/um
-Crow_wl0 wl0 vss 28f
-Crow_rwl rwl vss 28f
+Crow_wl0 wl0 vss 20.3f
+Crow_rwl rwl vss 20.3f
+Cwire_wl0 wl0 vss {7.7f*wire_scale}
+Cwire_rwl rwl vss {7.7f*wire_scale}
 
 * stand-in for the io: sense amplifier inputs and write driver drains
 Cio_bl bl vss 10f

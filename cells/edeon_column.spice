@@ -23,7 +23,8 @@ Xdata15 bl blb wl15 vdd vss edeon_bitcell
 Xprecharge bl blb pre_b vdd vss edeon_precharge
 
 * estimated wire load, 16 cells of 2.9 um and the precharge, 50 um at 0.1 fF/um
-Cwire_bl bl vss 5f
-Cwire_blb blb vss 5f
+* The deck defines wire_scale, 1 except at the wire-load crossings.
+Cwire_bl bl vss {5f*wire_scale}
+Cwire_blb blb vss {5f*wire_scale}
 
 .ends edeon_column

@@ -7,14 +7,15 @@ Xpredecoder_low addr_q0 addr_q1 pa0 pa1 pa2 pa3 vdd vss edeon_predecoder
 Xpredecoder_high addr_q2 addr_q3 pb0 pb1 pb2 pb3 vdd vss edeon_predecoder
 
 * Estimated wire load, predecoded lines down 16 rows of 2.9 um
-Cpa0 pa0 vss 4.6f
-Cpa1 pa1 vss 4.6f
-Cpa2 pa2 vss 4.6f
-Cpa3 pa3 vss 4.6f
-Cpb0 pb0 vss 4.6f
-Cpb1 pb1 vss 4.6f
-Cpb2 pb2 vss 4.6f
-Cpb3 pb3 vss 4.6f
+* The deck defines wire_scale, 1 except at the wire-load crossings.
+Cpa0 pa0 vss {4.6f*wire_scale}
+Cpa1 pa1 vss {4.6f*wire_scale}
+Cpa2 pa2 vss {4.6f*wire_scale}
+Cpa3 pa3 vss {4.6f*wire_scale}
+Cpb0 pb0 vss {4.6f*wire_scale}
+Cpb1 pb1 vss {4.6f*wire_scale}
+Cpb2 pb2 vss {4.6f*wire_scale}
+Cpb3 pb3 vss {4.6f*wire_scale}
 
 * Wordline drivers, word i on pa(i mod 4) and pb(i div 4)
 Xdriver0 pa0 pb0 wl_en wl0 vdd vss edeon_wordline_driver
@@ -38,22 +39,22 @@ Xdriver15 pa3 pb3 wl_en wl15 vdd vss edeon_wordline_driver
 Xdriver_replica vdd vdd wl_en rwl vdd vss edeon_wordline_driver
 
 * Estimated wire load, a full row of 17 cells of 4.5 um at 0.1 fF/um
-Cwl0 wl0 vss 7.7f
-Cwl1 wl1 vss 7.7f
-Cwl2 wl2 vss 7.7f
-Cwl3 wl3 vss 7.7f
-Cwl4 wl4 vss 7.7f
-Cwl5 wl5 vss 7.7f
-Cwl6 wl6 vss 7.7f
-Cwl7 wl7 vss 7.7f
-Cwl8 wl8 vss 7.7f
-Cwl9 wl9 vss 7.7f
-Cwl10 wl10 vss 7.7f
-Cwl11 wl11 vss 7.7f
-Cwl12 wl12 vss 7.7f
-Cwl13 wl13 vss 7.7f
-Cwl14 wl14 vss 7.7f
-Cwl15 wl15 vss 7.7f
-Crwl rwl vss 7.7f
+Cwl0 wl0 vss {7.7f*wire_scale}
+Cwl1 wl1 vss {7.7f*wire_scale}
+Cwl2 wl2 vss {7.7f*wire_scale}
+Cwl3 wl3 vss {7.7f*wire_scale}
+Cwl4 wl4 vss {7.7f*wire_scale}
+Cwl5 wl5 vss {7.7f*wire_scale}
+Cwl6 wl6 vss {7.7f*wire_scale}
+Cwl7 wl7 vss {7.7f*wire_scale}
+Cwl8 wl8 vss {7.7f*wire_scale}
+Cwl9 wl9 vss {7.7f*wire_scale}
+Cwl10 wl10 vss {7.7f*wire_scale}
+Cwl11 wl11 vss {7.7f*wire_scale}
+Cwl12 wl12 vss {7.7f*wire_scale}
+Cwl13 wl13 vss {7.7f*wire_scale}
+Cwl14 wl14 vss {7.7f*wire_scale}
+Cwl15 wl15 vss {7.7f*wire_scale}
+Crwl rwl vss {7.7f*wire_scale}
 
 .ends edeon_decoder
