@@ -7,7 +7,7 @@ BENCH ?= pattern
 CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp
 
-.PHONY: all front benches update test signoff check sim names clean
+.PHONY: all front benches update test signoff check sim names crossings mismatch clean
 
 all: front benches
 
@@ -58,6 +58,18 @@ sim: all
 
 names:
 	@$(PYTHON) scripts/names.py $(CONFIG)
+
+# Records outside CI
+# Each writes its page in doc/ even where runs fail, so the failures are recorded.
+JOBS ?= 2
+
+crossings:
+	$(PYTHON) scripts/crossings.py run --jobs $(JOBS)
+	$(PYTHON) scripts/crossings.py table --output doc/crossings.rst
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py run --jobs $(JOBS)
+	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,245 @@
+"""Block benches at the crossing corners"""
+
+import argparse
+import json
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim_runs
+
+CONFIG = "crossings/edeon_crossings.toml"
+FOLDER = Path("build/crossings")
+
+# Benches, longest first, with samples left out
+BENCHES = ["pattern_short", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
+
+# Judged figures: block, bench, figure, bound kind, bound, source of the bound
+# A bound given as a name is another figure of the same run.
+CHECKS = [
+    ("edeon_sram16x16", "pattern_short", "errors", "max", 0, "specification: pattern correct"),
+    ("edeon_sram16x16", "pattern_short", "access_ns", "max", 5.0, "specification: read access"),
+    ("edeon_sram16x16", "pattern_short", "split_mv", "min", 100, "specification: bitline split at sae"),
+    ("edeon_sram16x16", "pattern_short", "flip_ratio", "max", 0.5, "own row: write flip"),
+    ("edeon_sram16x16", "pattern_short", "overlap_ps", "max", 0, "own row: precharge overlap"),
+    ("edeon_front", "front", "errors", "max", 0, "registered words as written"),
+    ("edeon_front", "front", "clock_to_addr_q_ps", "max", 1100, "budget: clock to acc_q and addr_q"),
+    ("edeon_front", "front", "clock_to_acc_q_ps", "max", 1100, "budget: clock to acc_q and addr_q"),
+    ("edeon_decoder", "decoder", "wl_rise_ps", "max", 150, "budget: wordline 10-90%"),
+    ("edeon_decoder", "decoder", "unselected_mv", "max", "unselected_limit_mv", "unselected wordlines below 10% of vdd"),
+    ("edeon_sense_amp", "offset", "offset_mv", "none", None, "nominal sample; sigma is in the mismatch record"),
+    ("edeon_sense_amp", "sense", "resolve_ps", "max", 300, "budget: resolves 100 mV"),
+    ("edeon_unit", "unit_split", "split_mv", "min", 100, "specification: bitline split"),
+    ("edeon_precharge", "precharge", "restore_ns", "max", 2.0, "budget: bitlines back within 10 mV"),
+    ("edeon_write_driver", "write", "fall_ps", "max", 150, "budget: 30% of the 0.5 ns pulse"),
+    ("edeon_dout", "dout", "rise_ps", "max", 150, "budget: 10 fF, 10-90%"),
+    ("edeon_dout", "dout", "fall_ps", "max", 150, "budget: 10 fF, 10-90%"),
+    ("edeon_bitcell", "rsnm", "margin_mv", "min", 100, "budget: read noise margin (limit 80)"),
+]
+
+HEAD = """\
+Crossing corners
+================
+
+The ordinary corners of the sign-off pair slow devices with a low supply and fast devices with a high one. The crossing corners below take each block's shortest bench to the other combinations that the specification's ranges allow, and set the estimated wire loads against the transistors. They run outside CI, with ``make crossings``, from the configuration ``crossings/edeon_crossings.toml``, which includes ``signoff/edeon.toml`` and adds the corners.
+
+{corners}
+
+Wire loads
+----------
+
+Every estimated wire capacitor of ``edeon_column``, ``edeon_decoder`` and ``edeon_core``, and the wire part of each stand-in load in the block benches, is written as its value times the parameter ``wire_scale``. Each deck sets ``wire_scale`` to 1, and a corner's ``params`` override it, since signoff places them after the deck.
+
+The spread of ``wire_scale`` comes from the kit's OpenRCX extraction rules for sky130A, whose title is "Extraction Rules for OpenRCX", in their min, nom and max sets. Over the tables ``Metal n OVER m``, ``Metal n UNDER m`` and ``Metal n OVER m UNDER k`` of local interconnect, metal 1 and metal 2 (n = 1 to 3), the capacitance of a wire at each tabulated spacing, taken as twice its coupling to a neighbour plus its fringe, lies between 0.85 and 1.00 of nominal in the min set and between 0.94 and 1.23 of nominal in the max set. ``wire_scale`` therefore runs from {low} to {high}. The kit's passive corners (``res`` and ``cap``) move only the kit's resistor and capacitor devices, which the macro does not use, so they are set to match the ends of ``wire_scale`` for completeness.
+
+Note that ``edeon_unit`` is not scaled. Its schematic wire loads stay at their nominal values at every corner, and once the drawn unit is extracted, its capacitance comes from the extraction and is not scaled by ``wire_scale`` either. The crossings therefore move the wire loads of the other 15 columns, the decoder and the core, but not those of column 15 and the replica column.
+
+Results
+-------
+
+Each bench ran once at each crossing corner, the mismatch benches ``offset`` and ``rsnm`` with no mismatch (``--samples 0``). A value marked *miss* is outside its bound, and *failed* means that the run failed or printed no such figure. Budgets are those of the architecture for the block, limits those of the specification, and own rows those of ``signoff/edeon.toml``; a budget given at ``ss_1v62_m40c`` is held at every crossing corner here.
+
+{source}
+
+"""
+
+
+def crossing_corners(config=CONFIG):
+    """The corners that the crossing configuration adds, in its order."""
+    corners = tomllib.loads((sim_runs.ROOT / config).read_text()).get("corner", [])
+    if not corners:
+        raise ValueError(f"{config} adds no corner")
+    return corners
+
+
+def corner_table(corners):
+    """The list-table of the crossing corners."""
+    processes = {"sf": "sf (fast N, slow P)", "fs": "fs (slow N, fast P)"}
+    lines = [".. list-table:: Crossing corners", "   :header-rows: 1", ""]
+    lines += ["   * - Corner", "     - Process", "     - vdd (V)", "     - Temperature (C)", "     - Passives", "     - ``wire_scale``"]
+    for corner in corners:
+        lines += [f"   * - ``{corner['name']}``", f"     - {processes.get(corner['process'], corner['process'])}",
+                  f"     - {corner['vdd']:g}", f"     - {corner['temp']:g}", f"     - {corner.get('cap', 'typical')}",
+                  f"     - {corner.get('params', {}).get('wire_scale', 1):g}"]
+    return "\n".join(lines)
+
+
+def plan(folder, corners):
+    """Every bench at every crossing corner, each in its own folder."""
+    runs = []
+    for bench in BENCHES:
+        options = ["-j", "1"]
+        if bench in ("offset", "rsnm"):
+            options += ["--samples", "0"]
+        for corner in corners:
+            runs.append(sim_runs.Run(bench, corner, folder / bench / corner, CONFIG, options))
+    return runs
+
+
+def run(arguments):
+    """Run every bench at every crossing corner."""
+    folder = sim_runs.ROOT / arguments.folder
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "source.json").write_text(json.dumps(sim_runs.source_state(), indent=1) + "\n")
+    runs = plan(folder, [corner["name"] for corner in crossing_corners()])
+    print(f"crossings: {len(runs)} runs, {arguments.jobs} at a time, into {arguments.folder}", flush=True)
+    statuses = sim_runs.run_batch(runs, arguments.jobs, "crossings")
+    failed = sum(1 for status in statuses if status != 0)
+    print(f"crossings: {len(runs) - failed} runs ended with status 0, {failed} did not")
+    return 0
+
+
+def judge(value, kind, bound, figures):
+    """Return the bound as a number and whether the value keeps it."""
+    if kind == "none":
+        return None, True
+    if isinstance(bound, str):
+        if bound not in figures:
+            return None, False
+        bound = figures[bound]
+    return bound, value <= bound if kind == "max" else value >= bound
+
+
+def format_value(value):
+    return f"{value:.4g}"
+
+
+def format_bound(kind, bound):
+    if kind == "none":
+        return "none"
+    sign = "at most" if kind == "max" else "at least"
+    return f"{sign} {bound}" if not isinstance(bound, str) else f"{sign} ``{bound}``"
+
+
+def collect(folder, corners):
+    """Read every run and judge each checked figure at each corner."""
+    outcomes = {}
+    for bench in BENCHES:
+        for corner in corners:
+            outcomes[bench, corner] = sim_runs.read_run(folder / bench / corner, bench, corner)
+            print(f"crossings: read {bench} at {corner}: {outcomes[bench, corner].failed or 'ran'}")
+    rows = []
+    for block, bench, figure, kind, bound, source in CHECKS:
+        cells = []
+        for corner in corners:
+            outcome = outcomes[bench, corner]
+            figures = outcome.figures
+            if outcome.failed or figure not in figures or not sim_runs.finite(figures[figure]):
+                cells.append(("failed", None))
+                continue
+            value = figures[figure]
+            _, kept = judge(value, kind, bound, figures)
+            cells.append(("ran" if kind == "none" else "pass" if kept else "miss", value))
+        rows.append({"block": block, "bench": bench, "figure": figure, "bound": format_bound(kind, bound),
+                     "source": source, "cells": cells})
+    return outcomes, rows
+
+
+def verdict(cells, corners):
+    """Pass, or the corners where the row missed or failed."""
+    words = []
+    for word in ("failed", "miss"):
+        places = [corner for corner, (state, _) in zip(corners, cells) if state == word]
+        if places:
+            words.append(f"{word} at " + ", ".join(f"``{place}``" for place in places))
+    if words:
+        return "; ".join(words)
+    return "ran, no bound" if all(state == "ran" for state, _ in cells) else "pass"
+
+
+def describe_source(source, folder):
+    """A sentence that names the runs and the tree that they ran on."""
+    text = f"This page is generated by ``scripts/crossings.py``. The figures come from the runs of ``make crossings`` in ``{folder}`` on commit ``{source['commit']}``"
+    if source["changes"]:
+        text += ", with local changes to " + ", ".join(f"``{name}``" for name in source["changes"])
+    return text + ", all on the schematic with estimated wire loads."
+
+
+def render(outcomes, rows, source, folder, corners):
+    """The text of doc/crossings.rst."""
+    names = [corner["name"] for corner in corners]
+    scales = [corner.get("params", {}).get("wire_scale", 1) for corner in corners]
+    head = HEAD.format(corners=corner_table(corners), low=f"{min(scales):g}", high=f"{max(scales):g}",
+                       source=describe_source(source, folder))
+    lines = [head.rstrip(), ""]
+    lines += [".. list-table:: Block figures at the crossing corners", "   :header-rows: 1", ""]
+    lines += ["   * - Block and figure", "     - Bound"]
+    lines += [f"     - ``{corner}``" for corner in names]
+    lines += ["     - Result"]
+    for row in rows:
+        lines.append(f"   * - ``{row['block']}``, ``{row['bench']}.{row['figure']}``")
+        lines.append(f"     - {row['bound']} ({row['source']})")
+        for state, value in row["cells"]:
+            if state == "failed":
+                lines.append("     - *failed*")
+            elif state == "miss":
+                lines.append(f"     - {format_value(value)} *miss*")
+            else:
+                lines.append(f"     - {format_value(value)}")
+        lines.append(f"     - {verdict(row['cells'], names)}")
+    failures = [outcome for outcome in outcomes.values() if outcome.failed]
+    lines += ["", "Failed runs", "-----------", ""]
+    if failures:
+        lines += ["The runs below failed or printed no figure, so every figure of theirs is marked *failed* above.", ""]
+        lines += [".. list-table:: Failed runs", "   :header-rows: 1", "", "   * - Bench", "     - Corner", "     - Reason"]
+        for outcome in failures:
+            reason = outcome.failed.replace("`", "'")
+            lines += [f"   * - ``{outcome.bench}``", f"     - ``{outcome.corner}``", f"     - {reason}"]
+    else:
+        lines.append("Every run ended with status 0 and printed its figures.")
+    return "\n".join(lines) + "\n"
+
+
+def table(arguments):
+    """Collect the figures of every run into the record."""
+    folder = sim_runs.ROOT / arguments.folder
+    try:
+        corners = crossing_corners(arguments.config)
+        source = json.loads((folder / "source.json").read_text())
+        outcomes, rows = collect(folder, [corner["name"] for corner in corners])
+    except (OSError, ValueError, KeyError, sim_runs.RunError) as error:
+        print(f"crossings: cannot collect the runs: {error}", file=sys.stderr)
+        return 1
+    arguments.output.write_text(render(outcomes, rows, source, arguments.folder, corners))
+    misses = sum(1 for row in rows for state, _ in row["cells"] if state == "miss")
+    failed = sum(1 for outcome in outcomes.values() if outcome.failed)
+    print(f"crossings: wrote {arguments.output}: {misses} figures missed, {failed} runs failed")
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("action", choices=["run", "table"])
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--output", type=Path, default=Path("doc/crossings.rst"))
+    arguments = parser.parse_args(argv)
+    return run(arguments) if arguments.action == "run" else table(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
