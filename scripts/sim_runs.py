@@ -9,6 +9,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+LISTED = re.compile(r"\w+=[^,]*(?:, \w+=[^,]*)*")
 SEED = re.compile(r"^\.option\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,6 +38,7 @@ class Outcome:
     failed: str = ""
     samples: list = field(default_factory=list)
     printed: str = ""
+    rows: list = field(default_factory=list)
 
     @property
     def figures(self):
@@ -102,10 +104,13 @@ def read_run(folder, bench, corner):
     status = int(status_text)
     outcome = Outcome(bench, corner)
 
-    # Take signoff's own line for the run
+    # Take signoff's own lines for the run and its rows
+    # A row that misses also ends signoff sim with status 1, but its runs printed figures.
     summary = re.search(rf"^{re.escape(bench)} {re.escape(corner)}(?: mismatch)?: (.*)$", printed, re.MULTILINE)
     outcome.printed = summary[1] if summary else ""
-    if status != 0 or not summary:
+    outcome.rows = re.findall(r"^row (.*)$", printed, re.MULTILINE)
+    only_rows = bool(summary) and bool(outcome.rows) and LISTED.fullmatch(summary[1]) is not None
+    if status != 0 and not only_rows or not summary:
         last = summary[1] if summary else (printed.strip().splitlines() or ["nothing printed"])[-1]
         outcome.failed = f"signoff sim ended with status {status}: {last}"
         return outcome
