@@ -12,6 +12,7 @@ import sim_runs
 
 CONFIG = "crossings/edeon_crossings.toml"
 FOLDER = Path("build/crossings")
+CAUSES = Path("crossings/causes.rst")
 
 # Benches, longest first, with samples left out
 BENCHES = ["pattern_short", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
@@ -43,14 +44,14 @@ HEAD = """\
 Crossing corners
 ================
 
-The ordinary corners of the sign-off pair slow devices with a low supply and fast devices with a high one. The crossing corners below take each block's shortest bench to the other combinations that the specification's ranges allow, and set the estimated wire loads against the transistors. They run outside CI, with ``make crossings``, from the configuration ``crossings/edeon_crossings.toml``, which includes ``signoff/edeon.toml`` and adds the corners.
+The five corners of the sign-off pair the slow process with a low supply and cold, the fast process with a high supply and heat, and the skewed processes with a low supply and heat. The crossing corners below take each block's shortest bench to the other combinations that the specification's ranges allow, and set the estimated wire loads against the transistors. They run outside CI, with ``make crossings``, from the configuration ``crossings/edeon_crossings.toml``, which includes ``signoff/edeon.toml`` and adds the corners.
 
 {corners}
 
 Wire loads
 ----------
 
-Every estimated wire capacitor of ``edeon_column``, ``edeon_decoder`` and ``edeon_core``, and the wire part of each stand-in load in the block benches, is written as its value times the parameter ``wire_scale``. Each deck sets ``wire_scale`` to 1, and a corner's ``params`` override it, since signoff places them after the deck.
+Every estimated wire capacitor of ``edeon_column``, ``edeon_decoder`` and ``edeon_core``, and the wire part of each stand-in load in the block benches, is written as its value times the parameter ``wire_scale``. Each deck that uses ``wire_scale`` sets it to 1, and a corner's ``params`` override it, since signoff places them after the deck. At the five corners of the sign-off every figure is therefore unchanged.
 
 The spread of ``wire_scale`` comes from the kit's OpenRCX extraction rules for sky130A, whose title is "Extraction Rules for OpenRCX", in their min, nom and max sets. Over the tables ``Metal n OVER m``, ``Metal n UNDER m`` and ``Metal n OVER m UNDER k`` of local interconnect, metal 1 and metal 2 (n = 1 to 3), the capacitance of a wire at each tabulated spacing, taken as twice its coupling to a neighbour plus its fringe, lies between 0.85 and 1.00 of nominal in the min set and between 0.94 and 1.23 of nominal in the max set. ``wire_scale`` therefore runs from {low} to {high}. The kit's passive corners (``res`` and ``cap``) move only the kit's resistor and capacitor devices, which the macro does not use, so they are set to match the ends of ``wire_scale`` for completeness.
 
@@ -210,6 +211,15 @@ def render(outcomes, rows, source, folder, corners):
             lines += [f"   * - ``{outcome.bench}``", f"     - ``{outcome.corner}``", f"     - {reason}"]
     else:
         lines.append("Every run ended with status 0 and printed its figures.")
+
+    # Append the causes, which are written by hand
+    lines += ["", "Causes", "------", ""]
+    causes = sim_runs.ROOT / CAUSES
+    if causes.is_file():
+        lines += [f"The causes below are kept by hand in ``{CAUSES}`` and were found from the runs named in each.", ""]
+        lines.append(causes.read_text().strip())
+    else:
+        lines.append("No cause has been recorded for these runs.")
     return "\n".join(lines) + "\n"
 
 
