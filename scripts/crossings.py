@@ -12,7 +12,7 @@ import sim_runs
 
 CONFIG = "crossings/edeon_crossings.toml"
 FOLDER = Path("build/crossings")
-CAUSES = Path("crossings/causes.rst")
+CAUSES = Path("doc/causes/crossings.rst")
 
 # Benches, longest first, with samples left out
 BENCHES = ["pattern_short", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]

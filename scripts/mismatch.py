@@ -13,6 +13,7 @@ import sim_runs
 
 CONFIG = "signoff/edeon.toml"
 FOLDER = Path("build/mismatch")
+CAUSES = Path("doc/causes/mismatch.rst")
 SEARCH_SAMPLES = 30
 FINAL_SAMPLES = 300
 FINAL_SEED = 1
@@ -201,6 +202,12 @@ def render(found, chosen, finals, source, folder, corners):
     if failures:
         lines += ["", "These short runs failed, so they took no part in the choice of corner:", ""]
         lines += [f"- ``{bench}`` at ``{corner}``: {reason}" for bench, corner, reason in failures]
+
+    # Append the causes, which are written by hand
+    causes = sim_runs.ROOT / CAUSES
+    if causes.is_file():
+        lines += ["", "Causes", "------", "", f"The causes below are kept by hand in ``{CAUSES}`` and were found from the runs named in each.", ""]
+        lines.append(causes.read_text().strip())
     return "\n".join(lines) + "\n"
 
 

@@ -112,7 +112,7 @@ def read_run(folder, bench, corner):
     only_rows = bool(summary) and bool(outcome.rows) and LISTED.fullmatch(summary[1]) is not None
     if status != 0 and not only_rows or not summary:
         last = summary[1] if summary else (printed.strip().splitlines() or ["nothing printed"])[-1]
-        outcome.failed = f"signoff sim ended with status {status}: {last}"
+        outcome.failed = "; ".join([f"signoff sim ended with status {status}: {last}", *outcome.rows])
         return outcome
 
     # Read the figures of each sample from its logs
