@@ -9,12 +9,12 @@
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* column stand-in: 16 fF for 16 access drains, 5 fF of wire, and a precharge, held off here
+* column stand-in: 16 fF for 16 access drains, 4.3 fF of wire, and a precharge, held off here
 .subckt column_standin bl blb pre_b vdd vss
 Cbl bl vss 16f
 Cblb blb vss 16f
-Cwire_bl bl vss {5f*wire_scale}
-Cwire_blb blb vss {5f*wire_scale}
+Cwire_bl bl vss {4.3f*wire_scale}
+Cwire_blb blb vss {4.3f*wire_scale}
 Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xequalise bl pre_b blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -38,7 +38,7 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
 * sae load of the 15 other amplifiers, about 7 fF each, and its wire across the row
 Csae sae vss 103f
-Cwire_sae sae vss {7f*wire_scale}
+Cwire_sae sae vss {8.8f*wire_scale}
 
 * device under test
 Xio bl blb low low sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io
@@ -49,8 +49,10 @@ Cdout dout vss 10f
 * the end. offset_mv is the split at which the amplifier turns over, so a positive
 * offset means bl must sit above blb before sense_one_b falls. The output latch
 * holds 0, and flipping it during the decision adds about +3.6 mV. A step at which
-* neither output has fallen below vdd/2 stops the search and prints no offset_mv,
-* so the run has no figure and fails. Each run's plot is destroyed before the
+* neither output has fallen below vdd/2 means the split sits on the turning point
+* within the latch's metastable window. Once the bracket is 2 mV wide or less, the
+* search ends there and takes that split; earlier, it stops and prints no
+* offset_mv, so the run has no figure and fails. Each run's plot is destroyed before the
 * search vectors are updated, since a vector made while the run's plot is current
 * would shadow them.
 .control
@@ -83,10 +85,17 @@ while search_step < 10
   end
   destroy all
 
-  * stop at a step with no decision
+  * end at a late step with no decision, fail at an early one
   if $decided = 0
-    set search_failed = 1
-    echo offset search: no decision at step $&search_step
+    let bracket = search_high - search_low
+    if bracket > 0.002
+      set search_failed = 1
+      echo offset search: no decision at step $&search_step
+      break
+    end
+    let search_low = search_split
+    let search_high = search_split
+    echo offset search: balanced at step $&search_step split $&search_split V
     break
   end
 

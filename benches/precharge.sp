@@ -40,8 +40,8 @@ Xrow13 row_bl13 row_blb13 pre_b vdd vss edeon_precharge
 Xrow14 row_bl14 row_blb14 pre_b vdd vss edeon_precharge
 Xrow15 row_bl15 row_blb15 pre_b vdd vss edeon_precharge
 Xrow16 row_bl16 row_blb16 pre_b vdd vss edeon_precharge
-* estimated wire load, a row of 17 cells of 4.5 um at 0.1 fF/um
-Cwire_pre pre_b vss {8f*wire_scale}
+* estimated wire load, a row of 17 drawn cells of 5.53 um at 0.1 fF/um
+Cwire_pre pre_b vss {9.4f*wire_scale}
 
 .tran 5p 6n
 

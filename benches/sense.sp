@@ -9,12 +9,12 @@
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* column stand-in: 16 fF for 16 access drains, 5 fF of wire, and a precharge, held off here
+* column stand-in: 16 fF for 16 access drains, 4.3 fF of wire, and a precharge, held off here
 .subckt column_standin bl blb pre_b vdd vss
 Cbl bl vss 16f
 Cblb blb vss 16f
-Cwire_bl bl vss {5f*wire_scale}
-Cwire_blb blb vss {5f*wire_scale}
+Cwire_bl bl vss {4.3f*wire_scale}
+Cwire_blb blb vss {4.3f*wire_scale}
 Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xequalise bl pre_b blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -40,7 +40,7 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
 * sae load of the 14 other amplifiers, about 7 fF each, and its wire across the row
 Csae sae vss 103f
-Cwire_sae sae vss {7f*wire_scale}
+Cwire_sae sae vss {8.8f*wire_scale}
 
 * bit reading one (bl above blb)
 Xio_one bl_one blb_one low low sae rst_n dout_one sense_one_b_one sense_zero_b_one vdd vss edeon_io

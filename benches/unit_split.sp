@@ -19,11 +19,11 @@ Xrwl_buf wl_in vss vss vdd vdd rwl sky130_fd_sc_hd__buf_4
 Xunit bl blb rbl wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl pre_b vdd vss edeon_unit
 
 * stand-in for the rest of a row: 15 data cells of two access gates each,
-* and the row wire of 17 cells of 4.5 um at 0.1 fF/um
+* and the row wire of 17 drawn cells of 5.53 um at 0.1 fF/um
 Crow_wl0 wl0 vss 20.3f
 Crow_rwl rwl vss 20.3f
-Cwire_wl0 wl0 vss {7.7f*wire_scale}
-Cwire_rwl rwl vss {7.7f*wire_scale}
+Cwire_wl0 wl0 vss {9.4f*wire_scale}
+Cwire_rwl rwl vss {9.4f*wire_scale}
 
 * stand-in for the io: sense amplifier inputs and write driver drains
 Cio_bl bl vss 10f

@@ -7,12 +7,12 @@ Vvss vss 0 0
 * Wire load scale, 1 unless the corner sets it
 .param wire_scale=1
 
-* column stand-in: 25 fF for 16 access drains and the sense amplifier input, 5 fF of wire, and a precharge
+* column stand-in: 25 fF for 16 access drains and the sense amplifier input, 4.3 fF of wire, and a precharge
 .subckt column_standin bl blb pre_b vdd vss
 Cbl bl vss 25f
 Cblb blb vss 25f
-Cwire_bl bl vss {5f*wire_scale}
-Cwire_blb blb vss {5f*wire_scale}
+Cwire_bl bl vss {4.3f*wire_scale}
+Cwire_blb blb vss {4.3f*wire_scale}
 Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xequalise bl pre_b blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

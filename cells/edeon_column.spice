@@ -22,9 +22,9 @@ Xdata15 bl blb wl15 vdd vss edeon_bitcell
 * precharge
 Xprecharge bl blb pre_b vdd vss edeon_precharge
 
-* estimated wire load, 16 cells of 2.9 um and the precharge, 50 um at 0.1 fF/um
+* estimated wire load, the 4.3 fF extracted on each bitline of the drawn unit
 * The deck defines wire_scale, 1 except at the wire-load crossings.
-Cwire_bl bl vss {5f*wire_scale}
-Cwire_blb blb vss {5f*wire_scale}
+Cwire_bl bl vss {4.3f*wire_scale}
+Cwire_blb blb vss {4.3f*wire_scale}
 
 .ends edeon_column

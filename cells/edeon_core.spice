@@ -47,11 +47,11 @@ xio15 bl15 blb15 din_q15 we_en sae rst_n dout15 sense_one_b15 sense_zero_b15 vdd
 xtimer acc_q we_q rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae we_en pre_b done vdd vss edeon_timer
 
 * Estimated wire loads
-* Assume 4.5 um a column and 2.9 um a row at 0.1 fF/um.
+* Assume 5.53 um a column, as drawn, and 2.9 um a decoder row at 0.1 fF/um.
 * The deck defines wire_scale, 1 except at the wire-load crossings.
-cpre_b pre_b vss {8f*wire_scale} $ across 17 columns
-csae sae vss {7f*wire_scale} $ across 16 amplifiers
-cwe_en we_en vss {7f*wire_scale} $ across 16 write drivers
+cpre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
+csae sae vss {8.8f*wire_scale} $ across 16 amplifiers
+cwe_en we_en vss {8.8f*wire_scale} $ across 16 write drivers
 cwl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
 cdone done vss {3f*wire_scale} $ to the access register
 .ends edeon_core

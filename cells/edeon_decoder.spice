@@ -7,6 +7,7 @@ Xpredecoder_low addr_q0 addr_q1 pa0 pa1 pa2 pa3 vdd vss edeon_predecoder
 Xpredecoder_high addr_q2 addr_q3 pb0 pb1 pb2 pb3 vdd vss edeon_predecoder
 
 * Estimated wire load, predecoded lines down 16 rows of 2.9 um
+* The drivers, not the 1.55 um cell rows, set the decoder's pitch.
 * The deck defines wire_scale, 1 except at the wire-load crossings.
 Cpa0 pa0 vss {4.6f*wire_scale}
 Cpa1 pa1 vss {4.6f*wire_scale}
@@ -38,23 +39,23 @@ Xdriver15 pa3 pb3 wl_en wl15 vdd vss edeon_wordline_driver
 * Replica wordline driver, always selected
 Xdriver_replica vdd vdd wl_en rwl vdd vss edeon_wordline_driver
 
-* Estimated wire load, a full row of 17 cells of 4.5 um at 0.1 fF/um
-Cwl0 wl0 vss {7.7f*wire_scale}
-Cwl1 wl1 vss {7.7f*wire_scale}
-Cwl2 wl2 vss {7.7f*wire_scale}
-Cwl3 wl3 vss {7.7f*wire_scale}
-Cwl4 wl4 vss {7.7f*wire_scale}
-Cwl5 wl5 vss {7.7f*wire_scale}
-Cwl6 wl6 vss {7.7f*wire_scale}
-Cwl7 wl7 vss {7.7f*wire_scale}
-Cwl8 wl8 vss {7.7f*wire_scale}
-Cwl9 wl9 vss {7.7f*wire_scale}
-Cwl10 wl10 vss {7.7f*wire_scale}
-Cwl11 wl11 vss {7.7f*wire_scale}
-Cwl12 wl12 vss {7.7f*wire_scale}
-Cwl13 wl13 vss {7.7f*wire_scale}
-Cwl14 wl14 vss {7.7f*wire_scale}
-Cwl15 wl15 vss {7.7f*wire_scale}
-Crwl rwl vss {7.7f*wire_scale}
+* Estimated wire load, a full row of 17 drawn cells of 5.53 um at 0.1 fF/um
+Cwl0 wl0 vss {9.4f*wire_scale}
+Cwl1 wl1 vss {9.4f*wire_scale}
+Cwl2 wl2 vss {9.4f*wire_scale}
+Cwl3 wl3 vss {9.4f*wire_scale}
+Cwl4 wl4 vss {9.4f*wire_scale}
+Cwl5 wl5 vss {9.4f*wire_scale}
+Cwl6 wl6 vss {9.4f*wire_scale}
+Cwl7 wl7 vss {9.4f*wire_scale}
+Cwl8 wl8 vss {9.4f*wire_scale}
+Cwl9 wl9 vss {9.4f*wire_scale}
+Cwl10 wl10 vss {9.4f*wire_scale}
+Cwl11 wl11 vss {9.4f*wire_scale}
+Cwl12 wl12 vss {9.4f*wire_scale}
+Cwl13 wl13 vss {9.4f*wire_scale}
+Cwl14 wl14 vss {9.4f*wire_scale}
+Cwl15 wl15 vss {9.4f*wire_scale}
+Crwl rwl vss {9.4f*wire_scale}
 
 .ends edeon_decoder

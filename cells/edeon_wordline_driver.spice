@@ -11,6 +11,6 @@ Xselect_pc select_b wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 
 
 * Wordline driver
 Xdriver_n wl select_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fall within 50 ps at tt, ends the pulse and the bitline swing
-Xdriver_p wl select_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ rise under 150 ps into 17 cells at ss and -40 C
+Xdriver_p wl select_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ rise under 150 ps into 17 cells of 5.53 um at sf and -40 C
 
 .ends edeon_wordline_driver

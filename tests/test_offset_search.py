@@ -56,3 +56,22 @@ def test_missing_deck_fails(tmp_path):
     assert "offset_absent.sp" in result.stdout + result.stderr
     assert "offset_mv" not in result.stdout
     assert log == ""
+
+
+def test_late_balance_ends_search(tmp_path):
+    print("searching a stand-in that balances within 0.5 mV of +22.4 mV")
+    result, log = run_search(tmp_path, "standin=balanced")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset search: balanced at step 7" in log
+    found = [float(value) for value in FIGURE.findall(log)]
+    print(f"offset_mv = {found}")
+    assert len(found) == 1
+    assert found[0] == pytest.approx(22.4, abs=0.5)
+
+
+def test_early_balance_fails(tmp_path):
+    print("searching a stand-in whose balance window meets the search at a 3.1 mV bracket")
+    result, log = run_search(tmp_path, "standin=balanced_early")
+    assert "offset search: no decision at step 6" in log
+    assert FIGURE.search(log) is None
+    assert result.returncode != 0

@@ -1,0 +1,20 @@
+* Offset stand-in turning at +22.4 mV, undecided within 0.5 mV of it
+.subckt edeon_sense_amp bl blb sae sense_one_b sense_zero_b vdd vss
+
+* decision, 1 once bl - blb passes the offset
+Bdecision decision vss v = 0.5 + 0.5 * tanh(2.4e3 * (v(bl) - v(blb) - (0.0224)))
+
+* sae gate, 0 while sae is low
+Bgate gate vss v = 0.5 + 0.5 * tanh(20 * (v(sae) / v(vdd) - 0.5))
+
+* outputs held at vdd until sae rises
+* The eighth power keeps both outputs above vdd/2 until the decision passes 0.917,
+* 0.5 mV from the turning point.
+Bone one_drive vss v = v(vdd) * (1 - v(gate) * pwr(v(decision), 8))
+Bzero zero_drive vss v = v(vdd) * (1 - v(gate) * pwr(1 - v(decision), 8))
+Rone one_drive sense_one_b 1k
+Rzero zero_drive sense_zero_b 1k
+Cone sense_one_b vss 5f
+Czero sense_zero_b vss 5f
+
+.ends edeon_sense_amp
