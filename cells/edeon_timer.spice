@@ -18,6 +18,14 @@ Xlresm tripped tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 a
 Xlresp1 lres_mid release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
 Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
 
+* Replica bitline keeper
+* Hold rbl at ground from the trip until the precharge starts. Without it rbl
+* floats there, and the falling rwl pulls it about 0.13 V below ground through
+* the access devices of the replica cells. The gate is done, which is trip or
+* the latch, and keeps the load off trip.
+Xkeep_done rbl done keep_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ off until the trip, only its drain loads rbl
+Xkeep_pre keep_mid pre_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ lets go as pre_b falls, so it never fights the precharge
+
 * Latch release
 * release = !((acc_q | trip) & rst_n): the access has ended and rbl is restored, or reset
 Xreln1 release acc_q rel_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, off the fast path
@@ -72,8 +80,8 @@ Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=
 Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 amplifier tails, about 80 fF, and wire
 
 * Done, to the access register
-Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate and wire
-Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one register reset gate and wire
+Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate, the rbl keeper and wire
+Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the nfet
 
 * Precharge release conditions
 Xwebn we_b we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
