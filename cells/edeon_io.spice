@@ -3,6 +3,6 @@
 
 Xwrite bl blb din we_en vdd vss edeon_write_driver
 Xsense bl blb sae sense_one_b sense_zero_b vdd vss edeon_sense_amp
-Xoutput sense_one_b sense_zero_b rst_n dout vdd vss edeon_dout
+Xoutput sense_one_b sense_zero_b sae rst_n dout vdd vss edeon_dout
 
 .ends edeon_io

@@ -22,7 +22,8 @@ Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0
 * Hold rbl at ground from the trip until the precharge starts. Without it rbl
 * floats there, and the falling rwl pulls it about 0.13 V below ground through
 * the access devices of the replica cells. The gate is done, which is trip or
-* the latch, and keeps the load off trip.
+* the latch, since reset releases the latch while rbl is still low, and it
+* keeps the load off trip.
 Xkeep_done rbl done keep_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ off until the trip, only its drain loads rbl
 Xkeep_pre keep_mid pre_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ lets go as pre_b falls, so it never fights the precharge
 
@@ -36,9 +37,12 @@ Xrelp2 release trip rel_pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 Xrelp3 release rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset pulls release high
 
 * Wordline enable chain
-* Two inverters, a NAND2 and the NOR2 make four gates from acc_q, one more than the predecoder.
-Xacc1n acc_b acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds delay only
-Xacc1p acc_b acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds delay only
+* Two NAND2, an inverter and the NOR2 make four gates from acc_q, one more than the predecoder.
+* acc_b = nand(acc_q, rst_n), so reset drops wl_en without waiting for the register
+Xacc1n1 acc_b acc_q acc1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ series pair, twice minimum to match one minimum nfet
+Xacc1n2 acc1_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ series pair
+Xacc1p1 acc_b acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds delay only
+Xacc1p2 acc_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends the wordline on reset
 Xacc2n acc_delayed acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives one NAND2 input
 Xacc2p acc_delayed acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one NAND2 input
 * hold_b = nand(acc_delayed, tripped_b)
@@ -74,19 +78,40 @@ Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd
 Xsaebn1 sae_b trip sae_mid vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair into the driver gate
 Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases sae, off the fast path
-Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sae low on writes
+Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sae low on writes, drops it fast on reset
 * driver for 16 amplifier tails
 Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifier tails, about 80 fF, and wire
 Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 amplifier tails, about 80 fF, and wire
 
 * Done, to the access register
-Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate, the rbl keeper and wire
+Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate, the abort latch, the rbl keeper and wire
 Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the nfet
 
+* Abort latch
+* abort = reset or (done and abort): set by reset and held until rbl is restored,
+* so that sae cannot fire again on a half-precharged column once reset ends.
+* done stands for trip here, since reset has released the trip latch.
+Xresetn reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xresetp reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+Xabortn1 abort_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets the latch
+Xabortn2 abort_b done abort_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xabortn3 abort_mid abort vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds
+Xabortp1 abort_pmid reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with the two below
+Xabortp2 abort_b done abort_pmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, releases the latch
+Xabortp3 abort_b abort abort_pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds abort_b high between resets
+Xabortin abort abort_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the we_b NOR2
+Xabortip abort abort_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the we_b NOR2
+
+* Read enable
+* we_b = nor(we_q, abort): an abort drops sae, and lets the precharge start once
+* rwl is down without waiting for an amplifier, as on a write.
+Xwebn1 we_b we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xwebn2 we_b abort vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drops sae on reset, into 4 um of gate
+Xwebp1 web_mid abort vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, static during an access
+Xwebp2 we_b we_q web_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+
 * Precharge release conditions
-Xwebn we_b we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xwebp we_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-* settled = nand(we_b, sense_one_b, sense_zero_b): a write, or one amplifier output down
+* settled = nand(we_b, sense_one_b, sense_zero_b): a write or an abort, or one amplifier output down
 Xsetn1 settled we_b set_mid1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
 Xsetn2 set_mid1 sense_one_b set_mid2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
 Xsetn3 set_mid2 sense_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
