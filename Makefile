@@ -5,7 +5,7 @@ CONFIG ?= signoff/edeon.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= pattern
 CORNER ?= tt_1v80_27c
-DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp
+DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp
 
 .PHONY: all front benches update test signoff check sim names clean
 
@@ -31,6 +31,9 @@ build/benches/pattern_short.sp: scripts/make_benches.py scripts/pattern_plan.py
 
 build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py
 	$(PYTHON) scripts/make_benches.py standby --output $@
+
+build/benches/reset_read.sp: scripts/make_benches.py scripts/pattern_plan.py
+	$(PYTHON) scripts/make_benches.py reset_read --output $@
 
 # Copy built views over the committed ones, after a change to their sources
 update: all

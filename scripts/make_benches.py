@@ -166,14 +166,139 @@ def standby_deck():
     return lines
 
 
+# Reset during a read
+# Each case aborts a read of RESET_WORD with a reset pulse, given in ns after the
+# clock edge. The case of 0.8 to 3.0 ns once left dout set at ss_1v62_m40c.
+RESET_WORD = 3
+RESET_WORD_DATA = 0xFFFF
+RESET_NEIGHBOUR = 0
+RESET_NEIGHBOUR_DATA = 0x0000
+RESET_CASES = [(0.8, 3.0), (1.4, 2.0), (0.2, 1.0)]
+RESET_FIRST_EDGE_NS = 10.0
+RESET_RELEASE_NS = 3.0
+RESET_SETTLE_NS = 0.5
+
+
+def reset_read_sequence():
+    """Reads, each with the reset pulse that aborts it or None, and the word a finished read returns."""
+    word, neighbour = (RESET_WORD, RESET_WORD_DATA), (RESET_NEIGHBOUR, RESET_NEIGHBOUR_DATA)
+    sequence = [(word, None)]
+    for number, pulse in enumerate(RESET_CASES):
+        sequence.append((word, pulse))
+        sequence.append((word if number % 2 == 0 else neighbour, None))
+    sequence.append((neighbour, None))
+    return sequence
+
+
+def reset_read_state():
+    """Power-up state: the aborted word and its neighbour hold their data, every other cell 0.
+
+    Word 0 is the neighbour because reset clears the address register to 0, so a
+    wordline left open by the abort moves there. Its data is the inverse of the
+    aborted word's, so bitlines left low by the abort would flip its cells.
+    """
+    data = {RESET_WORD: RESET_WORD_DATA, RESET_NEIGHBOUR: RESET_NEIGHBOUR_DATA}
+    lines = []
+    for index, node in enumerate(plan.cell_nodes()):
+        column, word = divmod(index, plan.WORDS)
+        if data.get(word, 0) >> column & 1:
+            node = node[:-1] + "qb"
+        lines.append(f".ic v({node})=0")
+    return lines
+
+
+def reset_read_deck():
+    sequence = reset_read_sequence()
+    edge = [RESET_FIRST_EDGE_NS + plan.PERIOD_NS * index for index in range(len(sequence))]
+    stop_ns = edge[-1] + plan.SAMPLE_AFTER_NS + 0.5
+    lines = header("Edeon reset during a read", "reset_read")
+    macro = macro_lines()
+    lines += macro[:macro.index("* Power-up state")]
+    lines += ["* Power-up state", "* Start the two words of the test with their data and every other cell at 0."]
+    lines += reset_read_state()
+
+    # Clock, reset and inputs
+    reset = [(0, 0), (RESET_RELEASE_NS, 1)]
+    signals = {"ce": [(0, 0)]}
+    signals.update({f"addr{bit}": [(0, 0)] for bit in range(4)})
+    for index, ((address, _), pulse) in enumerate(sequence):
+        change = edge[index] - plan.PERIOD_NS / 2
+        signals["ce"].append((change, 1))
+        for bit in range(4):
+            signals[f"addr{bit}"].append((change, (address >> bit) & 1))
+        if pulse:
+            reset += [(edge[index] + pulse[0], 0), (edge[index] + pulse[1], 1)]
+    signals["ce"].append((edge[-1] + plan.PERIOD_NS / 2, 0))
+    lines += [
+        "",
+        "* Clock at 100 MHz through a kit clock buffer",
+        f"vclk_source clk_source 0 pulse(0 {{vdd}} {RESET_FIRST_EDGE_NS - EDGE_PS / 2000:.3f}n "
+        f"{EDGE_PS}p {EDGE_PS}p {plan.PERIOD_NS / 2 - EDGE_PS / 1000:.3f}n {plan.PERIOD_NS}n)",
+        "xclock_buffer clk_source 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_4",
+        "",
+        "* Reads, and the reset pulses that abort some of them",
+    ]
+    lines += buffered("rst_n", reset)
+    for name, changes in signals.items():
+        lines += buffered(name, changes)
+    for name in ["we"] + [f"din{bit}" for bit in range(plan.BITS)]:
+        lines += buffered(name, [(0, 0)])
+
+    # Count set outputs after each reset, up to the next edge, and wrong bits of finished reads
+    lines += [
+        "",
+        "* Analysis",
+        ".save v(clk) v(rst_n) " + " ".join(f"v(dout{bit})" for bit in range(plan.BITS)),
+        f".tran 0.1n {stop_ns:.1f}n",
+        "",
+        "* Figures",
+        f"* An output above vdd/2 at any time from {RESET_SETTLE_NS} ns after the end of a reset pulse",
+        "* at its source (the kit buffer and the output's clear) to the next edge is an",
+        "* error, as is a wrong bit 9 ns after the edge of a finished read.",
+    ]
+    set_terms, wrong_terms = [], []
+    for index, ((_, data), pulse) in enumerate(sequence):
+        if pulse:
+            start, stop = edge[index] + pulse[1] + RESET_SETTLE_NS, edge[index + 1]
+            for bit in range(plan.BITS):
+                name = f"aborted{index}_dout{bit}"
+                lines.append(f".meas tran {name} max v(dout{bit}) from={start:.3f}n to={stop:.3f}n")
+                set_terms.append(f"({name} > vdd/2 ? 1 : 0)")
+        elif index:
+            instant = edge[index] + plan.SAMPLE_AFTER_NS
+            for bit in range(plan.BITS):
+                name = f"read{index}_dout{bit}"
+                lines.append(f".meas tran {name} find v(dout{bit}) at={instant:.3f}n")
+                compare = "<" if data >> bit & 1 else ">"
+                wrong_terms.append(f"({name} {compare} vdd/2 ? 1 : 0)")
+    lines += sum_lines("set_bits", set_terms)
+    lines += sum_lines("wrong_bits", wrong_terms)
+    lines += [
+        ".meas tran errors param='set_bits + wrong_bits'",
+        ".end",
+    ]
+    return lines
+
+
+def sum_lines(name, terms, per_line=16):
+    """.meas lines that add up terms, through a partial sum for each group of per_line."""
+    lines, parts = [], []
+    for start in range(0, len(terms), per_line):
+        parts.append(f"{name}_part{len(parts)}")
+        lines.append(f".meas tran {parts[-1]} param='" + " + ".join(terms[start:start + per_line]) + "'")
+    lines.append(f".meas tran {name} param='" + " + ".join(parts) + "'")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["pattern", "standby"])
+    parser.add_argument("bench", choices=["pattern", "standby", "reset_read"])
     parser.add_argument("--sequence", default="full", choices=sorted(plan.SEQUENCES))
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args()
 
-    lines = pattern_deck(args.sequence) if args.bench == "pattern" else standby_deck()
+    decks = {"pattern": lambda: pattern_deck(args.sequence), "standby": standby_deck, "reset_read": reset_read_deck}
+    lines = decks[args.bench]()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(lines) + "\n")
     print(f"make_benches: wrote {args.output} ({len(lines)} lines)")
