@@ -2,14 +2,19 @@
 
 .include $ROOT/cells/edeon_io.spice
 
+* Estimated wire loads scale with wire_scale, 1 except at the wire-load crossings.
+.param wire_scale=1
+
 * supplies
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* column stand-in: 21 fF for 16 access drains and wire
+* column stand-in: 16 fF for 16 access drains and 4.3 fF of wire
 .subckt column_load bl blb vss
-Cbl bl vss 21f
-Cblb blb vss 21f
+Cbl bl vss 16f
+Cblb blb vss 16f
+Cwire_bl bl vss {4.3f*wire_scale}
+Cwire_blb blb vss {4.3f*wire_scale}
 .ends column_load
 
 * bitline levels
@@ -44,11 +49,13 @@ Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * timer and its loads
 Xtimer acc_q low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae we_en pre_b done vdd vss edeon_timer
-Cwl_en wl_en vss 85f $ 17 NAND3 inputs and wire
-Cwe_en we_en vss 117f $ 16 write drivers and wire
-Csae sae vss 7f $ wire across 16 amplifiers
-Cpre_b pre_b vss 8f $ wire across 17 columns
-Cdone done vss 3f $ wire to the register
+Cwl_en wl_en vss 80f $ 17 NAND3 inputs
+Cwire_wl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
+Cwe_en we_en vss 110f $ 16 write drivers
+Cwire_we_en we_en vss {8.8f*wire_scale} $ across 16 write drivers
+Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
+Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
+Cwire_done done vss {3f*wire_scale} $ to the register
 Xprecharge_replica rbl_dummy rblb_dummy pre_b vdd vss edeon_precharge
 Crbl_dummy rbl_dummy vss 25f
 Crblb_dummy rblb_dummy vss 25f

@@ -76,8 +76,10 @@ def test_pattern_nodes_exist(sequence):
     assert spice_nodes.missing_nodes(deck, netlists()) == []
 
 
-def test_standby_nodes_exist():
-    deck = "\n".join(make_benches.standby_deck())
+@pytest.mark.parametrize("writer", [make_benches.standby_deck, make_benches.reset_read_deck])
+def test_other_macro_nodes_exist(writer):
+    deck = "\n".join(writer())
+    print(f"checking {len(spice_nodes.probed_nodes(deck))} nodes of {writer.__name__}")
     assert spice_nodes.missing_nodes(deck, netlists()) == []
 
 
