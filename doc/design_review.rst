@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit work added findings 14 and 18, and a review of the first macro as built added cases 19 to 22. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,35 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - 13
      - No bench measured how soon the written cell flips within the wordline pulse, so a nominal cell that flips at 95% of the pulse passes while a weaker cell in the array loses the write.
      - medium
-     - The ``pattern`` bench prints the flip time of the written column 15 cell as a share of its wordline pulse. It runs on the schematic with estimated wire loads; the run on the extracted column comes with the drawn unit, which is on the pending list as ``edeon_unit_layout``.
+     - The ``pattern`` bench prints the flip time of the written column 15 cell as a share of its wordline pulse. Column 15 is the drawn unit, simulated as extracted.
      - own row ``write_flip`` (``pattern.flip_ratio`` at most 0.5) at every corner
+   * - 14
+     - With the unit extracted, the ``pattern`` deck set ``.ic`` on and saved ``xdut.xcore.xunit.xdata0.q``, but the extracted unit is one flat subcircuit whose node is ``xdata0_q``. signoff renames such nodes only where the deck itself instantiates the drawn cell, so every ``pattern`` row would fail.
+     - high
+     - ``scripts/pattern_plan.py`` names the unit's inner nodes as they are in the extracted netlist (``xunit.xdata0_q``).
+     - ``tests/test_deck_nodes.py`` resolves every node that the ``pattern``, ``pattern_short``, ``standby`` and ``reset_read`` decks save or initialise through the schematics and ``build/extracted/edeon_unit.spice``, and refuses the schematic name; ``pattern_short`` and ``pattern`` run on the extracted unit
+   * - 18
+     - The crossing "passives against transistors" moved only the kit's own resistor and capacitor models, which Edeon does not use, so it repeated the plain corner.
+     - medium
+     - Every estimated wire load is its value times ``wire_scale``, 1 at the sign-off corners and 0.84 or 1.23 at the wire-load crossings, the ends of the kit's interconnect capacitance spread. The extracted unit's capacitance is not scaled.
+     - ``make crossings`` (``doc/crossings.rst``), corners ``ss_1v62_m40c_wire_low`` and ``ff_1v98_125c_wire_high``
+   * - 19
+     - The replica bitline ``rbl`` was pulled to about -0.13 V when ``rwl`` fell and floated there for about 0.5 ns, since nothing drives it between the fall of ``rwl`` and the precharge, which forward-biased the replica access junctions.
+     - low
+     - A keeper of two series NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, holds ``rbl`` at ground from the trip until ``pre_b`` falls. A dip to about -0.09 V for some 40 ps before ``rwl`` falls remains (see the design notes).
+     - ``pattern_short`` at ``tt_1v80_27c``, recorded in the design notes
+   * - 20
+     - ``pre_b`` falls once amplifier 0 alone has resolved, so an amplifier slowed by its offset could lose its decision to the precharge.
+     - medium
+     - No change to the circuit. A block bench drives the real timer with 16 ``edeon_io`` and 17 precharge blocks, with amplifier 0 given the smallest split plus a 3 sigma offset and the others the split minus it.
+     - own row ``sense_before_precharge`` (``sense_race.margin_ps`` at least 0) at every corner
+   * - 21
+     - At ``ss_1v62_m40c`` a reset from 0.8 to 3 ns after the clock edge of a read left ``dout`` holding the aborted read once ``rst_n`` rose, because ``sae`` fired during the reset and the low amplifier output came back only after ``rst_n`` had risen.
+     - high
+     - ``edeon_timer`` takes ``sae`` down at once on reset through an abort latch, and ``edeon_dout`` takes the sense outputs only once ``sae`` has risen after a reset.
+     - own row ``reset_read`` (``reset_read.errors`` at most 0) at every corner, three reset timings and re-reads of the aborted word and of word 0
+   * - 22
+     - At the crossing ``ff_1v98_m40c`` the operating point left the precharge off with ``rbl`` low and ``sae`` high, and reset could not clear that state, so the timer held itself and the first write did not happen.
+     - high
+     - The abort latch of case 21 ends the access on reset, so the precharge restores ``rbl`` once ``rwl`` is down.
+     - ``make crossings``, ``pattern_short`` at ``ff_1v98_m40c`` (``doc/crossings.rst``)
