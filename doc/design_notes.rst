@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure that was met, its cause and its fix. Figures are from the bench named in the note, on the schematic.
+Each note records a design failure that was met, its cause and its fix. Figures are from the bench named in the note, on the schematic, or with column 15 extracted where the note says so.
 
 Bitcell and array
 -----------------
@@ -33,6 +33,24 @@ Read energy over the limit
 
    The figures of the attempts are from ``pattern_short`` at ``tt_1v80_27c``, whose one measured read moves all 16 outputs as every read of ``pattern`` does. With the first two attempts kept, ``pattern`` at ``tt_1v80_27c`` gave 4.74 pJ, and the row stays open. The amplifiers alone take about 1.3 pJ, against 0.5 pJ budgeted with ``sae``, since the 1 um2 input pair that the offset needs also kicks both bitlines down by about 150 mV when ``sae`` fires. Meeting the limit needs a shorter wordline pulse than three gates after the trip allow, and a cheaper amplifier at the same offset.
 
+Replica bitline below ground
+   In ``pattern`` at ``tt_1v80_27c`` the replica bitline ``rbl`` discharged to ground on every access, went to about -0.13 V when ``rwl`` fell, and floated there for about 0.5 ns (read 48). Nothing drives ``rbl`` between the fall of ``rwl`` and the fall of ``pre_b``, since the replica access devices are then off and the precharge waits for an amplifier. The charge that the falling ``rwl`` couples through the four replica access devices therefore stays on ``rbl``, and the n+ drains of the 16 replica cells are forward-biased by that voltage. A keeper of two series 1 um NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, now holds ``rbl`` at ground from the trip until ``pre_b`` falls, and lets go before the precharge turns on. In ``pattern_short`` at ``tt_1v80_27c`` the time that ``rbl`` spent below -50 mV over the six accesses fell from 3.1 to 0.26 ns, and from the fall of ``rwl`` to the precharge ``rbl`` stays within 10 mV of ground. A dip to about -0.09 V for some 40 ps at the end of each discharge, before ``rwl`` falls, was there before the change (-0.10 V) and remains. A 2 um keeper did not change it, and its cause has not been traced. Its junction current was not simulated at ``ff_1v98_125c``.
+
+Output set again after a reset during a read
+   At ``ss_1v62_m40c`` a reset from 0.8 to 3.0 ns after the clock edge of a read left ``dout`` holding the aborted read once ``rst_n`` rose. The wordline still rose, ``sae`` fired while ``rst_n`` was low, and ``sae`` fell only when ``rbl`` had been restored. The low amplifier output then takes about 1 ns to come back through its minimum reset devices, so the level-sensitive output latch was set again when ``rst_n`` rose. At ``tt_1v80_27c`` a reset from 1.4 to 2.0 ns did the same after a completed read. Three changes end it:
+
+   1. ``edeon_timer`` has an abort latch, set by reset and held until ``rbl`` is restored. It takes ``sae`` down at once and keeps it down, so the amplifiers cannot fire again on a half-precharged column once reset ends. It also lets the precharge start once ``rwl`` is down, as on a write. ``rst_n`` enters the first gate of the ``wl_en`` chain.
+   2. ``edeon_dout`` has an arming latch. Reset disarms it, and only the next rise of ``sae`` arms it again, so a sense output still low from an aborted read cannot set the output latch. The arming latch is static between resets, and only two minimum gates on ``sae`` switch on a read.
+   3. The reset pull-up of the output latch is 1.26 um instead of 0.42 um. With a 0.6 ns reset at ``ss_1v62_m40c`` the latch was still half cleared when ``rst_n`` rose.
+
+   The own row ``reset_read`` aborts three reads of word 3 (0xFFFF) with resets from 0.8 to 3.0 ns, 1.4 to 2.0 ns and 0.2 to 1.0 ns after the edge. It counts outputs set after each reset, and wrong bits on later reads of word 3 and of word 0 (0x0000), which the reset address selects. Before the change the bench gave 32 bits at ``ss_1v62_m40c`` and 16 at ``tt_1v80_27c``, and after it 0 at every corner. The set pfet of the output latch now stands in series with the arming pfet, which slowed the set at ``ss_1v62_m40c`` from 233 to 282 ps (``dout``). ``pattern_short`` at ``tt_1v80_27c`` gave 4.67 pJ a read against 4.61 pJ and an access of 1.42 ns against 1.38 ns.
+
+Timer locked at power-up
+   At the crossing ``ff_1v98_m40c``, ``pattern_short`` started with ``pre_b`` and ``sae`` high, ``rbl`` at 0.56 V and both bitlines of column 15 near 0.6 V, and no wordline rose at the first write (8 wrong bits). ``rbl`` low kept ``trip`` high, which set the trip latch and held ``sae``, and the precharge waited for an amplifier output that could not fall with both bitlines near 0.6 V at -40 C. ``rst_n`` reached neither ``trip`` nor the precharge wait, so reset could not break the loop. The abort latch of the previous note ends the access on reset and lets the precharge restore ``rbl`` once ``rwl`` is down. With it, ``pattern_short`` at ``ff_1v98_m40c`` (``crossings/edeon_crossings.toml``) gave 0 wrong bits and 0.98 ns access.
+
+Precharge released by amplifier 0 alone
+   ``pre_b`` falls once amplifier 0, at the far end of ``sae``, has resolved. The block bench ``sense_race`` checks that the other 15 amplifiers resolve first. It drives ``edeon_timer`` with 16 ``edeon_io`` and 17 precharge blocks. Amplifier 0 gets the smallest split seen at ``sae`` (838 mV) plus a 3 sigma offset of 32 mV, and the others get the split minus it. ``rwl`` falls with ``rbl``, so amplifier 0 alone holds the precharge back. At ``fs_1v62_125c``, the slowest corner, amplifier 0 resolved 173 ps after ``sae`` and the others 164 ps after it, since amplifier 0 also drives the timer's gates, and the precharge began 478 ps after the last of them. The own row ``sense_before_precharge`` holds this margin above 0 at every corner, so the circuit was left as it is.
+
 Standby current over the stretch limit
    ``standby`` at ``ff_1v98_125c`` gave 29.1 uA against the 10 uA stretch limit. A copy of the bench with separate supplies for each block gave 13.3 uA in the decoder, 8.6 uA in the column periphery, 6.9 uA in the timer, 0.12 uA in the 272 cells and 0.06 uA in the registers. The off pfets of the 17 wordline drivers (4.5 um each) and the wide timer drivers leak most. Longer channels in those drivers are the next step; the row is a stretch row and gates nothing.
 
@@ -60,6 +78,9 @@ Decoder and input registers
 Slow wordline
    The first driver (3.0 um PMOS, 1.5 um NMOS, NAND3 nfets of 1.26 um) rose in 190 ps at ``ss_1v62_m40c`` into about 34 access gates and wire (``decoder``). The driver is now 4.5/2.0 um and the NAND3 nfets 1.68 um, which gave 134 ps.
 
+Wordline slower at the drawn pitch
+   The drawn cell is 5.53 um wide, so a full row of 17 cells is 94 um, and the estimated wordline load rose from 7.7 to 9.4 fF. ``decoder`` at ``ss_1v62_m40c`` then gave a wordline rise of 145.5 ps against the 150 ps budget, and the crossing ``sf_1v62_m40c`` had already given 141.8 ps at the old load. The driver pfet is now 5.2 um instead of 4.5 um, which gave 130 ps at ``ss_1v62_m40c`` and 132 ps at ``sf_1v62_m40c``.
+
 Kit path not expanded in Yosys
    A ``.ys`` script does not expand ``$PDK_ROOT``, so ``read_liberty`` failed. The synthesis script is Tcl (``yosys -c``) and reads ``$::env(PDK_ROOT)``.
 
@@ -77,3 +98,7 @@ Supply lost between sweeps
 
 Measure at a measured time
    In ``unit_split``, ``.meas ... at=`` with a measured value voided the run with an undefined parameter. The split is now taken with ``find ... when v(rbl)='vdd/2' fall=1``.
+
+Offset search undecided at fs
+   In a 30-sample run of ``offset`` at ``fs_1v62_125c``, three samples stopped their search with no decision once the bracket was 0.4 to 0.8 mV wide, because the latch regenerates too slowly to resolve so small an input within the 1 ns after ``sae``. A sample then printed no figure and the run failed. An undecided step now ends the search successfully at that split once the bracket is 2 mV wide or less, since the split then sits within the latch's balance window, and still fails at an earlier step. The stand-ins ``balanced`` and ``balanced_early`` of ``tests/test_offset_search.py`` hold both cases.
+
