@@ -51,7 +51,7 @@ Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xtimer acc_q low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae we_en pre_b done vdd vss edeon_timer
 Cwl_en wl_en vss 80f $ 17 NAND3 inputs
 Cwire_wl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
-Cwe_en we_en vss 110f $ 16 write drivers
+Cwe_en we_en vss 180f $ 16 write drivers
 Cwire_we_en we_en vss {8.8f*wire_scale} $ across 16 write drivers
 Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns

@@ -69,8 +69,8 @@ Xwen2 wen_mid write_go vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 Xwep1 we_en_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
 Xwep2 we_en_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
 * driver for 16 write drivers
-Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write drivers, 110 fF, and wire
-Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 16 write drivers, 110 fF, and wire
+Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 write drivers, about 180 fF, and wire
+Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 16 write drivers, about 180 fF, and wire
 
 * Sense enable, reads only
 * Take sae from trip itself, not from the latch, to save two gates. trip holds

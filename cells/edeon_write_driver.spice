@@ -8,7 +8,7 @@ Xdata_up din_b din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 Xdata_down din_b din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull the selected bitline low
-Xpull_enable pull we_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; we_en straight on the gate, one stage to the bitline
+Xpull_enable pull we_en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; we_en straight on the gate; 1.5 times the data device, for 150 ps at ss_1v62_125c
 Xpull_bl bl din_b pull vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 ; bl below 10% of vdd in 150 ps at ss
 Xpull_blb blb din pull vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 ; matched to pull_bl
 

@@ -60,6 +60,9 @@ Column periphery
 Write driver too slow
    The first driver went from ``we_en`` through an inverter and a NOR2 to a 2.5 um pull-down and took 179 ps at ``tt_1v80_27c`` (``write``). ``we_en`` now drives a shared series NMOS directly, one stage from ``we_en`` to the bitline.
 
+Write driver slow at slow and hot
+   At the crossing ``ss_1v62_125c``, where the nfets are slowest at 1.62 V, ``write`` took 153.5 ps from ``we_en`` to the bitline at 10% of vdd, against 150 ps (30% of the bench's 0.5 ns pulse), since the discharge runs through two 4 um nfets in series. Wider data devices gave no gain (150.3 ps at 6 um), because their drain capacitance sits on the bitline. A 6 um enable device alone gave 140.5 ps, but its extra gate on ``we_en`` delayed the write in the macro, and the write flip of ``pattern_short`` at ``fs_1v62_125c`` rose from 0.357 to 0.374. The enable device is now 6 um and the ``we_en`` driver in ``edeon_timer`` 6/15 um instead of 4/10 um, which gave 138.9 ps at ``ss_1v62_125c`` and a write flip of 0.363 at ``fs_1v62_125c`` (``pattern_short``, column 15 extracted).
+
 Offset search returned 226 mV
    A control vector named ``low`` was shadowed by a net of the same name in each run's plot (``offset``). The search vectors are now named ``search_*``, the decision is kept in a ``set`` variable, and ``destroy all`` follows each run.
 
