@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -101,10 +100,7 @@ def plan(folder, corners):
 
 def run(arguments):
     """Run every bench at every crossing corner."""
-    folder = sim_runs.ROOT / arguments.folder
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "source.json").write_text(json.dumps(sim_runs.source_state(), indent=1) + "\n")
+    folder = sim_runs.fresh_folder(sim_runs.ROOT / arguments.folder)
     runs = plan(folder, [corner["name"] for corner in crossing_corners()])
     print(f"crossings: {len(runs)} runs, {arguments.jobs} at a time, into {arguments.folder}", flush=True)
     statuses = sim_runs.run_batch(runs, arguments.jobs, "crossings")

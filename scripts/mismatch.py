@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import shutil
 import statistics
 import sys
 from pathlib import Path
@@ -113,10 +112,7 @@ def read_search(folder, corners):
 
 def run(arguments):
     """Find each row's worst corner with short runs, then run it long."""
-    folder = sim_runs.ROOT / arguments.folder
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "source.json").write_text(json.dumps(sim_runs.source_state(), indent=1) + "\n")
+    folder = sim_runs.fresh_folder(sim_runs.ROOT / arguments.folder)
     corners = five_corners()
 
     # Run the short runs one at a time, each on jobs threads

@@ -1,8 +1,10 @@
 """Batches of signoff sim runs"""
 
 import concurrent.futures
+import json
 import math
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,6 +55,14 @@ def source_state():
         return done.stdout.strip() if done.returncode == 0 else ""
     changes = [line[3:] for line in git("status", "--porcelain").splitlines() if not line[3:].startswith("build/")]
     return {"commit": git("rev-parse", "--short=12", "HEAD") or "unknown", "changes": changes}
+
+
+def fresh_folder(folder):
+    """Empty a run folder and record the tree that its runs are made on."""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "source.json").write_text(json.dumps(source_state(), indent=1) + "\n")
+    return folder
 
 
 def run_one(run, label):
