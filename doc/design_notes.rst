@@ -34,7 +34,7 @@ Read energy over the limit
    The figures of the attempts are from ``pattern_short`` at ``tt_1v80_27c``, whose one measured read moves all 16 outputs as every read of ``pattern`` does. With the first two attempts kept, ``pattern`` at ``tt_1v80_27c`` gave 4.74 pJ, and the row stays open. The amplifiers alone take about 1.3 pJ, against 0.5 pJ budgeted with ``sae``, since the 1 um2 input pair that the offset needs also kicks both bitlines down by about 150 mV when ``sae`` fires. Meeting the limit needs a shorter wordline pulse than three gates after the trip allow, and a cheaper amplifier at the same offset.
 
 Replica bitline below ground
-   In ``pattern`` at ``tt_1v80_27c`` the replica bitline ``rbl`` discharged to ground on every access, went to about -0.13 V when ``rwl`` fell, and floated there for about 0.5 ns (read 48). Nothing drives ``rbl`` between the fall of ``rwl`` and the fall of ``pre_b``, since the replica access devices are then off and the precharge waits for an amplifier. The charge that the falling ``rwl`` couples through the four replica access devices therefore stays on ``rbl``, and the n+ drains of the 16 replica cells are forward-biased by that voltage. A keeper of two series 1 um NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, now holds ``rbl`` at ground from the trip until ``pre_b`` falls, and lets go before the precharge turns on. In ``pattern_short`` at ``tt_1v80_27c`` the time that ``rbl`` spent below -50 mV over the six accesses fell from 3.1 to 0.26 ns, and from the fall of ``rwl`` to the precharge ``rbl`` stays within 10 mV of ground. A dip to about -0.09 V for some 40 ps at the end of each discharge, before ``rwl`` falls, was there before the change (-0.10 V) and remains. A 2 um keeper did not change it, and its cause has not been traced. Its junction current was not simulated at ``ff_1v98_125c``.
+   In ``pattern`` at ``tt_1v80_27c`` the replica bitline ``rbl`` discharged to ground on every access, went to about -0.13 V when ``rwl`` fell, and floated there for about 0.5 ns (read 48). Nothing drives ``rbl`` between the fall of ``rwl`` and the fall of ``pre_b``, since the replica access devices are then off and the precharge waits for an amplifier. The charge that the falling ``rwl`` couples through the four replica access devices therefore stays on ``rbl``, and the n+ drains of the 16 replica cells are forward-biased by that voltage. A keeper of two series 1 um NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, now holds ``rbl`` at ground from the trip until ``pre_b`` falls, and lets go before the precharge turns on. In ``pattern_short`` at ``tt_1v80_27c`` the time that ``rbl`` spent below -50 mV over the six accesses fell from 3.1 to 0.26 ns, and from the fall of ``rwl`` to the precharge ``rbl`` stays within 10 mV of ground. A dip to about -0.09 V for some 40 ps at the end of each discharge, before ``rwl`` falls, was there before the change (-0.10 V) and remains. A 2 um keeper did not change it, and its cause has not been traced. Its junction current was not simulated at ``ff_1v98_125c``. In ``pattern`` at ``tt_1v80_27c`` with the extracted column (clean-clone ``.ci/run`` of commit 3aca69f, read 48), ``rbl`` reaches -0.12 V 1.07 ns after the clock edge and stays below -20 mV until 1.20 ns, around the fall of ``rwl`` at 1.14 ns; that bench saves a point every 0.1 ns at most, so the depth and width are coarse. The bench ``rbl_junction`` holds ``rbl`` of the idle extracted unit below ground with a source and reads the current drawn through it (junctions and reverse channel current of the 16 replica access devices, and the precharge). At ``ff_1v98_125c``, where junction current is largest, ``rbl`` at -0.12 V draws 35 nA more than at ground, and 86 nA more at -0.2 V; at ``tt_1v80_27c`` 0.08 nA (``signoff sim signoff/edeon.toml rbl_junction``, this tree). Over the 0.14 ns of the dip that is about 5 aC, which moves ``rbl`` by well under 1 mV and is small beside the idle leakage of 150 nA that the same bench reads at ground, so the dip is harmless and is left in.
 
 Output set again after a reset during a read
    At ``ss_1v62_m40c`` a reset from 0.8 to 3.0 ns after the clock edge of a read left ``dout`` holding the aborted read once ``rst_n`` rose. The wordline still rose, ``sae`` fired while ``rst_n`` was low, and ``sae`` fell only when ``rbl`` had been restored. The low amplifier output then takes about 1 ns to come back through its minimum reset devices, so the level-sensitive output latch was set again when ``rst_n`` rose. At ``tt_1v80_27c`` a reset from 1.4 to 2.0 ns did the same after a completed read. Three changes end it:

@@ -90,8 +90,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - 19
      - The replica bitline ``rbl`` was pulled to about -0.13 V when ``rwl`` fell and floated there for about 0.5 ns, since nothing drives it between the fall of ``rwl`` and the precharge, which forward-biased the replica access junctions.
      - low
-     - A keeper of two series NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, holds ``rbl`` at ground from the trip until ``pre_b`` falls. A dip to about -0.09 V for some 40 ps before ``rwl`` falls remains (see the design notes).
-     - ``pattern_short`` at ``tt_1v80_27c``, recorded in the design notes
+     - A keeper of two series NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, holds ``rbl`` at ground from the trip until ``pre_b`` falls. A dip around the fall of ``rwl`` remains: about -0.09 V for some 40 ps in ``pattern_short``, and -0.12 V in ``pattern`` with the extracted column (see the design notes). Its cause is not traced; at ``ff_1v98_125c`` the idle extracted unit draws 35 nA more through ``rbl`` at -0.12 V than at ground, which is harmless.
+     - ``pattern_short`` at ``tt_1v80_27c``, and the bench ``rbl_junction`` at ``ff_1v98_125c`` and ``tt_1v80_27c`` on the extracted unit, recorded in the design notes
    * - 20
      - ``pre_b`` falls once amplifier 0 alone has resolved, so an amplifier slowed by its offset could lose its decision to the precharge.
      - medium

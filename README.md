@@ -66,35 +66,57 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; the column is not drawn yet. The figures come from one `signoff run signoff/edeon.toml`, made by `make check` on a clean clone of commit 0e0c337, which ended `SIGNOFF OPEN` with the open rows of `signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 3aca69f, which ran `make check` and ended `SIGNOFF OPEN` for `signoff/edeon.toml`, with the open rows of `signoff/pending`, and `SIGNOFF PASS` for `signoff/edeon_unit.toml`. The macro rows are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads. The mismatch rows are on the schematic.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
-| Read access | at most 5 ns | 2.04 ns | `ss_1v62_m40c` |
-| Bitline split at `sae` | at least 100 mV | 838 mV | `fs_1v62_125c` |
-| Read energy | at most 3 pJ | 4.74 pJ (missed) | `tt_1v80_27c` |
-| Sense offset sigma, 50 samples | at most 15 mV | 10.7 mV | `tt_1v80_27c` |
+| Read access, extracted column | at most 5 ns | 2.14 ns | `ss_1v62_m40c` |
+| Bitline split at `sae`, extracted column | at least 100 mV | 852 mV | `fs_1v62_125c` |
+| Read energy, extracted column | at most 3 pJ | 4.80 pJ (missed) | `tt_1v80_27c` |
+| Sense offset sigma, 50 samples | at most 15 mV | 10.8 mV | `tt_1v80_27c` |
 | Read noise margin, mean - 3 sigma, 30 samples a corner | at least 80 mV | 194 mV | `sf_1v62_125c` |
-| Standby current (stretch) | at most 10 uA | 28.9 uA (missed) | `ff_1v98_125c` |
+| Standby current (stretch) | at most 10 uA | 30.1 uA (missed) | `ff_1v98_125c` |
 | Precharge overlap (own row) | at most 0 ps | 0 ps | every corner |
-| Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.36 | `fs_1v62_125c` |
+| Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.37 | `fs_1v62_125c` |
+| Outputs set after a reset that aborts a read (own row) | 0 | 0 | every corner |
+| Last amplifier resolved before the precharge (own row) | at least 0 ps | 295 ps | `ff_1v98_125c` |
+| Unit alone: bit 15 split when `rbl` crosses vdd/2 (`edeon_unit`) | at least 100 mV | 187 mV | `fs_1v62_125c` |
 
 The `pattern` bench at each corner, from the same run:
 
 | Corner | Wrong bits | Access (ns) | Split (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
 |---|---|---|---|---|---|---|---|---|
-| `tt_1v80_27c` | 0 | 1.37 | 987 | 1410 | 0.30 | 4.74 | 9,746 | 975 |
-| `ss_1v62_m40c` | 0 | 2.04 | 1056 | 1396 | 0.31 | 3.74 | 9,224 | 990 |
-| `ff_1v98_125c` | 0 | 1.08 | 947 | 1535 | 0.32 | 6.64 | 9,957 | 943 |
-| `sf_1v62_125c` | 0 | 1.63 | 915 | 1347 | 0.26 | 3.88 | 9,176 | 897 |
-| `fs_1v62_125c` | 0 | 1.73 | 838 | 998 | 0.36 | 3.99 | 9,183 | 866 |
+| `tt_1v80_27c` | 0 | 1.42 | 1027 | 1612 | 0.32 | 4.80 | 9,731 | 1,243 |
+| `ss_1v62_m40c` | 0 | 2.14 | 1128 | 1526 | 0.33 | 3.85 | 9,298 | 1,333 |
+| `ff_1v98_125c` | 0 | 1.13 | 1047 | 1764 | 0.36 | 6.98 | 9,970 | 1,310 |
+| `sf_1v62_125c` | 0 | 1.73 | 928 | 1505 | 0.31 | 4.00 | 9,151 | 1,198 |
+| `fs_1v62_125c` | 0 | 1.79 | 852 | 1227 | 0.37 | 4.14 | 9,211 | 1,165 |
 
-Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, and the whole of `make check` took 23 minutes on 8 cores.
+Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, beside the configuration of the drawn unit, and the whole of `.ci/run` took 27 minutes on 8 cores, with other simulations running on the machine at the same time. The planted faults of both configurations were caught: the bitcell pull-down drawn no wider than its access device fails `read_noise_margin`, and the unit drawn without one bitline contact fails LVS.
+
+The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`. Both were run on commit 1a2b0f2, which has the circuits of this run.
 
 ![One read at the typical corner](doc/read_waveform.png)
 
-The plot shows read 48 of a `pattern` run at `tt_1v80_27c` (word 15, 0xAAAA) on the same design, drawn by `scripts/plot_read.py` from that run's waveforms. The replica bitline `rbl` crosses the trip point about 50 ps after the wordline rises; the wordline falls and `sae` rises about 0.25 ns later, and `dout15` settles well within the 1.37 ns access of that run. Both bitlines dip when `sae` fires, which is the input pair's kickback.
+The plot shows read 48 of the `pattern` run at `tt_1v80_27c` of that clean-clone run (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. Read off those waveforms at vdd/2: `rwl` rises 0.79 ns after the clock edge and the wordline of word 15 0.89 ns after it, when the replica bitline `rbl` has already fallen to vdd/2; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.42 ns. `rbl` dips to -0.12 V near the fall of `rwl` (see the design notes; the bench saves a point every 0.1 ns at most), and both bitlines dip when `sae` fires, which is the input pair's kickback.
+
+## Drawn unit
+
+![The drawn unit](doc/edeon_unit_layout.png)
+
+`layout/edeon_unit.py` draws `edeon_unit` through `klayout.db` under the kit's ordinary logic rules: the 16 cells of column 15 beside the 16 replica cells, in mirrored rows that share contacts and rails, with the two precharge blocks at the top and every port labelled on metal. The device sizes come from one table at the top of the script, which matches `cells/`, so a re-size redraws by running it again. `make layout` writes the GDS into `build/layout/`; it is not committed.
+
+| Figure | Value |
+|---|---|
+| Cell | 5.53 um wide, 1.55 um high |
+| Unit | 14.06 um by 27.30 um, 383.8 um2 |
+| DRC, KLayout and Magic | no violation |
+| LVS | 198 devices and 23 ports match |
+| Wiring capacitance, extracted | 91.4 fF |
+| Bit 15 split when `rbl` crosses vdd/2 | 187 to 235 mV over the five corners (at least 100 mV) |
+
+The figures come from `signoff run signoff/edeon_unit.toml` in the same clean-clone run as the results above. `signoff/edeon.toml` simulates the unit as extracted, with capacitance only, inside the otherwise schematic macro.
 
 ## Running it
 
