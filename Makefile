@@ -6,7 +6,8 @@ CONFIG ?= signoff/edeon.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= pattern
 CORNER ?= tt_1v80_27c
-DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp
+DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp \
+	build/benches/energy.sp
 
 .PHONY: all front benches layout layout-plot extracted update test signoff check sim names crossings mismatch clean
 
@@ -45,6 +46,9 @@ build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py
 
 build/benches/reset_read.sp: scripts/make_benches.py scripts/pattern_plan.py
 	$(PYTHON) scripts/make_benches.py reset_read --output $@
+
+build/benches/energy.sp: scripts/make_benches.py scripts/pattern_plan.py cells/edeon_core.spice
+	$(PYTHON) scripts/make_benches.py energy --output $@
 
 # Copy built views over the committed ones, after a change to their sources
 update: all

@@ -283,6 +283,108 @@ def reset_read_deck():
     return lines
 
 
+# Read energy by block
+# The core is typed out with a supply for each block, from cells/edeon_core.spice.
+ENERGY_WORDS = [(15, 0xAAAA), (14, 0x5555), (13, 0xAAAA), (12, 0x5555)]
+ENERGY_FIRST_READ = 1
+ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xio": "io", "xtimer": "timer"}
+CORE_PATH = Path(__file__).resolve().parent.parent / "cells" / "edeon_core.spice"
+
+
+def rail(instance):
+    """The block supply of a core instance."""
+    for prefix, name in ENERGY_RAILS.items():
+        if instance.startswith(prefix):
+            return f"{name}_vdd"
+    raise SystemExit(f"make_benches: no supply is given for core instance {instance}")
+
+
+def core_lines(path=CORE_PATH):
+    """The body of edeon_core with each instance on its block supply and vss on ground."""
+    body, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "edeon_core"]:
+            inside = True
+            continue
+        if words[:1] == [".ends"] and inside:
+            return body
+        if not inside or not words or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            raise SystemExit(f"make_benches: continuation lines in {path} are not read")
+        supply = rail(words[0]) if words[0].lower().startswith("x") else None
+        words = [supply if word == "vdd" else "0" if word == "vss" else word for word in words]
+        if supply is None and any(word.endswith("_vdd") for word in words):
+            raise SystemExit(f"make_benches: {words[0]} touches a supply")
+        body.append(" ".join(words))
+    raise SystemExit(f"make_benches: no edeon_core subcircuit in {path}")
+
+
+def energy_state():
+    """Power-up state: the words read hold alternate checkerboards, every other cell 0."""
+    data = dict(ENERGY_WORDS)
+    lines = []
+    for index, node in enumerate(plan.cell_nodes()):
+        column, word = divmod(index, plan.WORDS)
+        node = node.replace(plan.CORE + ".", "", 1)
+        if data.get(word, 0) >> column & 1:
+            node = node[:-1] + "qb"
+        lines.append(f".ic v({node})=0")
+    return lines
+
+
+def energy_deck():
+    sequence = [("read", word, data) for word, data in ENERGY_WORDS]
+    reads = len(sequence) - ENERGY_FIRST_READ
+    start, stop = plan.edge_ns(ENERGY_FIRST_READ), plan.edge_ns(len(sequence))
+    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(4)]
+    ports += [f"din{bit}" for bit in range(plan.BITS)] + ["done", "acc_q", "we_q"]
+    ports += [f"addr_q{bit}" for bit in range(4)] + [f"din_q{bit}" for bit in range(plan.BITS)]
+    blocks = ["front"] + sorted(set(ENERGY_RAILS.values()))
+    lines = header("Edeon read energy by block", "energy")
+    lines += [
+        "",
+        "* Supplies, one a block",
+        "* The clock driver has its own supply, as in the pattern bench.",
+    ]
+    lines += [f"v{block} {block}_vdd 0 {{vdd}}" for block in blocks]
+    lines += [
+        "vclock clock_vdd 0 {vdd}",
+        "vbench bench_vdd 0 {vdd}",
+        "",
+        "* Macro, typed out from edeon_sram16x16 and edeon_core",
+        "xfront " + " ".join(ports) + " front_vdd 0 edeon_front",
+    ]
+    lines += core_lines()
+    lines += ["", "* Output loads"]
+    lines += [f"cload{bit} dout{bit} 0 10f" for bit in range(plan.BITS)]
+    lines += [
+        "",
+        "* Power-up state",
+        "* Start the words read with alternate checkerboards, so that every read after the",
+        "* first moves all 16 outputs, as the reads of the pattern bench do.",
+    ]
+    lines += energy_state()
+    inputs, stop_ns = input_lines(sequence)
+    lines += inputs
+    lines += [
+        "",
+        "* Analysis",
+        ".save " + " ".join(f"i(v{block})" for block in blocks + ["clock"]),
+        f".tran 0.1n {stop_ns:.1f}n",
+        "",
+        "* Figures",
+        f"* Charge from each supply over the {reads} cycles from the edge of read {ENERGY_FIRST_READ}, times vdd, a read",
+    ]
+    for block in blocks + ["clock"]:
+        lines.append(f".meas tran charge_{block} integ i(v{block}) from={start:.3f}n to={stop:.3f}n")
+        lines.append(f".meas tran energy_{block}_pj param='-charge_{block}*vdd/{reads}*1e12'")
+    total = " + ".join(f"energy_{block}_pj" for block in blocks + ["clock"])
+    lines += [f".meas tran read_energy_pj param='{total}'", ".end"]
+    return lines
+
+
 def sum_lines(name, terms, per_line=16):
     """.meas lines that add up terms, through a partial sum for each group of per_line."""
     lines, parts = [], []
@@ -295,12 +397,13 @@ def sum_lines(name, terms, per_line=16):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["pattern", "standby", "reset_read"])
+    parser.add_argument("bench", choices=["pattern", "standby", "reset_read", "energy"])
     parser.add_argument("--sequence", default="full", choices=sorted(plan.SEQUENCES))
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args()
 
-    decks = {"pattern": lambda: pattern_deck(args.sequence), "standby": standby_deck, "reset_read": reset_read_deck}
+    decks = {"pattern": lambda: pattern_deck(args.sequence), "standby": standby_deck, "reset_read": reset_read_deck,
+             "energy": energy_deck}
     lines = decks[args.bench]()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(lines) + "\n")
