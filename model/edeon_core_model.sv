@@ -33,39 +33,51 @@ module edeon_core_model #(
     localparam real WORDLINE = WORDLINE_NS + WORDLINE_NS_PER_COLUMN * COLUMNS;
     localparam real REPLICA  = REPLICA_NS + REPLICA_NS_PER_ROW * ROWS;
     localparam real RESTORE  = RESTORE_NS + RESTORE_NS_PER_ROW * ROWS;
-    localparam real TRIP     = DECODE + WORDLINE + REPLICA;
-    localparam real ACCESS   = TRIP + SENSE_NS + OUTPUT_NS;
-    localparam real CYCLE    = TRIP + RESTORE;
+
+    // Sampling offset after the edge that raises acc_q
+    localparam real SAMPLE = 0.001;
 
     logic [COLUMNS-1:0] memory [ROWS];
 
     // Access count; a reset or a new access retires the one under way
     int unsigned access = 0;
 
+    // Access between its start and the replica trip, and whether its inputs moved
+    logic opening = 1'b0;
+    logic disturbed = 1'b0;
+
     // Word whose cells are open to a write
     logic writing = 1'b0;
     logic [ADDRESS_BITS-1:0] writing_row;
 
+    // Start from unknown cells
+    // dout and done stay unknown too until a reset, as the transistor latches do.
     initial begin
-        dout = '0;
-        done = 1'b0;
         for (int row = 0; row < ROWS; row++)
             memory[row] = 'x;
     end
 
     // Clear the outputs and end any access on reset
-    // A write cut between wordline and trip leaves its word unknown.
-    always @(negedge rst_n) begin
-        access++;
-        if (writing)
-            memory[writing_row] = 'x;
-        writing = 1'b0;
-        dout = '0;
-        done = 1'b0;
+    // A write cut between wordline and trip leaves its word unknown, and an
+    // unknown reset leaves the outputs unknown.
+    always @(rst_n) begin
+        if (rst_n !== 1'b1) begin
+            access++;
+            opening = 1'b0;
+            if (writing)
+                memory[writing_row] = 'x;
+            writing = 1'b0;
+            if (rst_n === 1'b0) begin
+                dout = '0;
+                done = 1'b0;
+            end else begin
+                dout = 'x;
+                done = 1'bx;
+            end
+        end
     end
 
     // Start an access on a rise of acc_q
-    // Sample 1 ps later, after the other registers of the same edge.
     always @(acc_q) begin
         if (rst_n !== 1'b0 && acc_q !== 1'b0) begin
             access++;
@@ -75,9 +87,17 @@ module edeon_core_model #(
         end
     end
 
+    // Mark an access whose registers move before its trip
+    // acc_q, addr_q and din_q must hold until the wordline has closed.
+    always @(acc_q or we_q or addr_q or din_q) begin
+        if (opening)
+            disturbed = 1'b1;
+    end
+
     // Spoil what an unknown request may have touched
-    // Reduction XOR stands in for $isunknown, which Icarus 13 returns wrong on known values.
-    task automatic spoil(input logic request, input logic write, input logic [ADDRESS_BITS-1:0] address);
+    // Reduction XOR stands in for $isunknown, which Icarus 13 returns as 1 on a
+    // known concatenation.
+    task automatic spoil(input logic write, input logic [ADDRESS_BITS-1:0] address);
         if (write !== 1'b0) begin
             if (^address === 1'bx) begin
                 for (int row = 0; row < ROWS; row++)
@@ -91,57 +111,72 @@ module edeon_core_model #(
     endtask
 
     // Run one access: write at the trip, read at the sense instant
+    // A reset or a new access changes the count, and the steps left then do nothing.
     task automatic run(input int unsigned ticket);
         logic request;
         logic write;
         logic [ADDRESS_BITS-1:0] address;
         logic [COLUMNS-1:0] data;
         logic known;
-        #0.001;
-        request = acc_q;
-        write = we_q;
-        address = addr_q;
-        data = din_q;
-        known = (request === 1'b1) && (^{write, address} !== 1'bx);
-        if (ticket == access && write !== 1'b1)
-            dout = 'x;
+
+        // Sample the registers after the rest of the same edge
+        #(SAMPLE);
+        if (ticket == access) begin
+            request = acc_q;
+            write = we_q;
+            address = addr_q;
+            data = din_q;
+            known = (request === 1'b1) && (^{write, address} !== 1'bx);
+            opening = 1'b1;
+            disturbed = 1'b0;
+
+            // Hide the old word from the start of a read
+            if (write !== 1'b1)
+                dout = 'x;
+        end
 
         // Open the wordline
-        #(DECODE + WORDLINE - 0.001);
+        #(DECODE + WORDLINE - SAMPLE);
         if (ticket == access) begin
+            if (disturbed)
+                known = 1'b0;
             if (!known) begin
-                spoil(request, write, address);
+                spoil(write, address);
             end else if (write) begin
                 writing = 1'b1;
                 writing_row = address;
             end
-
-            // Trip the replica
-            #(REPLICA);
         end
+
+        // Trip the replica, end the wordline and raise done
+        #(REPLICA);
         if (ticket == access) begin
-            done = 1'b1;
+            opening = 1'b0;
             writing = 1'b0;
+            if (disturbed && known) begin
+                known = 1'b0;
+                spoil(write, address);
+            end
             if (known && write)
                 memory[address] = data;
+            done = (request === 1'b1) ? 1'b1 : 1'bx;
 
-            // Sense and drive the outputs
-            if (write !== 1'b1) begin
-                #(SENSE_NS + OUTPUT_NS);
-                if (ticket == access)
-                    dout = known ? memory[address] : 'x;
-            end
+            // Drive dout on a read, and release done once the bitlines are restored
+            fork
+                begin
+                    if (write !== 1'b1) begin
+                        #(SENSE_NS + OUTPUT_NS);
+                        if (ticket == access)
+                            dout = known ? memory[address] : 'x;
+                    end
+                end
+                begin
+                    #(RESTORE);
+                    if (ticket == access)
+                        done = 1'b0;
+                end
+            join
         end
-
-        // Release done once the bitlines are restored
-        if (ticket == access) begin
-            if (write === 1'b1)
-                #(CYCLE - TRIP);
-            else if (CYCLE > ACCESS)
-                #(CYCLE - ACCESS);
-        end
-        if (ticket == access)
-            done = 1'b0;
     endtask
 
 endmodule
