@@ -20,7 +20,7 @@ The input registers ``edeon_front`` (``logic/edeon_front.sv``) and the real-numb
 Core model
 ----------
 
-The model keeps the 16 words as data and times each access from the rise of ``acc_q`` with the path equations of its parameters. The defaults are the budget of the plan at ``ss_1v62_m40c`` (access 3.5 ns). The benches use these defaults.
+The model keeps the 16 words as data and times each access from the rise of ``acc_q`` with the path equations of its parameters. With the RTL registers ``acc_q`` rises at the clock edge, so ``DECODE_NS`` holds the register's clock-to-output delay too. The defaults are the budget of the plan at ``ss_1v62_m40c`` (access 3.5 ns). The benches use these defaults.
 
 .. list-table::
    :header-rows: 1
