@@ -88,14 +88,14 @@ module edeon_core_model #(
     end
 
     // Mark an access whose registers move before its trip
-    // acc_q, addr_q and din_q must hold until the wordline has closed.
+    // acc_q, we_q, addr_q and din_q must hold until the wordline has closed.
     always @(acc_q or we_q or addr_q or din_q) begin
         if (opening)
             disturbed = 1'b1;
     end
 
     // Spoil what an unknown request may have touched
-    // Reduction XOR stands in for $isunknown, which Icarus 13 returns as 1 on a
+    // Reduction XOR stands in for $isunknown, which Icarus 12 and 13 return as 1 on a
     // known concatenation.
     task automatic spoil(input logic write, input logic [ADDRESS_BITS-1:0] address);
         if (write !== 1'b0) begin
