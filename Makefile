@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp \
 	build/benches/energy.sp
 
-.PHONY: all front benches layout layout-plot extracted update test signoff check sim names crossings mismatch clean
+.PHONY: all front benches layout layout-plot datasheet-plots extracted update test signoff check sim names crossings mismatch clean
 
 all: front benches layout
 
@@ -31,6 +31,16 @@ build/layout/edeon_unit.gds: layout/edeon_unit.py
 # Picture of the drawn unit, for the documents; not part of all
 layout-plot: build/layout/edeon_unit.gds layout/plot_unit.py
 	$(PYTHON) layout/plot_unit.py --gds build/layout/edeon_unit.gds --output doc/edeon_unit_layout.png
+
+# Plots of the datasheet, from the last sign-off run and make mismatch; not part of all
+# RUN names the runs, and is printed under each plot.
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py access --values build/signoff/edeon/spec/values.csv \
+		--run "$(RUN)" --output doc/access_corners.png
+	$(PYTHON) scripts/plot_datasheet.py mismatch \
+		--offset build/mismatch/final/offset/signoff/spec/offset --offset-corner "offset, $$($(PYTHON) -c 'import json; print(json.load(open("build/mismatch/chosen.json"))["offset"])')" \
+		--rsnm build/mismatch/final/rsnm/signoff/spec/rsnm --rsnm-corner "rsnm, $$($(PYTHON) -c 'import json; print(json.load(open("build/mismatch/chosen.json"))["rsnm"])')" \
+		--run "$(RUN)" --output doc/mismatch_histograms.png
 
 # Generated benches
 benches: $(DECKS)
