@@ -1,0 +1,370 @@
+Timing model
+============
+
+The macro has a real-number SystemVerilog model for logic simulation. ``model/edeon_sram16x16.sv`` has the macro's ports and holds the register RTL of ``logic/edeon_front.sv`` and ``edeon_core_model``. ``model/edeon_core_model.sv`` keeps the array as data and delays ``dout`` and ``done`` by times that follow one equation for each part of the read path. This page tells you how the equations are fitted to transistor simulations, how to run the fit, and what it gave.
+
+Equations
+---------
+
+Each part of the read path has one equation in the array's address bits, columns or rows. The model takes its parameters by these names.
+
+.. list-table:: Parts of the read path
+   :header-rows: 1
+
+   * - Part
+     - Equation (ns)
+     - From
+     - To
+   * - Register and decoder
+     - ``DECODE_NS + DECODE_NS_PER_BIT`` x address bits
+     - clock edge at 50%
+     - selected wordline driver output at 50%
+   * - Wordline rise
+     - ``WORDLINE_NS + WORDLINE_NS_PER_COLUMN`` x columns
+     - driver output
+     - far cell of the wordline at 50%
+   * - Replica trip
+     - ``REPLICA_NS + REPLICA_NS_PER_ROW`` x rows
+     - far cell
+     - the trip inverter output ``trip`` of ``edeon_timer`` at 50%
+   * - Sense
+     - ``SENSE_NS``
+     - replica trip
+     - ``sae`` at 50%
+   * - Output
+     - ``OUTPUT_NS``
+     - ``sae``
+     - last ``dout`` within 10% of vdd of its final level
+   * - Restore (cycle)
+     - ``RESTORE_NS + RESTORE_NS_PER_ROW`` x rows
+     - replica trip
+     - ``done`` released (falling through 50%)
+
+The replica trip is taken at the trip inverter's output, not on ``rbl``, because that node starts both the end of the wordline and ``sae``. The model's access is the sum of the first five parts. Its cycle is the trip plus the restore, or the access where that is longer.
+
+The path netlists have no wire resistance, as the macro's netlist has none. The driver output and the far cell of a wordline are therefore one node, the wordline part is 0, and the wordline's load shows up in the driver's delay, which the decoder part carries.
+
+How the fit is made
+-------------------
+
+The ``model`` bench of ``signoff/edeon.toml`` fits the equations at one corner:
+
+1. ``scripts/model_paths.py`` types out the critical read path of a 4x4 and an 8x8 array from the leaf blocks of ``cells/``, and writes each deck into the run folder.
+2. ngspice reads the last word of each path, which holds ones, so ``dout`` rises from its reset 0.
+3. ``scripts/model_fit.py`` measures each part and fits each equation. Two sizes give the two constants of a linear part exactly. A constant part is the mean of the two sizes, and its spread is printed.
+4. The SystemVerilog model runs in Icarus with the fitted parameters at 16x16 (``model/edeon_model_access_tb.sv``). It writes ones to word 15 and zeros to word 0 and reads both, so each read changes all 16 outputs. The bench takes the later of the two reads, from the clock edge to the last change of ``dout`` and to the release of ``done``.
+5. At ``tt_1v80_27c`` only, ngspice also reads word 15 (0xFFFF) of the whole ``edeon_sram16x16`` with the drawn unit extracted, and the bench compares the model's access with it.
+
+Each path holds the following, with the same subcircuits as the macro:
+
+.. list-table:: Contents of an N x N path
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - Registers
+     - ``edeon_front``; the clock through a ``sky130_fd_sc_hd__clkbuf_4``, the other inputs through ``sky130_fd_sc_hd__buf_2``, with 100 ps edges
+   * - Decoder
+     - the low ``edeon_predecoder``; at 8x8 the high one with its second input held low, at 16x16 both; N wordline drivers and the replica wordline driver
+   * - Wordline
+     - the selected row's N cells, one in each column
+   * - Data column
+     - bit 0: N cells and ``edeon_precharge``
+   * - Other columns
+     - the selected row's cell and ``edeon_precharge`` on each bitline pair
+   * - Replica column
+     - N replica cells, 4 of them on ``rwl``, and ``edeon_precharge``
+   * - Periphery
+     - ``edeon_timer`` on the amplifier of bit 0, and one ``edeon_io`` for each column with 10 fF on its ``dout``; the output latch takes ``sae`` too, so each column has its whole ``edeon_io``
+
+Only the number of rows and columns and the wire loads change with the size. The wire loads follow from the drawn cell of ``layout/edeon_unit.py`` (5.53 um wide, 1.55 um high) and from the capacitance per length that ``cells/edeon_column.spice``, ``cells/edeon_decoder.spice`` and ``cells/edeon_core.spice`` use. Each load is multiplied by ``wire_scale``, which is 1 unless the corner sets it.
+
+.. list-table:: Estimated wire loads (fF)
+   :header-rows: 1
+
+   * - Net
+     - Rule
+     - 4x4
+     - 8x8
+     - 16x16 (the macro's estimate)
+   * - Bitlines, ``rbl``, ``rblb``
+     - 4.3 fF over 16 drawn rows, per um of height
+     - 1.08
+     - 2.15
+     - 4.30 (4.3)
+   * - Wordlines, ``rwl``
+     - columns + 1 cells of 5.53 um at 0.1 fF/um
+     - 2.77
+     - 4.98
+     - 9.40 (9.4)
+   * - Predecoded lines
+     - rows of 2.9 um at 0.1 fF/um
+     - 1.16
+     - 2.32
+     - 4.64 (4.6)
+   * - ``pre_b``
+     - columns + 1 cells of 5.53 um at 0.1 fF/um
+     - 2.77
+     - 4.98
+     - 9.40 (9.4)
+   * - ``sae``, ``we_en``
+     - columns of 5.53 um at 0.1 fF/um
+     - 2.21
+     - 4.42
+     - 8.85 (8.8)
+   * - ``wl_en``
+     - rows of 2.9 um at 0.1 fF/um
+     - 1.16
+     - 2.32
+     - 4.64 (5)
+   * - ``done``
+     - to the access register
+     - 3
+     - 3
+     - 3 (3)
+
+Running the bench
+-----------------
+
+Run the bench at one corner:
+
+.. code-block:: sh
+
+   signoff sim signoff/edeon.toml model --corner tt_1v80_27c -j 2 --out build/signoff_model
+
+The bench runs two ngspice processes at a time, one thread each. It took 68 s at ``tt_1v80_27c`` and 31 to 40 s at the other corners. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
+
+.. list-table:: Run folder
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``path_4x4/``, ``path_8x8/``
+     - each path's deck, its log and its waveforms ``path.txt``
+   * - ``macro_16x16/``
+     - the transistor read of the macro, at ``tt_1v80_27c`` only
+   * - ``model_parameters.json``
+     - the fitted parameters in ns, and the spread of the constant parts
+   * - ``icarus/``
+     - the Icarus command line with the parameters, and the model's printout
+   * - ``command.log``
+     - the bench's progress and figures
+
+To simulate the model with the parameters of a corner, pass each parameter of ``model_parameters.json`` to Icarus, as ``icarus/compile.cmd`` does:
+
+.. code-block:: sh
+
+   iverilog -g2012 -s edeon_model_access_tb -Pedeon_model_access_tb.DECODE_NS=0.468193 ... \
+       model/edeon_model_access_tb.sv model/edeon_sram16x16.sv model/edeon_core_model.sv logic/edeon_front.sv
+
+The bench prints these figures:
+
+.. list-table:: Figures of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``access_ns``
+     - clock edge to the last ``dout`` change of the model at 16x16, in Icarus
+   * - ``cycle_ns``
+     - clock edge to the release of ``done`` in the model at 16x16
+   * - ``sense_delay_ns``
+     - the fitted ``SENSE_NS``
+   * - ``transistor_access_ns``
+     - at ``tt_1v80_27c``: clock edge at 50% to the last output that changes reaching 10% of vdd from its final level, in the macro read, as ``pattern`` takes it
+   * - ``access_error_pct``
+     - at ``tt_1v80_27c``: abs(model - transistor) / transistor x 100
+   * - ``access_32x32_ns``, ``access_64x64_ns``, ``cycle_32x32_ns``, ``cycle_64x64_ns``
+     - extrapolations of the equations to larger arrays; nothing was simulated at these sizes
+   * - ``path_NxN_PART_ns``
+     - each part of each path, with ``driver`` (the selected driver's input to its output) and ``access``
+   * - ``fit_PARAMETER``, ``sense_spread_ns``, ``output_spread_ns``
+     - the fitted parameters, and the difference between the two sizes of each constant part
+
+The bench exits non-zero when a simulation or a measurement fails.
+
+Rows
+----
+
+.. list-table:: Rows on the model bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - ``model_agreement`` (locked)
+     - ``model.access_error_pct``
+     - at most 10%
+     - ``tt_1v80_27c``
+   * - ``model_access``
+     - ``model.access_ns``
+     - at most 5 ns
+     - every corner; away from typical the figure rests on the 4x4 and 8x8 paths alone
+   * - ``sense_delay``
+     - ``model.sense_delay_ns``
+     - at most 0.4 ns, the plan's trip-to-``sae`` budget
+     - ``tt_1v80_27c``
+
+The planted fault ``tests/faults/timer_sense_driver_long.patch`` draws the ``sae`` driver of ``edeon_timer`` 1.5 um long instead of 0.15 um, and ``sense_delay`` catches it.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/edeon.toml model --corner CORNER -j 2 --out build/signoff_model/CORNER`` at each corner, on commit ``4a4637b``. The transistor read runs at ``tt_1v80_27c`` only.
+
+.. list-table:: Fitted parameters (ns)
+   :header-rows: 1
+
+   * - Parameter
+     - ``tt_1v80_27c``
+     - ``ss_1v62_m40c``
+     - ``ff_1v98_125c``
+     - ``sf_1v62_125c``
+     - ``fs_1v62_125c``
+   * - ``DECODE_NS``
+     - 0.4682
+     - 0.7294
+     - 0.3694
+     - 0.5704
+     - 0.6054
+   * - ``DECODE_NS_PER_BIT``
+     - 0.0541
+     - 0.0865
+     - 0.0415
+     - 0.0656
+     - 0.0613
+   * - ``WORDLINE_NS``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``WORDLINE_NS_PER_COLUMN``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``REPLICA_NS``
+     - 0.0830
+     - 0.1210
+     - 0.0663
+     - 0.0971
+     - 0.1010
+   * - ``REPLICA_NS_PER_ROW``
+     - 0.00052
+     - 0.00136
+     - 0.00011
+     - 0.00018
+     - 0.00125
+   * - ``SENSE_NS`` (spread)
+     - 0.0968 (0.0133)
+     - 0.1386 (0.0172)
+     - 0.0791 (0.0124)
+     - 0.1196 (0.0167)
+     - 0.1221 (0.0148)
+   * - ``OUTPUT_NS`` (spread)
+     - 0.3707 (0.0005)
+     - 0.5268 (0.0050)
+     - 0.3062 (0.0026)
+     - 0.4738 (0.0027)
+     - 0.4823 (0.0007)
+   * - ``RESTORE_NS``
+     - 0.9761
+     - 1.4644
+     - 0.7652
+     - 1.1911
+     - 1.2291
+   * - ``RESTORE_NS_PER_ROW``
+     - 0.0112
+     - 0.0178
+     - 0.0084
+     - 0.0131
+     - 0.0129
+
+.. list-table:: Figures (ns, and %)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt_1v80_27c``
+     - ``ss_1v62_m40c``
+     - ``ff_1v98_125c``
+     - ``sf_1v62_125c``
+     - ``fs_1v62_125c``
+   * - 4x4 path, access
+     - 1.122
+     - 1.683
+     - 0.899
+     - 1.386
+     - 1.431
+   * - 8x8 path, access
+     - 1.191
+     - 1.797
+     - 0.951
+     - 1.466
+     - 1.512
+   * - ``access_ns``, model at 16x16
+     - 1.242
+     - 1.883
+     - 0.988
+     - 1.526
+     - 1.576
+   * - ``cycle_ns``, model at 16x16
+     - 1.930
+     - 2.966
+     - 1.502
+     - 2.334
+     - 2.408
+   * - ``sense_delay_ns``
+     - 0.097
+     - 0.139
+     - 0.079
+     - 0.120
+     - 0.122
+   * - ``transistor_access_ns``
+     - 1.341
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ``access_error_pct``
+     - 7.37
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ``access_32x32_ns``, extrapolated
+     - 1.305
+     - 1.992
+     - 1.032
+     - 1.595
+     - 1.657
+   * - ``access_64x64_ns``, extrapolated
+     - 1.376
+     - 2.122
+     - 1.077
+     - 1.666
+     - 1.758
+   * - ``cycle_32x32_ns``, extrapolated
+     - 2.172
+     - 3.359
+     - 1.681
+     - 2.613
+     - 2.696
+   * - ``cycle_64x64_ns``, extrapolated
+     - 2.600
+     - 4.058
+     - 1.994
+     - 3.104
+     - 3.212
+
+Limits of the fit
+-----------------
+
+The model reads the 16x16 macro 7.4% early at ``tt_1v80_27c``: 1.242 ns against 1.341 ns. A 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` (with the header and cells of the typical run above) took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
+
+- The decoder part grows with the load of the wordline and of ``wl_en``, which grows with the columns and rows, not with the address bits. It took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, and the equation gives 0.684 ns at 16x16.
+- The sense part grows with the ``sae`` load of the columns, but its equation is a constant. It took 0.090, 0.103 and 0.128 ns, and the mean of the first two is 0.097 ns.
+
+The replica and output parts at 16x16 are within 5 ps of their equations. For the same reasons, treat the 32x32 and 64x64 figures as low estimates.
