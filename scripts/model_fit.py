@@ -38,11 +38,12 @@ def first_after(time, values, level, rising, start, what):
 
 
 def path_parts(time, columns, vdd):
-    """Each part of one read of a path, in seconds, and the driver's own delay.
+    """Each part of one read of a path, in seconds.
 
     The path has no wire resistance, as the macro's netlist has none, so the
-    driver output and the far cell of the wordline are one node: the wordline
-    part is 0, and the wordline's load shows in the driver's delay.
+    driver output and the far cell of the wordline are one node. The wordline
+    part is therefore taken from the driver's input (the NAND3 output), and
+    holds the driver's delay into the load of the columns.
     """
     half = vdd / 2
     edge = first_after(time, columns["clk"], half, True, time[0], "clk")
@@ -59,13 +60,12 @@ def path_parts(time, columns, vdd):
     if settled is None or settled >= stop:
         raise MeasurementError("dout has not settled when the run ends")
     return {
-        "decode": wordline - edge,
-        "wordline": 0.0,
+        "decode": driver_input - edge,
+        "wordline": wordline - driver_input,
         "replica": trip - wordline,
         "sense": sense - trip,
         "output": settled - sense,
         "restore": released - trip,
-        "driver": wordline - driver_input,
         "access": settled - edge,
     }
 

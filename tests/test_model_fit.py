@@ -27,13 +27,12 @@ def test_path_parts_of_a_known_read(tmp_path):
     timing = PathTiming()
     parts = model_fit.read_path(waveforms.write_path(tmp_path / "path.txt", timing, PROBES), PROBES, VDD)
     print("parts:", parts)
-    assert parts["decode"] == pytest.approx(0.5e-9, abs=1e-12)
-    assert parts["wordline"] == 0.0
+    assert parts["decode"] == pytest.approx(0.45e-9, abs=1e-12)
+    assert parts["wordline"] == pytest.approx(0.05e-9, abs=1e-12)
     assert parts["replica"] == pytest.approx(0.1e-9, abs=1e-12)
     assert parts["sense"] == pytest.approx(0.1e-9, abs=1e-12)
     assert parts["output"] == pytest.approx(0.38e-9, abs=1e-12)
     assert parts["restore"] == pytest.approx(1.1e-9, abs=1e-12)
-    assert parts["driver"] == pytest.approx(0.05e-9, abs=1e-12)
     assert parts["access"] == pytest.approx(1.08e-9, abs=1e-12)
 
 
