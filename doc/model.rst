@@ -18,14 +18,14 @@ Each part of the read path has one equation in the array's address bits, columns
    * - Register and decoder
      - ``DECODE_NS + DECODE_NS_PER_BIT`` x address bits
      - clock edge at 50%
-     - selected wordline driver output at 50%
+     - input of the selected wordline driver (its NAND3 output) at 50%
    * - Wordline rise
      - ``WORDLINE_NS + WORDLINE_NS_PER_COLUMN`` x columns
-     - driver output
-     - far cell of the wordline at 50%
+     - driver input
+     - wordline at 50%
    * - Replica trip
      - ``REPLICA_NS + REPLICA_NS_PER_ROW`` x rows
-     - far cell
+     - wordline
      - the trip inverter output ``trip`` of ``edeon_timer`` at 50%
    * - Sense
      - ``SENSE_NS``
@@ -42,7 +42,7 @@ Each part of the read path has one equation in the array's address bits, columns
 
 The replica trip is taken at the trip inverter's output, not on ``rbl``, because that node starts both the end of the wordline and ``sae``. The model's access is the sum of the first five parts. Its cycle is the trip plus the restore, or the access where that is longer.
 
-The path netlists have no wire resistance, as the macro's netlist has none. The driver output and the far cell of a wordline are therefore one node, the wordline part is 0, and the wordline's load shows up in the driver's delay, which the decoder part carries.
+The path netlists have no wire resistance, as the macro's netlist has none. The driver output and the far cell of a wordline are therefore one node, so the wordline part is taken from the driver's input: it is the driver's delay into the cells and wire of the row, which grow with the columns.
 
 How the fit is made
 -------------------
@@ -132,7 +132,7 @@ Run the bench at one corner:
 
    signoff sim signoff/edeon.toml model --corner tt_1v80_27c -j 2 --out build/signoff_model
 
-The bench runs two ngspice processes at a time, one thread each. It took 68 s at ``tt_1v80_27c`` and 31 to 40 s at the other corners. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
+The bench runs two ngspice processes at a time, one thread each. On commit ``4a4637b`` it took 68 s at ``tt_1v80_27c`` and 31 to 40 s at the other corners. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
 
 .. list-table:: Run folder
    :header-rows: 1
@@ -177,7 +177,7 @@ The bench prints these figures:
    * - ``access_32x32_ns``, ``access_64x64_ns``, ``cycle_32x32_ns``, ``cycle_64x64_ns``
      - extrapolations of the equations to larger arrays; nothing was simulated at these sizes
    * - ``path_NxN_PART_ns``
-     - each part of each path, with ``driver`` (the selected driver's input to its output) and ``access``
+     - each part of each path, and its ``access``
    * - ``fit_PARAMETER``, ``sense_spread_ns``, ``output_spread_ns``
      - the fitted parameters, and the difference between the two sizes of each constant part
 
@@ -211,7 +211,7 @@ The planted fault ``tests/faults/timer_sense_driver_long.patch`` draws the ``sae
 Results
 -------
 
-The figures below come from ``signoff sim signoff/edeon.toml model --corner CORNER -j 2 --out build/signoff_model/CORNER`` at each corner, on commit ``4a4637b``. The transistor read runs at ``tt_1v80_27c`` only.
+The figures below come from ``signoff sim signoff/edeon.toml model --corner CORNER -j 2 --out build/signoff_lead_m/CORNER`` at each corner, on commit ``52b5559``. The transistor read runs at ``tt_1v80_27c`` only.
 
 .. list-table:: Fitted parameters (ns)
    :header-rows: 1
@@ -223,29 +223,29 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
      - ``sf_1v62_125c``
      - ``fs_1v62_125c``
    * - ``DECODE_NS``
-     - 0.4682
-     - 0.7294
-     - 0.3694
-     - 0.5704
-     - 0.6054
+     - 0.4501
+     - 0.6928
+     - 0.3610
+     - 0.5492
+     - 0.5904
    * - ``DECODE_NS_PER_BIT``
-     - 0.0541
-     - 0.0865
-     - 0.0415
-     - 0.0656
-     - 0.0613
+     - 0.0449
+     - 0.0736
+     - 0.0344
+     - 0.0540
+     - 0.0512
    * - ``WORDLINE_NS``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.0273
+     - 0.0495
+     - 0.0155
+     - 0.0328
+     - 0.0252
    * - ``WORDLINE_NS_PER_COLUMN``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00230
+     - 0.00322
+     - 0.00177
+     - 0.00289
+     - 0.00252
    * - ``REPLICA_NS``
      - 0.0830
      - 0.1210
@@ -267,7 +267,7 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
    * - ``OUTPUT_NS`` (spread)
      - 0.3707 (0.0005)
      - 0.5268 (0.0050)
-     - 0.3062 (0.0026)
+     - 0.3061 (0.0026)
      - 0.4738 (0.0027)
      - 0.4823 (0.0007)
    * - ``RESTORE_NS``
@@ -305,17 +305,17 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
      - 1.466
      - 1.512
    * - ``access_ns``, model at 16x16
-     - 1.242
-     - 1.883
-     - 0.988
-     - 1.526
-     - 1.576
+     - 1.252
+     - 1.896
+     - 0.995
+     - 1.537
+     - 1.586
    * - ``cycle_ns``, model at 16x16
-     - 1.930
-     - 2.966
-     - 1.502
-     - 2.334
-     - 2.408
+     - 1.940
+     - 2.980
+     - 1.510
+     - 2.345
+     - 2.418
    * - ``sense_delay_ns``
      - 0.097
      - 0.139
@@ -329,42 +329,42 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
      - not run
      - not run
    * - ``access_error_pct``
-     - 7.37
+     - 6.62
      - not run
      - not run
      - not run
      - not run
    * - ``access_32x32_ns``, extrapolated
-     - 1.305
-     - 1.992
-     - 1.032
-     - 1.595
-     - 1.657
+     - 1.342
+     - 2.043
+     - 1.060
+     - 1.641
+     - 1.697
    * - ``access_64x64_ns``, extrapolated
-     - 1.376
-     - 2.122
-     - 1.077
-     - 1.666
-     - 1.758
+     - 1.477
+     - 2.264
+     - 1.155
+     - 1.794
+     - 1.869
    * - ``cycle_32x32_ns``, extrapolated
-     - 2.172
-     - 3.359
-     - 1.681
-     - 2.613
-     - 2.696
+     - 2.209
+     - 3.411
+     - 1.709
+     - 2.659
+     - 2.736
    * - ``cycle_64x64_ns``, extrapolated
-     - 2.600
-     - 4.058
-     - 1.994
-     - 3.104
-     - 3.212
+     - 2.701
+     - 4.200
+     - 2.072
+     - 3.232
+     - 3.322
 
 Limits of the fit
 -----------------
 
-The model reads the 16x16 macro 7.4% early at ``tt_1v80_27c``: 1.242 ns against 1.341 ns. A 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` (with the header and cells of the typical run above) took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
+The model reads the 16x16 macro 6.6% early at ``tt_1v80_27c``: 1.252 ns against 1.341 ns. A 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
 
-- The decoder part grows with the load of the wordline and of ``wl_en``, which grows with the columns and rows, not with the address bits. It took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, and the equation gives 0.684 ns at 16x16.
-- The sense part grows with the ``sae`` load of the columns, but its equation is a constant. It took 0.090, 0.103 and 0.128 ns, and the mean of the first two is 0.097 ns.
+- The decoder part grows with the load of ``wl_en`` and of the predecoded lines, which follow the rows, not the address bits: the equation in address bits adds 45 ps for each doubling at ``tt_1v80_27c``, while the load doubles each time. In the fit of commit ``4a4637b``, whose decoder part ran to the driver's output, that part took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, against 0.684 ns from the equation.
+- The sense part grows with the ``sae`` load of the columns, but its equation is a constant, the mean of the two sizes: 0.090 and 0.103 ns at 4x4 and 8x8 (0.128 ns at 16x16 in the path of commit ``4a4637b``), against 0.097 ns.
 
-The replica and output parts at 16x16 are within 5 ps of their equations. For the same reasons, treat the 32x32 and 64x64 figures as low estimates.
+The replica and output parts at 16x16 were within 5 ps of their equations in that path. For the same reasons, treat the 32x32 and 64x64 figures as low estimates.
