@@ -12,14 +12,30 @@ DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/s
 
 all: front benches layout
 
-# Input registers, synthesised and typed out as kit cells
+# Input registers: synthesised with the clock gate, routed by the stock OpenROAD flow,
+# and typed out as kit cells from the routed netlist
+FRONT_ROUTED := build/front/flow/results/sky130hd/edeon_front/base/6_final.v
+FRONT_FLOW := flow/edeon_front.mk flow/edeon_front.sdc flow/edeon_front_pre_cts.tcl \
+	flow/edeon_front_post_cts.tcl scripts/front_flow.sh
+
 front: build/front/edeon_front.spice
 
-build/front/edeon_front.spice: logic/edeon_front.sv logic/edeon_front.tcl scripts/front_netlist.py
+build/front/edeon_front.json build/front/edeon_front.v &: logic/edeon_front.sv logic/edeon_front.tcl
 	@echo "make: synthesising edeon_front"
 	@mkdir -p build/front
 	TMPDIR=/tmp yosys -q -l build/front/yosys.log -c logic/edeon_front.tcl
-	$(PYTHON) scripts/front_netlist.py build/front/edeon_front.json $@
+
+$(FRONT_ROUTED): build/front/edeon_front.v $(FRONT_FLOW)
+	@echo "make: routing edeon_front"
+	scripts/front_flow.sh build/front/edeon_front.v build/front/flow
+
+build/front/edeon_front_routed.json: $(FRONT_ROUTED) flow/edeon_front_routed.tcl
+	TMPDIR=/tmp yosys -q -l build/front/yosys_routed.log -c flow/edeon_front_routed.tcl
+
+build/front/edeon_front.spice: build/front/edeon_front_routed.json build/front/edeon_front.json scripts/front_netlist.py
+	$(PYTHON) scripts/front_netlist.py build/front/edeon_front_routed.json $@ \
+		--port-order build/front/edeon_front.json \
+		--layout build/front/flow/results/sky130hd/edeon_front/base/6_final.def
 
 # Drawn array unit
 layout: build/layout/edeon_unit.gds

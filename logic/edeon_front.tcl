@@ -4,6 +4,7 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set output build/front/edeon_front.json
+set verilog build/front/edeon_front.v
 
 # Read the kit cells and the design
 puts "edeon_front: reading $liberty"
@@ -24,9 +25,10 @@ opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
-# Report and write the netlist
-puts "edeon_front: checking and writing $output"
+# Report and write the netlist, as JSON and as Verilog for the flow
+puts "edeon_front: checking and writing $output and $verilog"
 check -assert
 stat -liberty $liberty
 select edeon_front
 write_json -noscopeinfo -selected $output
+write_verilog -noattr -noexpr -nohex -nodec -selected $verilog
