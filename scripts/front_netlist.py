@@ -21,12 +21,14 @@ def report(message):
     print(f"front_netlist: {message}", flush=True)
 
 
-def read_kit_pins(path):
-    """Return the pin order of every .subckt in the kit SPICE file."""
+def read_kit(path):
+    """Return the pin order and the device count of every .subckt in the kit SPICE file."""
     if not os.path.isfile(path):
         raise MappingError(f"kit SPICE file not found: {path}")
     pins = {}
+    devices = {}
     current = None
+    inside = None
     with open(path) as handle:
         for line in handle:
             # Join continuation lines to the .subckt line
@@ -36,11 +38,16 @@ def read_kit_pins(path):
             current = None
             fields = line.split()
             if len(fields) >= 2 and fields[0].lower() == ".subckt":
-                current = fields[1]
+                current = inside = fields[1]
                 pins[current] = [f for f in fields[2:] if "=" not in f]
+                devices[current] = 0
+            elif fields and fields[0].lower() == ".ends":
+                inside = None
+            elif inside and fields and fields[0][0].lower() in "xmdcr":
+                devices[inside] += 1
     if not pins:
         raise MappingError(f"no .subckt found in {path}")
-    return pins
+    return pins, devices
 
 
 def bit_indices(entry, width):
@@ -123,6 +130,76 @@ def name_nets(module):
     return names, port_order, directions
 
 
+def unique_name(base, names):
+    """Return base, or base with a suffix, that no net is named yet."""
+    taken = {name.lower() for name in names.values()} | set(SUPPLY_NETS)
+    name = base
+    suffix = 1
+    while name.lower() in taken:
+        name = f"{base}_{suffix}"
+        suffix += 1
+    return name
+
+
+def order_ports(port_order, directions, names, reference_path):
+    """Return the port bits in the order of the reference module, checking that they match."""
+    _, reference = read_module(reference_path)
+    reference_names, reference_order, reference_directions = name_nets(reference)
+    reference_direction = {reference_names[bit]: direction
+                           for bit, direction in reference_directions.items()}
+    own_direction = {names[bit]: direction for bit, direction in directions.items()}
+    if sorted(reference_order) != sorted(port_order):
+        extra = sorted(set(port_order) - set(reference_order))
+        missing = sorted(set(reference_order) - set(port_order))
+        raise MappingError(f"ports differ from {reference_path}: extra {extra}, missing {missing}")
+    for net in reference_order:
+        if own_direction[net] != reference_direction[net]:
+            raise MappingError(f"port {net} is an {own_direction[net]} here and an"
+                               f" {reference_direction[net]} in {reference_path}")
+    return list(reference_order)
+
+
+def read_layout_cells(path):
+    """Return {master: count} of the COMPONENTS of a DEF file."""
+    if not os.path.isfile(path):
+        raise MappingError(f"layout DEF not found: {path}")
+    counts = {}
+    inside = False
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] == ["COMPONENTS"]:
+                inside = True
+            elif fields[:2] == ["END", "COMPONENTS"]:
+                inside = False
+            elif inside and len(fields) >= 3 and fields[0] == "-":
+                counts[fields[2]] = counts.get(fields[2], 0) + 1
+    if not counts:
+        raise MappingError(f"{path} has no COMPONENTS")
+    return counts
+
+
+def left_out_cells(layout_counts, netlist_counts, kit_devices, path):
+    """Return {master: count} of the layout cells missing from the netlist; each must hold no devices."""
+    for master in sorted(netlist_counts):
+        if master not in layout_counts:
+            raise MappingError(f"netlist cell {master} is not in the layout {path}")
+    left_out = {}
+    for master, count in sorted(layout_counts.items()):
+        listed = netlist_counts.get(master, 0)
+        if listed == count:
+            continue
+        if listed:
+            raise MappingError(f"{path} has {count} {master}, the netlist {listed}")
+        if master not in kit_devices:
+            raise MappingError(f"layout cell {master} is not a kit cell")
+        if kit_devices[master]:
+            raise MappingError(f"layout cell {master} holds {kit_devices[master]} devices"
+                               " but is missing from the netlist")
+        left_out[master] = count
+    return left_out
+
+
 def map_cells(module, kit_pins, names, directions):
     """Return one (instance, pins, cell type) entry for each cell."""
     instances = []
@@ -152,7 +229,8 @@ def map_cells(module, kit_pins, names, directions):
             if not isinstance(bit, int):
                 raise MappingError(f"cell {cell} pin {pin} is tied to the constant"
                                    f" {bit!r}; map it to a tie cell")
-            names.setdefault(bit, f"net{bit}")
+            if bit not in names:
+                names[bit] = unique_name(f"net{bit}", names)
             pins.append(names[bit])
             if pin_directions.get(pin) == "output":
                 if bit in drivers:
@@ -187,13 +265,28 @@ def wrap(words):
     return lines
 
 
-def write_netlist(path, source, top, port_order, instances):
+def wrap_comment(text):
+    """Return comment lines no wider than LINE_WIDTH, without their '* '."""
+    lines = []
+    current = ""
+    for word in text.split():
+        if current and len(current) + 1 + len(word) > LINE_WIDTH - 2:
+            lines.append(current)
+            current = word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return lines
+
+
+def write_netlist(path, source, top, port_order, instances, notes=()):
     lines = [
         f"* {top} standard-cell netlist",
         f"* Generated by scripts/front_netlist.py from {source}; do not edit.",
         "* Supplies: kit VPWR and VPB on vdd, VGND and VNB on vss.",
-        "",
     ]
+    lines += [f"* {note}" for note in notes]
+    lines += [""]
     lines += wrap([".subckt", top] + port_order + list(SUPPLY_NETS))
     for instance, pins, kind in instances:
         lines += wrap([instance] + pins + [kind])
@@ -211,6 +304,10 @@ def main():
     parser.add_argument("json", help="netlist written by Yosys write_json")
     parser.add_argument("spice", help="SPICE file to write")
     parser.add_argument("--kit", default=None, help="kit standard-cell SPICE file")
+    parser.add_argument("--port-order", default=None,
+                        help="Yosys JSON whose top module gives the port order")
+    parser.add_argument("--layout", default=None,
+                        help="routed DEF; its cells that hold no devices may be left out")
     arguments = parser.parse_args()
 
     kit = arguments.kit
@@ -224,7 +321,7 @@ def main():
     try:
         # Read the kit pin orders
         report(f"reading kit cells from {kit}")
-        kit_pins = read_kit_pins(kit)
+        kit_pins, kit_devices = read_kit(kit)
         report(f"{len(kit_pins)} kit subcircuits")
 
         # Read the synthesised module
@@ -232,6 +329,11 @@ def main():
         top, module = read_module(arguments.json)
         names, port_order, directions = name_nets(module)
         report(f"module {top}: {len(port_order)} port bits, {len(module['cells'])} cells")
+
+        # Put the ports in the order of the reference module
+        if arguments.port_order:
+            report(f"ordering the ports as in {arguments.port_order}")
+            port_order = order_ports(port_order, directions, names, arguments.port_order)
 
         # Map the cells and write the subcircuit
         instances = map_cells(module, kit_pins, names, directions)
@@ -246,7 +348,23 @@ def main():
         design_file = module.get("attributes", {}).get("src", "").split(":")[0]
         if design_file:
             source = f"{source} (Yosys, {design_file})"
-        write_netlist(arguments.spice, source, top, port_order, instances)
+
+        # Check the layout's other cells: only those with no devices may be left out
+        notes = []
+        if arguments.layout:
+            report(f"comparing with the layout {arguments.layout}")
+            left_out = left_out_cells(read_layout_cells(arguments.layout), counts,
+                                      kit_devices, arguments.layout)
+            words = [f"{count} {master}" for master, count in left_out.items()]
+            for word in words:
+                report(f"  left out, no devices: {word}")
+            notes.append(f"Routed cells of {arguments.layout}.")
+            notes += wrap_comment("Left out, since they hold no devices: "
+                                  + (", ".join(words) if words else "none") + ".")
+            decaps = sorted(master for master in counts if "decap" in master)
+            notes.append("Decap cells kept: " + (", ".join(decaps) if decaps
+                                                 else "none; the layout has none."))
+        write_netlist(arguments.spice, source, top, port_order, instances, notes)
         report(f"wrote {arguments.spice}")
     except MappingError as error:
         report(f"error: {error}")

@@ -110,3 +110,77 @@ def test_unmappable_netlist_fails(tmp_path, change, message):
     assert result.returncode != 0
     assert message in result.stdout
     assert not output.exists()
+
+
+ROUTED = os.path.join(CASES, "front_tiny_routed.json")
+LAYOUT = os.path.join(CASES, "front_tiny.def")
+
+
+def run_routed(source, output, layout=LAYOUT, reference=TINY):
+    print(f"running front_netlist on {os.path.basename(str(source))} with"
+          f" {os.path.basename(str(layout))}")
+    result = subprocess.run([sys.executable, SCRIPT, str(source), str(output),
+                             "--port-order", str(reference), "--layout", str(layout)],
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_routed_netlist(tmp_path):
+    # The routed module lists y, b, a; the ports follow the synthesised a, b, y
+    output = tmp_path / "routed.spice"
+    result = run_routed(ROUTED, output)
+    assert result.returncode == 0
+    text = output.read_text()
+    lines = text.splitlines()
+    assert ".subckt tiny a b y0 y1 vdd vss" in lines
+    assert "X1 a b vss vss vdd vdd both sky130_fd_sc_hd__nand2_1" in lines
+
+    # Check that the header names the cells left out
+    header = " ".join(line[2:] for line in lines if line.startswith("* "))
+    assert "Left out, since they hold no devices: 2 sky130_fd_sc_hd__fill_1, 1" in header
+    assert "sky130_fd_sc_hd__tapvpwrvgnd_1." in header
+    assert "Decap cells kept: none" in header
+    assert "fill_1" not in " ".join(line for line in lines if not line.startswith("*"))
+
+
+def layout_variant(tmp_path, old, new):
+    text = open(LAYOUT).read()
+    assert old in text
+    path = tmp_path / "variant.def"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("FILLER_0_2 sky130_fd_sc_hd__fill_1", "DECAP_0_2 sky130_fd_sc_hd__decap_3",
+     "holds 2 devices but is missing"),
+    ("_3_ sky130_fd_sc_hd__buf_2", "_3_ sky130_fd_sc_hd__buf_4", "not in the layout"),
+    ("FILLER_0_2 sky130_fd_sc_hd__fill_1", "_4_ sky130_fd_sc_hd__inv_1",
+     "has 2 sky130_fd_sc_hd__inv_1, the netlist 1"),
+    ("COMPONENTS 6 ;", "PINS 6 ;", "has no COMPONENTS"),
+])
+def test_routed_layout_mismatch_fails(tmp_path, old, new, message):
+    output = tmp_path / "out.spice"
+    result = run_routed(ROUTED, output, layout=layout_variant(tmp_path, old, new))
+    assert result.returncode != 0
+    assert message in result.stdout
+    assert not output.exists()
+
+
+def test_routed_ports_unlike_reference_fail(tmp_path):
+    def rename_port(module):
+        module["ports"]["c"] = module["ports"].pop("b")
+    output = tmp_path / "out.spice"
+    result = run_routed(ROUTED, output, reference=tiny_variant(tmp_path, rename_port))
+    assert result.returncode != 0
+    assert "ports differ" in result.stdout
+    assert not output.exists()
+
+
+def test_routed_missing_layout_fails(tmp_path):
+    output = tmp_path / "out.spice"
+    result = run_routed(ROUTED, output, layout=os.path.join(CASES, "front_missing.def"))
+    assert result.returncode != 0
+    assert "layout DEF not found" in result.stdout
+    assert not output.exists()
