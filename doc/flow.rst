@@ -33,7 +33,7 @@ The stock synthesis has no clock-gating pass: it would clock all 16 ``din`` regi
      - the kit's slow logic is slowest cold and its fast logic fastest hot
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/edeon_front_post_cts.tcl``
-     - reads the SDC again once the clock is propagated, then repairs setup and hold at both corners
+     - reads the SDC again once the clock is propagated, gives the ``din`` resets a delayed branch, then repairs setup and hold at both corners
    * - ``PRE_CTS_TCL``
      - ``flow/edeon_front_pre_cts.tcl``
      - no tree on ``clk``, and the clock gate sized to ``dlclkp_4``; see below
@@ -48,6 +48,8 @@ The stock synthesis has no clock-gating pass: it would clock all 16 ``din`` regi
      - repeatable runs
 
 ``clk`` reaches six registers and the clock gate. With the stock clock tree, the flow built a tree on it and added delay buffers to balance it against the gated registers. The clock then reached the registers 1.3 ns after the pin at ss, which alone exceeds the 1.1 ns budget to ``acc_q`` and ``addr_q``. The pin's driver therefore drives ``clk`` directly. The clock gate drives its 16 registers itself, and at ``dlclkp_1`` size its clock edge took 0.8 ns at ss, so the flow sizes it to ``dlclkp_4``.
+
+The gate clocks the ``din`` registers about 0.5 ns after the others at ss. With ``rst_n`` allowed to rise 0.3 ns after the edge, it then reached them 0.45 ns inside their removal time (the kit's ``dfrtp`` needs 0.7 to 0.9 ns at ss), and the flow's hold repair does not pad removal paths. After the tree, ``flow/edeon_front_post_cts.tcl`` therefore drives the 16 ``din`` resets from a ``buf_8`` of their own (``reset_din_driver``) behind a ``clkdlybuf4s25_1`` (``reset_din_delay``). The removal window of ``dfrtp`` at ss is only about 0.3 ns wide, since its recovery time is negative, so the delay has room on both sides.
 
 Constraints
 -----------
@@ -79,12 +81,12 @@ Constraints
      - fanout at most 6
      - splits ``rst_n`` into a buffer tree, since its removal time grows with its slew
 
-Because the delays count from the pin, the clock gate's delay on the ``din`` registers shows as a hold miss at the pins, and the flow pads the ``din`` paths with delay buffers (22 ``clkdlybuf4s15_1`` in all).
+Because the delays count from the pin, the clock gate's delay on the ``din`` registers shows as a hold miss at the pins, and the flow pads the ``din`` paths with delay buffers (22 ``clkdlybuf4s15_1`` on the inputs in all).
 
 Results
 -------
 
-These figures come from ``make front`` and ``signoff sim signoff/edeon.toml flow`` on this tree. The design is 48 by 48 um, with 54 cells and 883 um2 of cell area (50% of the core).
+These figures come from ``make front`` and ``signoff sim signoff/edeon.toml flow`` on this tree. The design is 48 by 48 um, with 58 cells and 923 um2 of cell area (52% of the core).
 
 .. list-table::
    :header-rows: 1
@@ -96,40 +98,40 @@ These figures come from ``make front`` and ``signoff sim signoff/edeon.toml flow
      - Worst
    * - Violations after detailed routing
      - ``flow_routing``, at most 0
-     - 
-     - 
+     -
+     -
      - 0 (met)
    * - Setup slack (ns)
-     - 
+     -
      - 0.092
      - 0.766
-     - 
+     -
    * - Recovery slack (ns)
-     - 
-     - 0.521
-     - 0.837
-     - 
+     -
+     - 0.219
+     - 0.710
+     -
    * - ``setup_slack_ns``
      - ``flow_setup_slack``, at least 0
-     - 
-     - 
+     -
+     -
      - 0.092 (met)
    * - Hold slack (ns)
-     - 
-     - 0.061
-     - 0.212
-     - 
+     -
+     - 0.060
+     - 0.211
+     -
    * - Removal slack (ns)
-     - 
-     - -0.448
-     - 0.103
-     - 
+     -
+     - 0.090
+     - 0.276
+     -
    * - ``hold_slack_ns``
      - ``flow_hold_slack``, at least 0
-     - 
-     - 
-     - -0.448 (missed)
+     -
+     -
+     - 0.060 (met)
 
 The worst setup path is ``clk`` to ``addr_q[0]`` at slow, 1.01 ns of the 1.1 ns budget. The ``din`` data hold, which the clock gate broke before the flow padded it, is met at both corners.
 
-The hold row is missed by the removal of ``rst_n`` at the ``din`` registers at the slow corner. The kit's ``dfrtp`` needs 0.7 to 0.9 ns of removal at ss, depending on the slews, and about 0.5 ns of recovery, against the 1.3 ns from the 1 ns setup to the 0.3 ns hold of the inputs. Less the 5% derates and the clock gate's delay, no delay on ``rst_n`` meets both. The flow's hold repair leaves the removal at -0.45 ns, and a trial that repaired hold once more, free to break setup, left it at -0.40 ns. The row stays open until the release window of ``rst_n`` is settled.
+The slacks are taken on the flow's own extraction (``6_final.spef``, one RC corner), with the Liberty corners above. The kit's Liberty is much slower than its SPICE models: the ``front`` bench at ``ss_1v62_m40c`` gives 435 ps from ``clk`` to ``acc_q`` on the routed netlist, where the slow Liberty gives about 1 ns. The macro simulates the routed cells without their extracted wiring.
