@@ -1,5 +1,6 @@
 # Edeon input registers, ORFS design configuration
-# The flow script sets FRONT_NETLIST, FRONT_SDC and FRONT_POST_CTS from the repository.
+
+# Paths from scripts/front_flow.sh: FRONT_NETLIST, FRONT_SDC, FRONT_PRE_CTS, FRONT_POST_CTS
 
 export DESIGN_NAME = edeon_front
 export DESIGN_NICKNAME = edeon_front
@@ -15,7 +16,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-# Floorplan: about 30 cells
+# Floorplan: 25 cells before repair
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

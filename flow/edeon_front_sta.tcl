@@ -1,5 +1,5 @@
 # Edeon input registers, sign-off timing at one corner
-#
+
 # Environment: FRONT_RESULTS (the flow's results folder), FRONT_LIBERTY, FRONT_SDC,
 # FRONT_CORNER (a name for the report). Prints the worst slacks as
 #   slack CORNER CHECK VALUE
