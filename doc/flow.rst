@@ -81,6 +81,8 @@ Constraints
      - fanout at most 6
      - splits ``rst_n`` into a buffer tree, since its removal time grows with its slew
 
+The window for ``done`` is wide on purpose. In ``pattern_short`` on the routed netlist, with ``done`` probed, it fell 1.99 to 2.09 ns after the edge at ``tt_1v80_27c`` and 3.08 to 3.16 ns after it at ``ss_1v62_m40c``, over six accesses each; the fast corners were not simulated for it.
+
 Because the delays count from the pin, the clock gate's delay on the ``din`` registers shows as a hold miss at the pins, and the flow pads the ``din`` paths with delay buffers (22 ``clkdlybuf4s15_1`` on the inputs in all).
 
 Results
