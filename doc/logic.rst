@@ -120,7 +120,7 @@ Reset test
    * - after each of three idle cycles
      - idle
 
-The script runs the reset test twice. The first run uses the RTL of ``edeon_front``. The second uses the gate-level ``edeon_front`` with the kit's Verilog models of ``sky130_fd_sc_hd`` (``-DFUNCTIONAL``, unit delays of 1 ns). By default the netlist is written by Yosys from ``build/front/edeon_front.json``, the same synthesis that gives ``cells/edeon_front.spice``, so you must run ``make front`` first. ``unknown_outputs`` is the sum of both runs.
+The script runs the reset test twice. The first run uses the RTL of ``edeon_front``. The second uses the gate-level ``edeon_front`` with the kit's Verilog models of ``sky130_fd_sc_hd`` (``-DFUNCTIONAL``, unit delays of 1 ns). By default the netlist is written by Yosys from ``build/front/edeon_front_routed.json``, the routed netlist of the stock OpenROAD flow that also gives ``cells/edeon_front.spice``, so you must run ``make front`` first. ``unknown_outputs`` is the sum of both runs.
 
 Running it
 ----------
@@ -138,18 +138,18 @@ You can also run the script alone. It writes the compiled images and one log for
 
    python3 scripts/logic_bench.py --folder build/logic
 
-To run the reset test on another gate-level netlist of ``edeon_front``, such as the routed one, give its Verilog file (the path below is an example):
+To run the reset test on another gate-level netlist of ``edeon_front``, give its Verilog file (the path below is an example):
 
 ::
 
-   python3 scripts/logic_bench.py --folder build/logic --netlist build/flow/edeon_front_routed.v
+   python3 scripts/logic_bench.py --folder build/logic --netlist build/other/edeon_front.v
 
 The netlist must hold a module ``edeon_front`` with the ports of ``logic/edeon_front.sv`` and no supply pins. The script fails, and prints no figure, when a source or netlist is missing, a compile or simulation fails, a log has a line that it does not recognise, the summary is missing or disagrees with the lines above it, or a run reaches its cycle limit. ``tests/test_logic_bench.py`` tests the script with the logs in ``tests/cases/logic_*.log`` and with changed copies of ``edeon_front``.
 
 Results
 -------
 
-``signoff sim signoff/edeon.toml logic -j 2`` on this tree, with Icarus Verilog 13.0 and the netlist written from ``make front``, gave the figures below. Icarus Verilog 12.0 gives the same counts.
+``python3 scripts/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on the tree that first ran the reset test on the routed netlist. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ FRONT = "logic/edeon_front.sv"
 MODEL = ["model/edeon_core_model.sv", "model/edeon_sram16x16.sv"]
 BENCH = "logic/bench/edeon_logic_bench.sv"
 RESET_TEST = "logic/bench/edeon_reset_test.sv"
-FRONT_JSON = "build/front/edeon_front.json"
+FRONT_JSON = "build/front/edeon_front_routed.json"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_VERILOG = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
@@ -130,7 +130,7 @@ def simulate(name, top, sources, folder, defines=()):
 
 
 def gate_netlist(folder, pdk_root):
-    """Write the synthesised edeon_front as Verilog and return its path."""
+    """Write the routed edeon_front, as the macro simulates it, as Verilog and return its path."""
     json_path = os.path.join(ROOT, FRONT_JSON)
     if not os.path.isfile(json_path):
         raise LogicError(f"{FRONT_JSON} not found; run make front first")
