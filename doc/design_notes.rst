@@ -91,7 +91,34 @@ Isolation cell in ordinary logic
    ABC mapped ``rst_n & ~done`` onto ``lpflow_isobufsrc_1``, a cell of the low-power flow. Synthesis now excludes ``*lpflow*``, which gives ``nor2b_1``.
 
 Clock gate delays the data registers
-   The ``dlclkp_1`` that drives the 16 ``din`` registers delays their clock by about 0.28 ns at ``tt_1v80_27c`` and 0.48 ns at ``ss_1v62_m40c`` against the other registers (``front``). Before a clock tree is built, the ``din`` hold at the macro pins is therefore longer than the 0.3 ns of the interface. The write path itself has 0.7 ns to spare. This stays open until the routing flow balances the clock.
+   The ``dlclkp_1`` that drives the 16 ``din`` registers delays their clock by about 0.28 ns at ``tt_1v80_27c`` and 0.48 ns at ``ss_1v62_m40c`` against the other registers (``front``). Before a clock tree is built, the ``din`` hold at the macro pins is therefore longer than the 0.3 ns of the interface. The write path itself has 0.7 ns to spare. The flow's hold repair closed it (note below).
+
+``edeon_front`` through the stock OpenROAD flow
+   The stock clock tree synthesis treated the clock gate as a separate sink, built a tree on ``clk`` for the six ungated registers, and added three delay buffers to balance them against the gated ``din`` registers. The clock then reached the registers 1.3 ns after the pin at ``ss_n40C_1v60``, more than the whole 1.1 ns budget from ``clk`` to ``acc_q`` and ``addr_q``, and an output buffer added 0.28 ns more. The pin's driver now drives ``clk`` directly (``set_cts_config -skip_nets`` in ``flow/edeon_front_pre_cts.tcl``; the ``-delay_buffer_derate`` option of ``clock_tree_synthesis`` has no effect in this OpenROAD). Only the inputs are buffered, and the clock gate, which drives its 16 registers itself, is sized from ``dlclkp_1`` to ``dlclkp_4``. The worst setup slack at slow is now 0.092 ns, on ``addr_q[0]``.
+
+Removal of ``rst_n`` at the ``din`` registers
+   With ``rst_n`` allowed to rise 0.3 ns after the edge, it reached the ``din`` registers, which the gate clocks about 0.5 ns late at ss, 0.45 ns inside their removal time. The kit's ``dfrtp`` needs 0.7 to 0.9 ns of removal at ss, but its recovery time is negative (about -0.55 ns), so the window that ``rst_n`` must avoid is only about 0.3 ns wide. The resizer's hold repair pads no removal path: it inserted no buffer, even when it was allowed to break setup. ``flow/edeon_front_post_cts.tcl`` now drives the 16 ``din`` resets from a ``buf_8`` of their own behind a ``clkdlybuf4s25_1``. Removal slack at slow went from -0.45 to +0.09 ns, and recovery kept +0.22 ns.
+
+``din`` hold closed by the flow
+   The input delays count from the ``clk`` pin, so the clock gate's delay on the ``din`` registers appears as a hold miss, and the flow's hold repair pads the inputs (22 ``clkdlybuf4s15_1``). With the 0.3 ns minimum input delay, the ``din`` hold slack is 0.060 ns at slow and 0.211 ns at fast, both with a 5% derate on the routed design (``flow`` bench). In ``pattern_short`` the routed front adds about 0.13 pJ a read at ``tt_1v80_27c`` (4.75 to 4.88 pJ) and 8 ps of access time.
+
+Model and logic
+---------------
+
+Model reads the macro early
+   The first fit of the timing model at ``tt_1v80_27c`` (``model`` bench, commit 4a4637b) gave a 16x16 access of 1.242 ns against 1.341 ns for the transistor read of the macro, 7.4% early against the 10% limit. A 16x16 path typed out like the 4x4 and 8x8 paths took 1.329 ns, so the paths stand for the macro within 12 ps, and the rest lay in two equations. The decoder part ran to the driver's output, so it carried the wordline's load, which follows the columns, not the address bits: 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, against 0.684 ns from the equation. The path has no wire resistance, so the wordline part was 0. The wordline part now runs from the driver's input and takes the column term, which gave 1.252 ns, 6.6% early (commit 52b5559). The rest is the load of ``wl_en`` and the predecoded lines, which follow the rows, and the ``sae`` load in the constant sense part (0.090, 0.103 and 0.128 ns at the three sizes, against 0.097 ns).
+
+Model outputs known before any reset
+   The first core model set ``dout`` and ``done`` to 0 in an ``initial`` block, so the reset test could not see a reset that failed to clear them, and the transistor latch can sit anywhere after the operating point. The model now leaves ``dout``, ``done`` and every word unknown until the first reset, and an unknown ``rst_n`` makes ``dout`` and ``done`` unknown instead of clearing them. The reset test (``logic.unknown_outputs``) counts 192 unknown bits when the model keeps ``dout`` through reset, and 12 when ``done`` is kept.
+
+Release of done on a read
+   The first model released ``done`` on a read at the later of the access and cycle times, not at the replica trip plus the restore term, so a fit with a restore term shorter than sense plus output would have held ``done`` too long. Each access now releases ``done`` at the trip plus the restore term, in a thread of its own beside the output.
+
+Icarus 12 and join_none
+   ``fork`` with ``join_none`` inside an automatic task stops vvp 12.0 at an assertion (``of_JOIN_DETACH``), and 12.0 refuses ``return`` in a task. Icarus 13.0 runs both. The logic bench starts its per-cycle checks and reset pulses from static processes woken by events, and the model's access task uses nested conditions, so both versions give the same counts.
+
+$isunknown in Icarus
+   Icarus 12.0 and 13.0 return 1 from ``$isunknown`` on a concatenation of known values, such as ``{write, address}``, and a negated ``$isunknown`` came out 0 inside an automatic task. The model tests for unknown bits with a reduction XOR (``^value === 1'bx``), and the benches test bit by bit.
 
 Benches
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit work added findings 14 and 18, and a review of the first macro as built added cases 19 to 22. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, and a review of the first macro as built added cases 19 to 22. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - After reset ``dout`` was unknown in the logic bench, and the transistor latch could sit at its midpoint after the operating point.
      - high
      - ``rst_n`` clears the ``edeon_dout`` latch. The cells start from a defined state in every macro bench.
-     - ``pattern.errors`` checks ``dout`` = 0 at the end of every write before the first read; ``logic_reset`` when the model is built
+     - ``pattern.errors`` checks ``dout`` = 0 at the end of every write before the first read; ``logic_reset`` (``logic.unknown_outputs``), the reset test of the model and of the gate-level ``edeon_front``
    * - 4
      - The kit's ``sf`` section is fast NMOS with slow PMOS and ``fs`` the reverse, so the plan held write and cell current at the easiest corner and read stability at the safest. At 1.6 V the NMOS is slower hot.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - 11
      - The timer fault was aimed at a model row at every corner that the limits do not have.
      - low
-     - The project adds its own row ``model_access`` when the model is built.
-     - the timer fault, not built yet (``signoff/pending``)
+     - The project's own row ``model_access`` holds the model's access at every corner. The timer fault is aimed at ``sense_delay`` instead (finding 15).
+     - own row ``model_access`` (``model.access_ns`` at most 5 ns) at every corner
    * - 12
      - With ``addr[3:1]`` stuck low, a checkerboard written in full and then read back returns the right parity from words 0 and 1 for every address, so 14 missing words pass.
      - high
@@ -82,6 +82,21 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - high
      - ``scripts/pattern_plan.py`` names the unit's inner nodes as they are in the extracted netlist (``xunit.xdata0_q``).
      - ``tests/test_deck_nodes.py`` resolves every node that the ``pattern``, ``pattern_short``, ``standby`` and ``reset_read`` decks save or initialise through the schematics and ``build/extracted/edeon_unit.spice``, and refuses the schematic name; ``pattern_short`` and ``pattern`` run on the extracted unit
+   * - 15
+     - The timer fault (the sense-enable driver drawn ten times too long) adds about 1 ns at ``ss_1v62_m40c``, which leaves access under both 5 ns rows, and moves neither the split nor the swing nor the overlap, so no row caught it.
+     - high
+     - The ``model`` bench fits the stage from the replica trip to ``sae`` and prints it, and the project's own row ``sense_delay`` holds it to the plan's 0.4 ns at typical. The fault is aimed at that row alone. The design is unchanged.
+     - own row ``sense_delay`` (``model.sense_delay_ns`` at most 0.4 ns at ``tt_1v80_27c``); the fault ``timer_sense_driver_long`` moves it from 0.097 to 0.893 ns
+   * - 16
+     - A model bench with its own 16x16 transistor read of ``pattern`` length at five corners, and a fault aimed at ``read_access``, would each add some 16 minutes a corner and bring CI near 60 minutes.
+     - high
+     - The model's transistor read is one short read of the macro at ``tt_1v80_27c`` only; at the other corners ``model_access`` rests on the 4x4 and 8x8 paths. No fault reruns ``pattern``, and the two configurations run side by side.
+     - the CI run's time, recorded in the README with the run
+   * - 17
+     - The stock OpenROAD synthesis has no clock-gating pass, so the routed ``edeon_front`` would clock all 16 ``din`` registers on every read (about 0.66 pJ more a read) and silently undo case 5. A balanced clock tree cannot shorten the ``din`` hold either, since the gate's delay stays in the ``din`` clock path.
+     - medium-high
+     - The flow starts from the project's gated netlist (``SYNTH_NETLIST_FILES``). The inputs carry a minimum input delay of 0.3 ns from the ``clk`` pin, so the flow's hold repair pads the ``din`` paths; the ``din`` resets get a delayed branch of their own for their removal time.
+     - ``flow_hold_slack`` (0.060 ns at slow, 5% derate); ``tests/test_front_gating.py`` on the committed and the routed netlist; ``read_energy``
    * - 18
      - The crossing "passives against transistors" moved only the kit's own resistor and capacitor models, which Edeon does not use, so it repeated the plain corner.
      - medium

@@ -88,7 +88,7 @@ Because the delays count from the pin, the clock gate's delay on the ``din`` reg
 Results
 -------
 
-These figures come from ``make front`` and ``signoff sim signoff/edeon.toml flow`` on this tree. The design is 48 by 48 um, with 58 cells and 923 um2 of cell area (52% of the core).
+These figures come from ``make front`` and ``signoff sim signoff/edeon.toml flow`` on commit 4cc9d7d. The design is 48 by 48 um, with 58 cells and 923 um2 of cell area (52% of the core).
 
 .. list-table::
    :header-rows: 1

@@ -149,7 +149,7 @@ The netlist must hold a module ``edeon_front`` with the ports of ``logic/edeon_f
 Results
 -------
 
-``python3 scripts/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on the tree that first ran the reset test on the routed netlist. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
+``python3 scripts/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on commit 1de1977. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
 
 .. list-table::
    :header-rows: 1
