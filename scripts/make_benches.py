@@ -129,8 +129,16 @@ def pattern_deck(sequence_name):
         "",
         "* Analysis",
         "* Cap the step at 0.1 ns and save only the measured nodes, to hold the run time.",
+    ]
+    lines += transient_lines(vectors, "0.1n", f"{stop_ns:.1f}n", "pattern.txt")
+    return lines
+
+
+def transient_lines(vectors, step, stop, table):
+    """A transient that saves the vectors and writes them to a table with their names."""
+    return [
         ".save " + " ".join(vectors.values()),
-        f".tran 0.1n {stop_ns:.1f}n",
+        f".tran {step} {stop}",
         "",
         ".control",
         "set wr_singlescale",
@@ -138,11 +146,10 @@ def pattern_deck(sequence_name):
         "option numdgt=7",
         "run",
         "rusage time tranpoints",
-        "wrdata pattern.txt " + " ".join(vectors.values()),
+        f"wrdata {table} " + " ".join(vectors.values()),
         ".endc",
         ".end",
     ]
-    return lines
 
 
 def standby_deck():
@@ -200,10 +207,20 @@ def reset_read_state():
     wordline left open by the abort moves there. Its data is the inverse of the
     aborted word's, so bitlines left low by the abort would flip its cells.
     """
-    data = {RESET_WORD: RESET_WORD_DATA, RESET_NEIGHBOUR: RESET_NEIGHBOUR_DATA}
+    return cell_state({RESET_WORD: RESET_WORD_DATA, RESET_NEIGHBOUR: RESET_NEIGHBOUR_DATA})
+
+
+def cell_state(data, core=plan.CORE):
+    """.ic lines that start the given words with their data and every other cell at 0.
+
+    A cell holds 1 when its qb node starts at 0. core is the path of edeon_core's
+    blocks in the deck; "" where the deck types out the core itself.
+    """
     lines = []
     for index, node in enumerate(plan.cell_nodes()):
         column, word = divmod(index, plan.WORDS)
+        if core != plan.CORE:
+            node = node.replace(plan.CORE + ".", core + "." if core else "", 1)
         if data.get(word, 0) >> column & 1:
             node = node[:-1] + "qb"
         lines.append(f".ic v({node})=0")
@@ -323,15 +340,7 @@ def core_lines(path=CORE_PATH):
 
 def energy_state():
     """Power-up state: the words read hold alternate checkerboards, every other cell 0."""
-    data = dict(ENERGY_WORDS)
-    lines = []
-    for index, node in enumerate(plan.cell_nodes()):
-        column, word = divmod(index, plan.WORDS)
-        node = node.replace(plan.CORE + ".", "", 1)
-        if data.get(word, 0) >> column & 1:
-            node = node[:-1] + "qb"
-        lines.append(f".ic v({node})=0")
-    return lines
+    return cell_state(dict(ENERGY_WORDS), core="")
 
 
 def energy_deck():

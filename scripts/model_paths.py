@@ -240,31 +240,14 @@ def path_deck(size, header, netlist, table="path.txt"):
         "",
         "* Analysis",
         f"* Read word {selected} ({bits} address bits all 1) at the edge of {EDGE_NS} ns.",
-        ".save " + " ".join(vectors.values()),
-        f".tran 10p {PATH_STOP_NS:g}n",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "run",
-        "rusage time tranpoints",
-        f"wrdata {table} " + " ".join(vectors.values()),
-        ".endc",
-        ".end",
     ]
+    lines += make_benches.transient_lines(vectors, "10p", f"{PATH_STOP_NS:g}n", table)
     return lines
 
 
 def macro_state():
     """Word MACRO_WORD holds MACRO_DATA, every other cell 0."""
-    lines = []
-    for index, node in enumerate(plan.cell_nodes()):
-        column, word = divmod(index, plan.WORDS)
-        if word == MACRO_WORD and MACRO_DATA >> column & 1:
-            node = node[:-1] + "qb"
-        lines.append(f".ic v({node})=0")
-    return lines
+    return make_benches.cell_state({MACRO_WORD: MACRO_DATA})
 
 
 def macro_probes():
@@ -286,22 +269,8 @@ def macro_deck(header, netlist, table="macro.txt"):
     lines += ["", "* Power-up state", f"* Word {MACRO_WORD} holds 0x{MACRO_DATA:04X}, every other cell 0."]
     lines += macro_state()
     vectors = macro_probes()
-    lines += [
-        "",
-        "* Analysis",
-        ".save " + " ".join(vectors.values()),
-        f".tran 20p {MACRO_STOP_NS:g}n",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "run",
-        "rusage time tranpoints",
-        f"wrdata {table} " + " ".join(vectors.values()),
-        ".endc",
-        ".end",
-    ]
+    lines += ["", "* Analysis"]
+    lines += make_benches.transient_lines(vectors, "20p", f"{MACRO_STOP_NS:g}n", table)
     return lines
 
 

@@ -2,8 +2,12 @@
 
 import os
 import re
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import front_netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMMITTED = os.path.join(ROOT, "cells", "edeon_front.spice")
@@ -18,18 +22,7 @@ BUFFER = re.compile(r"^(clkbuf|buf|clkdlybuf\w*|dlygate\w*)_\d+$")
 def kit_pins():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
-    pins = {}
-    current = None
-    with open(os.path.join(root, KIT)) as handle:
-        for line in handle:
-            if current and line.startswith("+"):
-                pins[current].extend(line[1:].split())
-                continue
-            current = None
-            fields = line.split()
-            if len(fields) >= 2 and fields[0].lower() == ".subckt":
-                current = fields[1]
-                pins[current] = [f for f in fields[2:] if "=" not in f]
+    pins, _ = front_netlist.read_kit(os.path.join(root, KIT))
     return pins
 
 
