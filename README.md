@@ -66,40 +66,48 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 3aca69f, which ran `make check` and ended `SIGNOFF OPEN` for `signoff/edeon.toml`, with the open rows of `signoff/pending`, and `SIGNOFF PASS` for `signoff/edeon_unit.toml`. The macro rows are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads. The mismatch rows are on the schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 56e715f, which ran `make check` and ended `SIGNOFF OPEN` for `signoff/edeon.toml`, with `read_energy` as the only open row of `signoff/pending`, and `SIGNOFF PASS` for `signoff/edeon_unit.toml`. The macro rows are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy by block and the plots.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
 | Read access, extracted column | at most 5 ns | 2.14 ns | `ss_1v62_m40c` |
-| Bitline split at `sae`, extracted column | at least 100 mV | 852 mV | `fs_1v62_125c` |
-| Read energy, extracted column | at most 3 pJ | 4.80 pJ (missed) | `tt_1v80_27c` |
+| Bitline split at `sae`, extracted column | at least 100 mV | 807 mV | `fs_1v62_125c` |
+| Read energy, extracted column | at most 3 pJ | 4.92 pJ (missed) | `tt_1v80_27c` |
 | Sense offset sigma, 50 samples | at most 15 mV | 10.8 mV | `tt_1v80_27c` |
 | Read noise margin, mean - 3 sigma, 30 samples a corner | at least 80 mV | 194 mV | `sf_1v62_125c` |
 | Standby current (stretch) | at most 10 uA | 30.1 uA (missed) | `ff_1v98_125c` |
+| Model access against the transistors, 16x16 | at most 10% | 6.6% (1.253 against 1.341 ns) | `tt_1v80_27c` |
+| Logic bench around `edeon_front` and the model, failed checks | 0 | 0 of 36,741 | no corner |
+| Reset test, unknown outputs (RTL and routed gates) | 0 | 0 | no corner |
+| Routing violations of `edeon_front` | 0 | 0 | stock flow |
+| Setup and recovery slack, 5% derate | at least 0 ns | 0.092 ns | slow Liberty |
+| Hold and removal slack, 5% derate | at least 0 ns | 0.060 ns | slow Liberty |
 | Precharge overlap (own row) | at most 0 ps | 0 ps | every corner |
 | Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.37 | `fs_1v62_125c` |
 | Outputs set after a reset that aborts a read (own row) | 0 | 0 | every corner |
-| Last amplifier resolved before the precharge (own row) | at least 0 ps | 295 ps | `ff_1v98_125c` |
+| Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 295 ps | `ff_1v98_125c` |
+| Model access (own row) | at most 5 ns | 1.90 ns | `ss_1v62_m40c` |
+| Replica trip to `sae`, fitted (own row) | at most 0.4 ns | 0.097 ns | `tt_1v80_27c` |
 | Unit alone: bit 15 split when `rbl` crosses vdd/2 (`edeon_unit`) | at least 100 mV | 187 mV | `fs_1v62_125c` |
 
 The `pattern` bench at each corner, from the same run:
 
 | Corner | Wrong bits | Access (ns) | Split (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
 |---|---|---|---|---|---|---|---|---|
-| `tt_1v80_27c` | 0 | 1.42 | 1027 | 1612 | 0.32 | 4.80 | 9,731 | 1,243 |
-| `ss_1v62_m40c` | 0 | 2.14 | 1128 | 1526 | 0.33 | 3.85 | 9,298 | 1,333 |
-| `ff_1v98_125c` | 0 | 1.13 | 1047 | 1764 | 0.36 | 6.98 | 9,970 | 1,310 |
-| `sf_1v62_125c` | 0 | 1.73 | 928 | 1505 | 0.31 | 4.00 | 9,151 | 1,198 |
-| `fs_1v62_125c` | 0 | 1.79 | 852 | 1227 | 0.37 | 4.14 | 9,211 | 1,165 |
+| `tt_1v80_27c` | 0 | 1.43 | 1078 | 1657 | 0.34 | 4.92 | 10,123 | 1,282 |
+| `ss_1v62_m40c` | 0 | 2.14 | 1127 | 1547 | 0.33 | 3.89 | 9,349 | 1,304 |
+| `ff_1v98_125c` | 0 | 1.13 | 1024 | 1774 | 0.37 | 7.10 | 10,201 | 1,218 |
+| `sf_1v62_125c` | 0 | 1.75 | 1005 | 1522 | 0.32 | 4.08 | 9,314 | 1,141 |
+| `fs_1v62_125c` | 0 | 1.80 | 807 | 1214 | 0.37 | 4.16 | 9,305 | 1,160 |
 
-Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, beside the configuration of the drawn unit, and the whole of `.ci/run` took 27 minutes on 8 cores, with other simulations running on the machine at the same time. The planted faults of both configurations were caught: the bitcell pull-down drawn no wider than its access device fails `read_noise_margin`, and the unit drawn without one bitline contact fails LVS.
+Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, beside the configuration of the drawn unit, and the whole of `.ci/run` took 25 minutes on 8 cores. The four planted faults were caught: the bitcell pull-down drawn no wider than its access device fails `read_noise_margin`, the unit drawn without one bitline contact fails LVS, the sense-enable driver drawn ten times too long moves the fitted trip-to-`sae` stage to 0.89 ns and fails `sense_delay`, and the write strobe registered without chip enable gives 490 failed checks in the logic bench.
 
-The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`. Both were run on commit 1a2b0f2, which has the circuits of this run.
+The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`. Both were run on commit 1a2b0f2, which has the circuits of this run but the synthesised, not the routed, input registers.
 
 ![One read at the typical corner](doc/read_waveform.png)
 
-The plot shows read 48 of the `pattern` run at `tt_1v80_27c` of that clean-clone run (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. Read off those waveforms at vdd/2: `rwl` rises 0.79 ns after the clock edge and the wordline of word 15 0.89 ns after it, when the replica bitline `rbl` has already fallen to vdd/2; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.42 ns. `rbl` dips to -0.12 V near the fall of `rwl` (see the design notes; the bench saves a point every 0.1 ns at most), and both bitlines dip when `sae` fires, which is the input pair's kickback.
+The plot shows read 48 of the `pattern` run at `tt_1v80_27c` of that clean-clone run (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. Read off those waveforms at vdd/2, `rwl` and the wordline of word 15 rise 0.84 ns after the clock edge, while the replica bitline `rbl` falls; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.43 ns. `rbl` dips below ground around the fall of `rwl` (to -0.05 V at the points saved in this run, and -0.12 V in an earlier one; the bench saves a point every 0.1 ns at most, and the design notes show that the dip is harmless). Both bitlines dip when `sae` fires, which is the input pair's kickback.
 
 ## Drawn unit
 
@@ -116,7 +124,7 @@ The plot shows read 48 of the `pattern` run at `tt_1v80_27c` of that clean-clone
 | Wiring capacitance, extracted | 91.4 fF |
 | Bit 15 split when `rbl` crosses vdd/2 | 187 to 235 mV over the five corners (at least 100 mV) |
 
-The figures come from `signoff run signoff/edeon_unit.toml` in the same clean-clone run as the results above. `signoff/edeon.toml` simulates the unit as extracted, with capacitance only, inside the otherwise schematic macro.
+The figures come from `signoff run signoff/edeon_unit.toml` in the same clean-clone run as the results above (commit 56e715f). `signoff/edeon.toml` simulates the unit as extracted, with capacitance only, inside the otherwise schematic macro.
 
 ## Running it
 
