@@ -253,6 +253,14 @@ Corners outside sign-off
 
 Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 1a2b0f2): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound; the slowest read there took 2.14 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 809 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
 
+Drawn unit
+~~~~~~~~~~
+
+.. image:: edeon_unit_layout.png
+   :alt: The drawn unit
+
+Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the kit's ordinary logic rules: 16 data cells beside 16 replica cells in mirrored rows, with their precharge at the top. The unit is 14.06 by 27.30 um, with cells of 5.53 by 1.55 um. In the same clean-clone run, ``signoff/edeon_unit.toml`` found no DRC violation in KLayout or Magic, matched 198 devices and 23 ports in LVS, extracted 91.4 fF of wiring, and gave a bit 15 split of 187 to 235 mV over the five corners when ``rbl`` crosses vdd/2 (at least 100 mV).
+
 Timing model
 ------------
 
