@@ -22,7 +22,6 @@ MODEL_SIZE = 16
 EXTRAPOLATED = (32, 64)
 TYPICAL = "tt_1v80_27c"
 JOBS = 2                    # ngspice runs at once, one thread each
-MINUTES = 15                # limit of one ngspice run
 EQUATION_TOLERANCE_NS = 0.005
 SOURCES = ["model/edeon_model_access_tb.sv", "model/edeon_sram16x16.sv", "model/edeon_core_model.sv", "logic/edeon_front.sv"]
 TOP = "edeon_model_access_tb"
@@ -50,11 +49,11 @@ def simulate(name, lines, folder, table):
     deck.write_text("\n".join(lines) + "\n")
     say(f"simulating {name}")
     start = time.monotonic()
+    # Bound the run by the deck's stop time; the bench's minutes in signoff/edeon.toml end a hang
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {MINUTES} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"{name}: ngspice could not run: {error}") from None
     log = done.stdout + done.stderr
     (place / "run.log").write_text(log)
     errors = [match.group(0) for match in SPICE_ERROR.finditer(log)]
@@ -78,8 +77,8 @@ def run_model(parameters, folder):
     say("running the SystemVerilog model in Icarus")
     for command, log in ((compile_command, "compile.log"), (["vvp", "-n", str(place / "model.vvp")], "run.log")):
         try:
-            done = subprocess.run(command, cwd=place, capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            done = subprocess.run(command, cwd=place, capture_output=True, text=True)
+        except OSError as error:
             raise BenchError(f"{command[0]} could not run: {error}") from None
         (place / log).write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?im)^.*\berror\b", done.stdout + done.stderr):
