@@ -95,14 +95,21 @@ test: extracted
 	@echo "make: running the project's own tests"
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
+# Jobs of each signoff run
+# ngspice takes about 2.8 GB for a macro deck, so give each job 3.5 GB of the memory,
+# and no more jobs than cores.
+MEMORY_JOBS := $(shell awk '/^MemTotal:/ {jobs = int($$2 / 3670016); print (jobs > 0 ? jobs : 1)}' /proc/meminfo)
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
+
 # Every configuration, whole, side by side
 # Lines of each run are shown as they come, marked with the configuration's name.
 signoff: all
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "make: signoff run $$config"; \
-		( set -o pipefail; signoff run $$config 2>&1 | tee build/logs/signoff_$$name.log | sed -u "s/^/$$name: /"; \
+		echo "make: signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		( set -o pipefail; signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/logs/signoff_$$name.log | sed -u "s/^/$$name: /"; \
 		  echo $$? > build/logs/signoff_$$name.status ) & \
 	done; wait; \
 	failed=0; \

@@ -123,6 +123,9 @@ $isunknown in Icarus
 Benches
 -------
 
+Macro decks out of memory
+   Each ngspice run of a macro deck (``pattern``, ``reset_read``, the model's 16x16 read) takes about 2.8 GB, mostly the kit's models. With ``signoff run`` on all 8 cores, eight such runs used 22 of the machine's 24 GB, and a ninth started beside CI was killed by the kernel's out-of-memory killer (ngspice exit code -9). ``make signoff`` now gives each run as many jobs as the memory holds at 3.5 GB a job, and no more than the cores: 6 here.
+
 Supply lost between sweeps
    In ``rsnm``, a vector made in the ``op`` plot could not be read once a ``dc`` plot was current, so the second sweep failed. The supply is now copied into ``set`` variables before the sweeps.
 
