@@ -136,6 +136,8 @@ Run the main job, the `pattern` bench at the typical corner:
 make sim BENCH=pattern CORNER=tt_1v80_27c
 ```
 
+It takes about 22 minutes on one thread and prints each figure and each row at that corner. `signoff sim` ends with exit status 1 when a row is missed, so while `read_energy` is open this command ends with an error from `make` after printing `read_energy, missed` (4.92 pJ against 3 pJ); on a clean clone of commit b74c1f3 every other row at that corner was met.
+
 Run the tests and the whole sign-off, as CI does:
 
 ```
