@@ -31,8 +31,10 @@ Rblb blb_level blb 20k
 * control inputs
 Vrst_n rst_n_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Vsae sae_source 0 pwl(0 0 1n 0 1.05n {vdd})
+Visolate isolate_source 0 pwl(0 0 0.9n 0 0.95n {vdd})
 Xbuffer_rst_n rst_n_source vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xbuffer_sae sae_source vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
@@ -40,8 +42,12 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 Csae sae vss 103f
 Cwire_sae sae vss {8.8f*wire_scale}
 
+* isolate load of the other amplifiers, two 0.84 um gates each, and its wire
+Cisolate isolate vss 45f
+Cwire_isolate isolate vss {8.8f*wire_scale}
+
 * device under test
-Xio bl blb low low sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io
+Xio bl blb low low isolate sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io
 Xcolumn bl blb high vdd vss column_standin
 Cdout dout vss 10f
 

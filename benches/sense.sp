@@ -33,8 +33,10 @@ Vbl_low bl_low 0 {vdd - 0.1}
 * control inputs
 Vrst_n rst_n_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Vsae sae_source 0 pwl(0 0 1n 0 1.05n {vdd})
+Visolate isolate_source 0 pwl(0 0 0.9n 0 0.95n {vdd})
 Xbuffer_rst_n rst_n_source vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xbuffer_sae sae_source vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
@@ -42,13 +44,17 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 Csae sae vss 103f
 Cwire_sae sae vss {8.8f*wire_scale}
 
+* isolate load of the other amplifiers, two 0.84 um gates each, and its wire
+Cisolate isolate vss 45f
+Cwire_isolate isolate vss {8.8f*wire_scale}
+
 * bit reading one (bl above blb)
-Xio_one bl_one blb_one low low sae rst_n dout_one sense_one_b_one sense_zero_b_one vdd vss edeon_io
+Xio_one bl_one blb_one low low isolate sae rst_n dout_one sense_one_b_one sense_zero_b_one vdd vss edeon_io
 Xcolumn_one bl_one blb_one high vdd vss column_standin
 Cdout_one dout_one vss 10f
 
 * bit reading zero (blb above bl)
-Xio_zero bl_zero blb_zero low low sae rst_n dout_zero sense_one_b_zero sense_zero_b_zero vdd vss edeon_io
+Xio_zero bl_zero blb_zero low low isolate sae rst_n dout_zero sense_one_b_zero sense_zero_b_zero vdd vss edeon_io
 Xcolumn_zero bl_zero blb_zero high vdd vss column_standin
 Cdout_zero dout_zero vss 10f
 

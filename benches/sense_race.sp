@@ -48,12 +48,13 @@ Xbuffer_rst_n vdd vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * timer and its loads
-Xtimer acc_q low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae we_en pre_b done vdd vss edeon_timer
+Xtimer acc_q low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en pre_b done vdd vss edeon_timer
 Cwl_en wl_en vss 80f $ 17 NAND3 inputs
 Cwire_wl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
 Cwe_en we_en vss 180f $ 16 write drivers
 Cwire_we_en we_en vss {8.8f*wire_scale} $ across 16 write drivers
 Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
+Cwire_isolate isolate vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
 Cwire_done done vss {3f*wire_scale} $ to the register
 Xprecharge_replica rbl_dummy rblb_dummy pre_b vdd vss edeon_precharge
@@ -63,7 +64,7 @@ Crblb_dummy rblb_dummy vss 25f
 * amplifier 0, reading one at the split plus the offset
 Rbl0 bl0 high 20k
 Rblb0 blb0 low_fast 20k
-Xio0 bl0 blb0 low low sae rst_n dout0 sense_one_b0 sense_zero_b0 vdd vss edeon_io
+Xio0 bl0 blb0 low low isolate sae rst_n dout0 sense_one_b0 sense_zero_b0 vdd vss edeon_io
 Xcolumn0 bl0 blb0 vss column_load
 Xprecharge0 bl0 blb0 pre_b vdd vss edeon_precharge
 Cdout0 dout0 vss 10f
@@ -71,7 +72,7 @@ Cdout0 dout0 vss 10f
 * amplifier 1, reading zero at the split minus the offset
 Rbl1 bl1 low_slow 20k
 Rblb1 blb1 high 20k
-Xio1 bl1 blb1 low low sae rst_n dout1 sense_one_b1 sense_zero_b1 vdd vss edeon_io
+Xio1 bl1 blb1 low low isolate sae rst_n dout1 sense_one_b1 sense_zero_b1 vdd vss edeon_io
 Xcolumn1 bl1 blb1 vss column_load
 Xprecharge1 bl1 blb1 pre_b vdd vss edeon_precharge
 Cdout1 dout1 vss 10f
@@ -79,7 +80,7 @@ Cdout1 dout1 vss 10f
 * amplifier 2, reading one at the split minus the offset
 Rbl2 bl2 high 20k
 Rblb2 blb2 low_slow 20k
-Xio2 bl2 blb2 low low sae rst_n dout2 sense_one_b2 sense_zero_b2 vdd vss edeon_io
+Xio2 bl2 blb2 low low isolate sae rst_n dout2 sense_one_b2 sense_zero_b2 vdd vss edeon_io
 Xcolumn2 bl2 blb2 vss column_load
 Xprecharge2 bl2 blb2 pre_b vdd vss edeon_precharge
 Cdout2 dout2 vss 10f
@@ -87,7 +88,7 @@ Cdout2 dout2 vss 10f
 * amplifier 3, reading zero at the split minus the offset
 Rbl3 bl3 low_slow 20k
 Rblb3 blb3 high 20k
-Xio3 bl3 blb3 low low sae rst_n dout3 sense_one_b3 sense_zero_b3 vdd vss edeon_io
+Xio3 bl3 blb3 low low isolate sae rst_n dout3 sense_one_b3 sense_zero_b3 vdd vss edeon_io
 Xcolumn3 bl3 blb3 vss column_load
 Xprecharge3 bl3 blb3 pre_b vdd vss edeon_precharge
 Cdout3 dout3 vss 10f
@@ -95,7 +96,7 @@ Cdout3 dout3 vss 10f
 * amplifier 4, reading one at the split minus the offset
 Rbl4 bl4 high 20k
 Rblb4 blb4 low_slow 20k
-Xio4 bl4 blb4 low low sae rst_n dout4 sense_one_b4 sense_zero_b4 vdd vss edeon_io
+Xio4 bl4 blb4 low low isolate sae rst_n dout4 sense_one_b4 sense_zero_b4 vdd vss edeon_io
 Xcolumn4 bl4 blb4 vss column_load
 Xprecharge4 bl4 blb4 pre_b vdd vss edeon_precharge
 Cdout4 dout4 vss 10f
@@ -103,7 +104,7 @@ Cdout4 dout4 vss 10f
 * amplifier 5, reading zero at the split minus the offset
 Rbl5 bl5 low_slow 20k
 Rblb5 blb5 high 20k
-Xio5 bl5 blb5 low low sae rst_n dout5 sense_one_b5 sense_zero_b5 vdd vss edeon_io
+Xio5 bl5 blb5 low low isolate sae rst_n dout5 sense_one_b5 sense_zero_b5 vdd vss edeon_io
 Xcolumn5 bl5 blb5 vss column_load
 Xprecharge5 bl5 blb5 pre_b vdd vss edeon_precharge
 Cdout5 dout5 vss 10f
@@ -111,7 +112,7 @@ Cdout5 dout5 vss 10f
 * amplifier 6, reading one at the split minus the offset
 Rbl6 bl6 high 20k
 Rblb6 blb6 low_slow 20k
-Xio6 bl6 blb6 low low sae rst_n dout6 sense_one_b6 sense_zero_b6 vdd vss edeon_io
+Xio6 bl6 blb6 low low isolate sae rst_n dout6 sense_one_b6 sense_zero_b6 vdd vss edeon_io
 Xcolumn6 bl6 blb6 vss column_load
 Xprecharge6 bl6 blb6 pre_b vdd vss edeon_precharge
 Cdout6 dout6 vss 10f
@@ -119,7 +120,7 @@ Cdout6 dout6 vss 10f
 * amplifier 7, reading zero at the split minus the offset
 Rbl7 bl7 low_slow 20k
 Rblb7 blb7 high 20k
-Xio7 bl7 blb7 low low sae rst_n dout7 sense_one_b7 sense_zero_b7 vdd vss edeon_io
+Xio7 bl7 blb7 low low isolate sae rst_n dout7 sense_one_b7 sense_zero_b7 vdd vss edeon_io
 Xcolumn7 bl7 blb7 vss column_load
 Xprecharge7 bl7 blb7 pre_b vdd vss edeon_precharge
 Cdout7 dout7 vss 10f
@@ -127,7 +128,7 @@ Cdout7 dout7 vss 10f
 * amplifier 8, reading one at the split minus the offset
 Rbl8 bl8 high 20k
 Rblb8 blb8 low_slow 20k
-Xio8 bl8 blb8 low low sae rst_n dout8 sense_one_b8 sense_zero_b8 vdd vss edeon_io
+Xio8 bl8 blb8 low low isolate sae rst_n dout8 sense_one_b8 sense_zero_b8 vdd vss edeon_io
 Xcolumn8 bl8 blb8 vss column_load
 Xprecharge8 bl8 blb8 pre_b vdd vss edeon_precharge
 Cdout8 dout8 vss 10f
@@ -135,7 +136,7 @@ Cdout8 dout8 vss 10f
 * amplifier 9, reading zero at the split minus the offset
 Rbl9 bl9 low_slow 20k
 Rblb9 blb9 high 20k
-Xio9 bl9 blb9 low low sae rst_n dout9 sense_one_b9 sense_zero_b9 vdd vss edeon_io
+Xio9 bl9 blb9 low low isolate sae rst_n dout9 sense_one_b9 sense_zero_b9 vdd vss edeon_io
 Xcolumn9 bl9 blb9 vss column_load
 Xprecharge9 bl9 blb9 pre_b vdd vss edeon_precharge
 Cdout9 dout9 vss 10f
@@ -143,7 +144,7 @@ Cdout9 dout9 vss 10f
 * amplifier 10, reading one at the split minus the offset
 Rbl10 bl10 high 20k
 Rblb10 blb10 low_slow 20k
-Xio10 bl10 blb10 low low sae rst_n dout10 sense_one_b10 sense_zero_b10 vdd vss edeon_io
+Xio10 bl10 blb10 low low isolate sae rst_n dout10 sense_one_b10 sense_zero_b10 vdd vss edeon_io
 Xcolumn10 bl10 blb10 vss column_load
 Xprecharge10 bl10 blb10 pre_b vdd vss edeon_precharge
 Cdout10 dout10 vss 10f
@@ -151,7 +152,7 @@ Cdout10 dout10 vss 10f
 * amplifier 11, reading zero at the split minus the offset
 Rbl11 bl11 low_slow 20k
 Rblb11 blb11 high 20k
-Xio11 bl11 blb11 low low sae rst_n dout11 sense_one_b11 sense_zero_b11 vdd vss edeon_io
+Xio11 bl11 blb11 low low isolate sae rst_n dout11 sense_one_b11 sense_zero_b11 vdd vss edeon_io
 Xcolumn11 bl11 blb11 vss column_load
 Xprecharge11 bl11 blb11 pre_b vdd vss edeon_precharge
 Cdout11 dout11 vss 10f
@@ -159,7 +160,7 @@ Cdout11 dout11 vss 10f
 * amplifier 12, reading one at the split minus the offset
 Rbl12 bl12 high 20k
 Rblb12 blb12 low_slow 20k
-Xio12 bl12 blb12 low low sae rst_n dout12 sense_one_b12 sense_zero_b12 vdd vss edeon_io
+Xio12 bl12 blb12 low low isolate sae rst_n dout12 sense_one_b12 sense_zero_b12 vdd vss edeon_io
 Xcolumn12 bl12 blb12 vss column_load
 Xprecharge12 bl12 blb12 pre_b vdd vss edeon_precharge
 Cdout12 dout12 vss 10f
@@ -167,7 +168,7 @@ Cdout12 dout12 vss 10f
 * amplifier 13, reading zero at the split minus the offset
 Rbl13 bl13 low_slow 20k
 Rblb13 blb13 high 20k
-Xio13 bl13 blb13 low low sae rst_n dout13 sense_one_b13 sense_zero_b13 vdd vss edeon_io
+Xio13 bl13 blb13 low low isolate sae rst_n dout13 sense_one_b13 sense_zero_b13 vdd vss edeon_io
 Xcolumn13 bl13 blb13 vss column_load
 Xprecharge13 bl13 blb13 pre_b vdd vss edeon_precharge
 Cdout13 dout13 vss 10f
@@ -175,7 +176,7 @@ Cdout13 dout13 vss 10f
 * amplifier 14, reading one at the split minus the offset
 Rbl14 bl14 high 20k
 Rblb14 blb14 low_slow 20k
-Xio14 bl14 blb14 low low sae rst_n dout14 sense_one_b14 sense_zero_b14 vdd vss edeon_io
+Xio14 bl14 blb14 low low isolate sae rst_n dout14 sense_one_b14 sense_zero_b14 vdd vss edeon_io
 Xcolumn14 bl14 blb14 vss column_load
 Xprecharge14 bl14 blb14 pre_b vdd vss edeon_precharge
 Cdout14 dout14 vss 10f
@@ -183,7 +184,7 @@ Cdout14 dout14 vss 10f
 * amplifier 15, reading zero at the split minus the offset
 Rbl15 bl15 low_slow 20k
 Rblb15 blb15 high 20k
-Xio15 bl15 blb15 low low sae rst_n dout15 sense_one_b15 sense_zero_b15 vdd vss edeon_io
+Xio15 bl15 blb15 low low isolate sae rst_n dout15 sense_one_b15 sense_zero_b15 vdd vss edeon_io
 Xcolumn15 bl15 blb15 vss column_load
 Xprecharge15 bl15 blb15 pre_b vdd vss edeon_precharge
 Cdout15 dout15 vss 10f

@@ -1,5 +1,5 @@
 * Edeon replica timer
-.subckt edeon_timer acc_q we_q rst_n rbl rwl sense_one_b sense_zero_b wl_en sae we_en pre_b done vdd vss
+.subckt edeon_timer acc_q we_q rst_n rbl rwl sense_one_b sense_zero_b wl_en sae isolate we_en pre_b done vdd vss
 
 * Trip inverter on the replica bitline
 * Ratio 2 puts the threshold just under vdd/2, so the split grows a little.
@@ -82,6 +82,12 @@ Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 
 * driver for 16 amplifier tails
 Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifier tails, about 80 fF, and wire
 Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 amplifier tails, about 80 fF, and wire
+
+* Amplifier isolation
+* isolate = not(tripped_b): cuts the amplifier inputs off the bitlines at the trip,
+* and joins them again when the latch is released during the precharge.
+Xisolaten isolate tripped_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 isolation gates, about 45 fF, and wire
+Xisolatep isolate tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, ahead of sae
 
 * Done, to the access register
 Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate, the abort latch, the rbl keeper and wire

@@ -152,30 +152,6 @@ def transient_lines(vectors, step, stop, table):
     ]
 
 
-def standby_deck():
-    lines = header("Edeon standby bench", "standby")
-    lines += macro_lines()
-    lines += [
-        "",
-        "* Clock stopped low, chip disabled",
-        "vclk_source clk_source 0 0",
-        "xclock_buffer clk_source 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_4",
-    ]
-    lines += buffered("rst_n", [(0, 0), (plan.RESET_RELEASE_NS, 1)])
-    for name in ["ce", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(plan.BITS)]:
-        lines += buffered(name, [(0, 0)])
-    lines += [
-        "",
-        "* Analysis",
-        "* Take the idle current from a transient, after reset has settled every latch.",
-        ".tran 0.1n 40n",
-        ".meas tran supply_current avg i(vsupply) from=30n to=40n",
-        ".meas tran leakage_ua param='-supply_current*1e6'",
-        ".end",
-    ]
-    return lines
-
-
 # Reset during a read
 # Each case aborts a read of RESET_WORD with a reset pulse, given in ns after the
 # clock edge. The case of 0.8 to 3.0 ns once left dout set at ss_1v62_m40c.
@@ -301,11 +277,18 @@ def reset_read_deck():
 
 
 # Read energy by block
-# The core is typed out with a supply for each block, from cells/edeon_core.spice.
+# The core is typed out with a supply for each block, from cells/edeon_core.spice,
+# and each edeon_io as its write driver, amplifier and output latch.
 ENERGY_WORDS = [(15, 0xAAAA), (14, 0x5555), (13, 0xAAAA), (12, 0x5555)]
 ENERGY_FIRST_READ = 1
-ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xio": "io", "xtimer": "timer"}
-CORE_PATH = Path(__file__).resolve().parent.parent / "cells" / "edeon_core.spice"
+ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xtimer": "timer"}
+IO_RAILS = {"edeon_write_driver": "write", "edeon_sense_amp": "sense", "edeon_dout": "output"}
+BLOCKS = ["front", "array", "decoder", "write", "sense", "output", "timer"]
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+CORE_PATH = CELLS / "edeon_core.spice"
+IO_PATH = CELLS / "edeon_io.spice"
+TIMER_PATH = CELLS / "edeon_timer.spice"
+TIMER_INSTANCE = "xtimer"
 
 
 def rail(instance):
@@ -316,26 +299,99 @@ def rail(instance):
     raise SystemExit(f"make_benches: no supply is given for core instance {instance}")
 
 
-def core_lines(path=CORE_PATH):
-    """The body of edeon_core with each instance on its block supply and vss on ground."""
-    body, inside = [], False
+def subcircuit(path, name):
+    """The ports and body lines of subcircuit name in path, without comments."""
+    ports, body, inside = None, [], False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "edeon_core"]:
-            inside = True
+        if words[:2] == [".subckt", name]:
+            ports, inside = words[2:], True
             continue
         if words[:1] == [".ends"] and inside:
-            return body
+            return ports, body
         if not inside or not words or line.startswith("*"):
             continue
         if line.startswith("+"):
             raise SystemExit(f"make_benches: continuation lines in {path} are not read")
+        body.append(line.split(";")[0].split("$")[0].split())
+    raise SystemExit(f"make_benches: no {name} subcircuit in {path}")
+
+
+def io_lines(words, path=IO_PATH):
+    """One edeon_io instance as its children, each on its own block supply."""
+    ports, body = subcircuit(path, "edeon_io")
+    if len(words) - 2 != len(ports):
+        raise SystemExit(f"make_benches: {words[0]} has {len(words) - 2} nodes, edeon_io has {len(ports)} ports")
+    nodes = dict(zip(ports, words[1:-1]))
+    lines = []
+    for child in body:
+        if child[-1] not in IO_RAILS:
+            raise SystemExit(f"make_benches: no supply is given for {child[-1]} in edeon_io")
+        supply = f"{IO_RAILS[child[-1]]}_vdd"
+        mapped = [supply if node == "vdd" else nodes.get(node, f"{words[0]}_{node}") for node in child[1:-1]]
+        lines.append(" ".join([f"{words[0]}_{child[0][1:].lower()}"] + mapped + [child[-1]]))
+    return lines
+
+
+def core_lines(path=CORE_PATH, io_path=IO_PATH):
+    """The body of edeon_core with each instance on its block supply and vss on ground."""
+    _, body = subcircuit(path, "edeon_core")
+    lines = []
+    for words in body:
+        words = ["0" if word == "vss" else word for word in words]
+        if words[0].lower().startswith("x") and words[-1] == "edeon_io":
+            lines += io_lines(words, io_path)
+            continue
         supply = rail(words[0]) if words[0].lower().startswith("x") else None
-        words = [supply if word == "vdd" else "0" if word == "vss" else word for word in words]
-        if supply is None and any(word.endswith("_vdd") for word in words):
+        words = [supply if word == "vdd" else word for word in words]
+        if supply is None and any(word.endswith("_vdd") or word == "vdd" for word in words):
             raise SystemExit(f"make_benches: {words[0]} touches a supply")
-        body.append(" ".join(words))
-    raise SystemExit(f"make_benches: no edeon_core subcircuit in {path}")
+        lines.append(" ".join(words))
+    return lines
+
+
+def timer_nets(path=TIMER_PATH):
+    """The timer's pull-up devices from vdd, grouped by the net that each charges.
+
+    A device in a series stack is followed through its drain to the net at the
+    end of the stack, so each stack counts once, under the net it drives.
+    """
+    ports, body = subcircuit(path, "edeon_timer")
+    devices = [words for words in body if words[-1].startswith("sky130_fd_pr__") or
+               any(word.startswith("sky130_fd_pr__") for word in words)]
+    pfets = []
+    for words in devices:
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        if model == "sky130_fd_pr__pfet_01v8":
+            pfets.append(words)
+    gates = {words[2] for words in devices}
+    nets = {}
+    for words in pfets:
+        if words[3] != "vdd":
+            continue
+        ends, frontier, seen = set(), [words[1]], {words[0]}
+        while frontier:
+            net = frontier.pop()
+            if net in ports or net in gates:
+                ends.add(net)
+                continue
+            following = [other for other in pfets if other[3] == net and other[0] not in seen]
+            if not following:
+                raise SystemExit(f"make_benches: the stack from {words[0]} in {path} ends at {net}, which drives nothing")
+            seen.update(other[0] for other in following)
+            frontier += [other[1] for other in following]
+        if len(ends) != 1:
+            raise SystemExit(f"make_benches: the stack from {words[0]} in {path} drives {sorted(ends)}")
+        net = ends.pop()
+        nets.setdefault(net, []).append(words[0].lower())
+    if not nets:
+        raise SystemExit(f"make_benches: no pull-up from vdd in {path}")
+    return nets
+
+
+def device_current(instance, device, model="sky130_fd_pr__pfet_01v8"):
+    """The drain current vector of a kit device inside a top-level instance."""
+    return f"@m.{instance}.{device}.m{model}[id]"
 
 
 def energy_state():
@@ -343,31 +399,39 @@ def energy_state():
     return cell_state(dict(ENERGY_WORDS), core="")
 
 
-def energy_deck():
-    sequence = [("read", word, data) for word, data in ENERGY_WORDS]
-    reads = len(sequence) - ENERGY_FIRST_READ
-    start, stop = plan.edge_ns(ENERGY_FIRST_READ), plan.edge_ns(len(sequence))
+def split_macro_lines(title, generator_args):
+    """Header, block supplies, the macro typed out with its output loads."""
     ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(4)]
     ports += [f"din{bit}" for bit in range(plan.BITS)] + ["done", "acc_q", "we_q"]
     ports += [f"addr_q{bit}" for bit in range(4)] + [f"din_q{bit}" for bit in range(plan.BITS)]
-    blocks = ["front"] + sorted(set(ENERGY_RAILS.values()))
-    lines = header("Edeon read energy by block", "energy")
+    lines = header(title, generator_args)
     lines += [
         "",
         "* Supplies, one a block",
         "* The clock driver has its own supply, as in the pattern bench.",
     ]
-    lines += [f"v{block} {block}_vdd 0 {{vdd}}" for block in blocks]
+    lines += [f"v{block} {block}_vdd 0 {{vdd}}" for block in BLOCKS]
     lines += [
         "vclock clock_vdd 0 {vdd}",
         "vbench bench_vdd 0 {vdd}",
         "",
-        "* Macro, typed out from edeon_sram16x16 and edeon_core",
+        "* Macro, typed out from edeon_sram16x16, edeon_core and edeon_io",
         "xfront " + " ".join(ports) + " front_vdd 0 edeon_front",
     ]
     lines += core_lines()
     lines += ["", "* Output loads"]
     lines += [f"cload{bit} dout{bit} 0 10f" for bit in range(plan.BITS)]
+    return lines
+
+
+def energy_deck():
+    sequence = [("read", word, data) for word, data in ENERGY_WORDS]
+    reads = len(sequence) - ENERGY_FIRST_READ
+    start, stop = plan.edge_ns(ENERGY_FIRST_READ), plan.edge_ns(len(sequence))
+    window = f"from={start:.3f}n to={stop:.3f}n"
+    nets = timer_nets()
+    currents = [device_current(TIMER_INSTANCE, device) for devices in nets.values() for device in devices]
+    lines = split_macro_lines("Edeon read energy by block", "energy")
     lines += [
         "",
         "* Power-up state",
@@ -380,17 +444,63 @@ def energy_deck():
     lines += [
         "",
         "* Analysis",
-        ".save " + " ".join(f"i(v{block})" for block in blocks + ["clock"]),
+        ".save " + " ".join(f"i(v{block})" for block in BLOCKS + ["clock"]) + " " + " ".join(currents),
         f".tran 0.1n {stop_ns:.1f}n",
         "",
         "* Figures",
         f"* Charge from each supply over the {reads} cycles from the edge of read {ENERGY_FIRST_READ}, times vdd, a read",
     ]
-    for block in blocks + ["clock"]:
-        lines.append(f".meas tran charge_{block} integ i(v{block}) from={start:.3f}n to={stop:.3f}n")
+    for block in BLOCKS + ["clock"]:
+        lines.append(f".meas tran charge_{block} integ i(v{block}) {window}")
         lines.append(f".meas tran energy_{block}_pj param='-charge_{block}*vdd/{reads}*1e12'")
-    total = " + ".join(f"energy_{block}_pj" for block in blocks + ["clock"])
-    lines += [f".meas tran read_energy_pj param='{total}'", ".end"]
+    total = " + ".join(f"energy_{block}_pj" for block in BLOCKS + ["clock"])
+    lines.append(f".meas tran read_energy_pj param='{total}'")
+    lines += [
+        "",
+        "* Timer by net: charge through the pull-ups that drive each net, times vdd, a read",
+    ]
+    for net, devices in sorted(nets.items()):
+        names = []
+        for device in devices:
+            names.append(f"charge_timer_{device}")
+            lines.append(f".meas tran {names[-1]} integ {device_current(TIMER_INSTANCE, device)} {window}")
+        lines.append(f".meas tran timer_net_{net}_pj param='(" + " + ".join(names) + f")*vdd/{reads}*1e12'")
+    lines.append(".end")
+    return lines
+
+
+def standby_deck():
+    lines = split_macro_lines("Edeon standby bench", "standby")
+    lines += [
+        "",
+        "* Power-up state",
+        "* Start every cell at 0, since a symmetric cell would sit at its metastable point.",
+    ]
+    lines += cell_state({}, core="")
+    lines += [
+        "",
+        "* Clock stopped low, chip disabled",
+        "vclk_source clk_source 0 0",
+        "xclock_buffer clk_source 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_4",
+    ]
+    lines += buffered("rst_n", [(0, 0), (plan.RESET_RELEASE_NS, 1)])
+    for name in ["ce", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(plan.BITS)]:
+        lines += buffered(name, [(0, 0)])
+    lines += [
+        "",
+        "* Analysis",
+        "* Take the idle current from a transient, after reset has settled every latch.",
+        ".save " + " ".join(f"i(v{block})" for block in BLOCKS),
+        ".tran 0.1n 40n",
+        "",
+        "* Figures",
+        "* Current of each block's supply, and of the macro",
+    ]
+    for block in BLOCKS:
+        lines.append(f".meas tran current_{block} avg i(v{block}) from=30n to=40n")
+        lines.append(f".meas tran leakage_{block}_ua param='-current_{block}*1e6'")
+    lines.append(".meas tran leakage_ua param='" + " + ".join(f"leakage_{block}_ua" for block in BLOCKS) + "'")
+    lines.append(".end")
     return lines
 
 

@@ -68,6 +68,7 @@ def wire_loads(rows, columns, pitch=None):
         "predecoded": rows * DECODER_ROW_UM * WIRE_FF_PER_UM,
         "pre_b": (columns + 1) * width * WIRE_FF_PER_UM,
         "sae": columns * width * WIRE_FF_PER_UM,
+        "isolate": columns * width * WIRE_FF_PER_UM,
         "we_en": columns * width * WIRE_FF_PER_UM,
         "wl_en": rows * DECODER_ROW_UM * WIRE_FF_PER_UM,
         "done": DONE_FF,
@@ -187,17 +188,17 @@ def periphery_lines(columns, loads):
     lines = ["", f"* Column periphery, {columns} columns"]
     lines.append("* The output latch takes sae too, so each column has its whole edeon_io.")
     for column in range(columns):
-        lines.append(f"xio{column} bl{column} blb{column} din_q{column} we_en sae rst_n dout{column} "
+        lines.append(f"xio{column} bl{column} blb{column} din_q{column} we_en isolate sae rst_n dout{column} "
                      f"sense_one_b{column} sense_zero_b{column} vdd 0 edeon_io")
         lines.append(f"cload{column} dout{column} 0 {OUTPUT_LOAD_FF:g}f")
     lines += [
         "",
         "* Timer, on the amplifier of the data column",
-        "xtimer acc_q we_q rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae we_en pre_b done vdd 0 edeon_timer",
+        "xtimer acc_q we_q rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en pre_b done vdd 0 edeon_timer",
         "",
         "* Wires of the timer's outputs",
     ]
-    for net in ["pre_b", "sae", "we_en", "wl_en", "done"]:
+    for net in ["pre_b", "sae", "isolate", "we_en", "wl_en", "done"]:
         lines.append(capacitor(f"c{net}", net, loads[net]))
     return lines
 

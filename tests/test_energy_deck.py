@@ -21,9 +21,13 @@ def test_core_blocks_get_their_own_supplies():
         "xdecoder": "decoder_vdd",
         "xcolumn0": "array_vdd",
         "xunit": "array_vdd",
-        "xio0": "io_vdd",
+        "xio0_write": "write_vdd",
+        "xio0_sense": "sense_vdd",
+        "xio0_output": "output_vdd",
         "xtimer": "timer_vdd",
     }
+    assert "xio0_sense b bb isolate sae one_b0 zero_b0 sense_vdd 0 edeon_sense_amp" in lines
+    assert "xio0_output one_b0 zero_b0 sae rst_n dout0 output_vdd 0 edeon_dout" in lines
     assert "cpre_b pre_b 0 2f" in lines
     assert not any(" vdd " in f" {line} " or " vss " in f" {line} " for line in lines)
 
@@ -32,8 +36,8 @@ def test_the_real_core_is_fully_typed_out():
     print("typing out cells/edeon_core.spice")
     lines = benches.core_lines()
     instances = [line.split()[0] for line in lines if line.startswith("x")]
-    assert len(instances) == 1 + 15 + 1 + 16 + 1
-    assert sum(line.startswith("c") for line in lines) == 5
+    assert len(instances) == 1 + 15 + 1 + 3 * 16 + 1
+    assert sum(line.startswith("c") for line in lines) == 6
 
 
 @pytest.mark.parametrize("name", ["core_unknown_block.spice", "core_continued.spice", "front_tiny.json"])
@@ -41,6 +45,31 @@ def test_an_unreadable_core_fails(name):
     print(f"reading {name}, which must fail")
     with pytest.raises(SystemExit):
         benches.core_lines(CASES / name)
+
+
+def test_an_io_with_other_ports_fails():
+    print("typing out a core whose edeon_io has a port too few, which must fail")
+    with pytest.raises(SystemExit):
+        benches.core_lines(CASES / "core_tiny.spice", CASES / "io_short.spice")
+
+
+def test_timer_pull_ups_are_grouped_by_the_net_they_drive():
+    print("grouping the pull-ups of a small timer by net")
+    nets = benches.timer_nets(CASES / "timer_tiny.spice")
+    assert nets == {"trip": ["xtripp"], "sae": ["xsaep1"], "done": ["xdonep1"]}
+
+
+def test_a_pull_up_that_drives_nothing_fails():
+    print("grouping a timer with a dangling pull-up, which must fail")
+    with pytest.raises(SystemExit):
+        benches.timer_nets(CASES / "timer_dangling.spice")
+
+
+def test_the_real_timer_splits_its_outputs():
+    print("grouping the pull-ups of cells/edeon_timer.spice")
+    nets = benches.timer_nets()
+    for net in ["sae", "pre_b", "wl_en", "isolate", "we_en", "done", "trip"]:
+        assert net in nets
 
 
 def test_power_up_state_holds_the_words_read():
@@ -71,6 +100,7 @@ def test_energy_is_taken_over_whole_cycles_of_reads():
     assert windows == {(f"{start:.3f}", f"{stop:.3f}")}
     assert stop - start == pytest.approx(reads * plan.PERIOD_NS)
     total = next(line for line in lines if line.startswith(".meas tran read_energy_pj"))
-    for block in ["front", "array", "decoder", "io", "timer", "clock"]:
+    for block in ["front", "array", "decoder", "write", "sense", "output", "timer", "clock"]:
         assert f"energy_{block}_pj" in total
         assert f".meas tran energy_{block}_pj param='-charge_{block}*vdd/{reads}*1e12'" in lines
+    assert ".meas tran timer_net_sae_pj param='(charge_timer_xsaep)*vdd/3*1e12'" in lines

@@ -3,7 +3,7 @@
 xdecoder a wl0 vdd vss edeon_decoder
 xcolumn0 b wl0 pre_b vdd vss edeon_column
 xunit b wl0 vdd vss edeon_unit
-xio0 b sae vdd vss edeon_io
+xio0 b bb din0 we_en isolate sae rst_n dout0 one_b0 zero_b0 vdd vss edeon_io
 xtimer sae pre_b vdd vss edeon_timer
 cpre_b pre_b vss 2f
 .ends edeon_core

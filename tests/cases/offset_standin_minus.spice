@@ -1,5 +1,5 @@
 * Offset stand-in turning at -20 mV
-.subckt edeon_sense_amp bl blb sae sense_one_b sense_zero_b vdd vss
+.subckt edeon_sense_amp bl blb isolate sae sense_one_b sense_zero_b vdd vss
 
 * decision, 1 once bl - blb passes the offset
 Bdecision decision vss v = 0.5 + 0.5 * tanh(1e5 * (v(bl) - v(blb) - (-0.02)))

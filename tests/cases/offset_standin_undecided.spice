@@ -1,5 +1,5 @@
 * Offset stand-in that never decides
-.subckt edeon_sense_amp bl blb sae sense_one_b sense_zero_b vdd vss
+.subckt edeon_sense_amp bl blb isolate sae sense_one_b sense_zero_b vdd vss
 
 * sae gate, 0 while sae is low
 Bgate gate vss v = 0.5 + 0.5 * tanh(20 * (v(sae) / v(vdd) - 0.5))
