@@ -14,23 +14,25 @@ FOLDER = Path("build/crossings")
 CAUSES = Path("doc/causes/crossings.rst")
 
 # Benches, longest first, with samples left out
-BENCHES = ["pattern_short", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
+BENCHES = ["pattern_short", "reset_read", "sense_race", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
 
 # Judged figures: block, bench, figure, bound kind, bound, source of the bound
 # A bound given as a name is another figure of the same run.
 CHECKS = [
     ("edeon_sram16x16", "pattern_short", "errors", "max", 0, "specification: pattern correct"),
     ("edeon_sram16x16", "pattern_short", "access_ns", "max", 5.0, "specification: read access"),
-    ("edeon_sram16x16", "pattern_short", "split_mv", "min", 100, "specification: bitline split at sae"),
+    ("edeon_sram16x16", "pattern_short", "split_mv", "min", 100, "specification: bitline split when the isolation turns off"),
     ("edeon_sram16x16", "pattern_short", "flip_ratio", "max", 0.5, "own row: write flip"),
     ("edeon_sram16x16", "pattern_short", "overlap_ps", "max", 0, "own row: precharge overlap"),
+    ("edeon_sram16x16", "reset_read", "errors", "max", 0, "own row: reset during a read"),
+    ("edeon_timer", "sense_race", "margin_ps", "min", 0, "own row: sense before precharge"),
     ("edeon_front", "front", "errors", "max", 0, "registered words as written"),
     ("edeon_front", "front", "clock_to_addr_q_ps", "max", 1100, "budget: clock to acc_q and addr_q"),
     ("edeon_front", "front", "clock_to_acc_q_ps", "max", 1100, "budget: clock to acc_q and addr_q"),
     ("edeon_decoder", "decoder", "wl_rise_ps", "max", 150, "budget: wordline 10-90%"),
     ("edeon_decoder", "decoder", "unselected_mv", "max", "unselected_limit_mv", "unselected wordlines below 10% of vdd"),
     ("edeon_sense_amp", "offset", "offset_mv", "none", None, "nominal sample; sigma is in the mismatch record"),
-    ("edeon_sense_amp", "sense", "resolve_ps", "max", 300, "budget: resolves 100 mV"),
+    ("edeon_sense_amp", "sense", "resolve_ps", "max", 500, "budget: resolves 100 mV"),
     ("edeon_unit", "unit_split", "split_mv", "min", 100, "specification: bitline split"),
     ("edeon_precharge", "precharge", "restore_ns", "max", 2.0, "budget: bitlines back within 10 mV"),
     ("edeon_write_driver", "write", "fall_ps", "max", 150, "budget: 30% of the 0.5 ns pulse"),

@@ -145,18 +145,42 @@ def wordline_pulse(time, columns, vdd, address, edge, index):
     return rise, fall
 
 
-def splits(time, columns, sequence, edges, vdd):
-    """Per read: bitline difference of column 15 when sae crosses vdd/2; 0 where sae never fires."""
+def isolation_times(time, columns, sequence, edges, vdd):
+    """Per read: when isolate rises through vdd/2, cutting the amplifiers off the bitlines; None where it never does."""
     found = []
     for index, (kind, _, _) in enumerate(sequence):
         if kind != "read":
             continue
         edge = edges[index]
-        fire = first_crossing(time, columns["sae"], vdd / 2, True, edge, edge + plan.PERIOD_NS * 1e-9)
-        if fire is None:
+        found.append(first_crossing(time, columns["isolate"], vdd / 2, True, edge, edge + plan.PERIOD_NS * 1e-9))
+    return found
+
+
+def splits(time, columns, sequence, edges, vdd):
+    """Per read: bitline difference of column 15 when the isolation turns off; 0 where it never does."""
+    found = []
+    for cut in isolation_times(time, columns, sequence, edges, vdd):
+        if cut is None:
             found.append(0.0)
             continue
-        found.append(abs(value_at(time, columns["bl15"], fire) - value_at(time, columns["blb15"], fire)))
+        found.append(abs(value_at(time, columns["bl15"], cut) - value_at(time, columns["blb15"], cut)))
+    return found
+
+
+def kicks(time, columns, sequence, edges, vdd):
+    """Per read: drop of column 15's high bitline from the isolation cut to its lowest before the precharge."""
+    reads = [index for index, (kind, _, _) in enumerate(sequence) if kind == "read"]
+    found = []
+    for index, cut in zip(reads, isolation_times(time, columns, sequence, edges, vdd)):
+        if cut is None:
+            raise MeasurementError(f"isolate never rises in operation {index}")
+        end = edges[index] + plan.PERIOD_NS * 1e-9
+        release = first_crossing(time, columns["pre_b"], vdd / 2, False, cut, end)
+        stop = end if release is None else release
+        high = "bl15" if value_at(time, columns["bl15"], cut) > value_at(time, columns["blb15"], cut) else "blb15"
+        inside = (time > cut) & (time < stop)
+        lowest = min([value_at(time, columns[high], stop)] + list(columns[high][inside]))
+        found.append(max(0.0, value_at(time, columns[high], cut) - lowest))
     return found
 
 
@@ -241,6 +265,7 @@ def figures(path, sequence_name, vdd):
         "access_ns": lambda: max(access_times(time, columns, sequence, edges, vdd)) * 1e9,
         "split_mv": lambda: min(splits(time, columns, sequence, edges, vdd)) * 1e3,
         "swing_mv": lambda: max(swings(time, columns, sequence, edges, vdd)) * 1e3,
+        "kick_mv": lambda: max(kicks(time, columns, sequence, edges, vdd)) * 1e3,
         "flip_ratio": lambda: max(flip_ratios(time, columns, sequence, edges, vdd)),
         "overlap_ps": lambda: worst_overlap(time, columns, vdd) * 1e12,
         "read_energy_pj": lambda: read_energy(time, columns, sequence, edges, vdd) * 1e12,

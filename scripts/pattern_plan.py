@@ -91,7 +91,7 @@ def probes():
     nodes = {"clk": "clk"}
     nodes.update({f"dout{bit}": f"dout{bit}" for bit in range(BITS)})
     nodes.update({f"wl{word}": f"{CORE}.wl{word}" for word in range(WORDS)})
-    for name in ("rwl", "pre_b", "we_en", "sae", "rbl", "bl15", "blb15"):
+    for name in ("rwl", "pre_b", "we_en", "sae", "isolate", "rbl", "bl15", "blb15"):
         nodes[name] = f"{CORE}.{name}"
     for word in range(WORDS):
         nodes[f"q{word}"] = UNIT_NODE.format(word=word, node="q")

@@ -23,6 +23,8 @@ class Timing:
     slow_bit_extra: float = 0.1e-9
     pulse: dict = field(default_factory=lambda: {index: 0.4e-9 for index in range(6)})
     sense_delay: dict = field(default_factory=lambda: {2: 0.2e-9, 3: 0.3e-9, 5: 0.25e-9})
+    isolate_lead: float = 50e-12
+    kick: dict = field(default_factory=lambda: {2: 0.02, 3: 0.05, 5: 0.03})
     bitline_slope: float = 1e9
     flip_fraction: dict = field(default_factory=lambda: {0: 0.3, 4: 0.4})
     precharge_early: dict = field(default_factory=lambda: {3: 30e-12})
@@ -86,9 +88,14 @@ def build(timing, stop=None):
             continue
 
         sense = rise + timing.sense_delay[index]
+        signals["isolate"].move(sense - timing.isolate_lead, VDD)
+        signals["isolate"].move(sense + 1e-9, 0.0)
         signals["sae"].move(sense, VDD)
         signals["sae"].move(sense + 1e-9, 0.0)
         falling = "blb15" if data >> 15 & 1 else "bl15"
+        holding = "bl15" if falling == "blb15" else "blb15"
+        signals[holding].move(sense, VDD - timing.kick.get(index, 0.0))
+        signals[holding].move(sense + 0.2e-9, VDD)
         signals[falling].points += [(rise, VDD), (fall, VDD - timing.bitline_slope * (fall - rise))]
         signals[falling].move(fall + 1e-9, VDD, ramp=0.4e-9)
 

@@ -38,8 +38,9 @@ def test_known_run(tmp_path):
     print("known run:", found)
     assert found["errors"] == 0
     assert found["access_ns"] == pytest.approx(1.69, abs=0.002)
-    assert found["split_mv"] == pytest.approx(200, abs=1)
+    assert found["split_mv"] == pytest.approx(150, abs=1)
     assert found["swing_mv"] == pytest.approx(400, abs=1)
+    assert found["kick_mv"] == pytest.approx(50, abs=1)
     assert found["flip_ratio"] == pytest.approx(0.4, abs=0.005)
     assert found["overlap_ps"] == pytest.approx(30, abs=2)
     assert found["read_energy_pj"] == pytest.approx((2e-4 + 1e-5) * 10e-9 * VDD * 1e12, rel=0.002)
@@ -61,7 +62,22 @@ def test_access_takes_the_slowest_read(tmp_path, slow):
 def test_split_takes_the_smallest(tmp_path, early):
     delays = {2: 0.3e-9, 3: 0.3e-9, 5: 0.3e-9}
     delays[early] = 0.1e-9
-    assert run(tmp_path, Timing(sense_delay=delays))["split_mv"] == pytest.approx(100, abs=1)
+    assert run(tmp_path, Timing(sense_delay=delays))["split_mv"] == pytest.approx(50, abs=1)
+
+
+def test_split_is_taken_at_the_isolation_cut_not_at_sae(tmp_path):
+    assert run(tmp_path, Timing(isolate_lead=150e-12))["split_mv"] == pytest.approx(50, abs=1)
+
+
+@pytest.mark.parametrize("large", [2, 5])
+def test_kick_takes_the_largest(tmp_path, large):
+    kick = {2: 0.01, 3: 0.01, 5: 0.01}
+    kick[large] = 0.08
+    assert run(tmp_path, Timing(kick=kick))["kick_mv"] == pytest.approx(80, abs=1)
+
+
+def test_no_kick_reads_zero(tmp_path):
+    assert run(tmp_path, Timing(kick={}))["kick_mv"] == pytest.approx(0, abs=0.5)
 
 
 @pytest.mark.parametrize("long", [3, 5])
@@ -124,3 +140,16 @@ def test_command_fails_without_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         figures.main()
     assert stop.value.code == 1
+
+
+def test_isolation_that_never_cuts_fails_the_split_and_kick(tmp_path):
+    path = waveforms.write(tmp_path / "pattern.txt", Timing())
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(xdut.xcore.isolate)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.000000000e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    found, failures = figures.figures(path, "short", VDD)
+    assert found["split_mv"] == 0
+    assert "isolate never rises" in failures["kick_mv"]
