@@ -67,6 +67,8 @@ def test_collect_known_case(tmp_path):
     assert row(rows, "pattern_short", "access_ns")["cells"] == [("pass", 1.9), ("miss", 5.2)]
     assert row(rows, "pattern_short", "split_mv")["cells"] == [("pass", 900), ("miss", 99)]
     assert row(rows, "rsnm", "margin_mv")["cells"] == [("pass", 300), ("miss", 95)]
+    assert row(rows, "reset_read", "errors")["cells"] == [("pass", 0), ("miss", 2)]
+    assert row(rows, "sense_race", "margin_ps")["cells"] == [("miss", -20), ("pass", 300)]
     assert row(rows, "decoder", "unselected_mv")["cells"] == [("pass", 0.4), ("miss", 170)]
     assert row(rows, "sense", "resolve_ps")["cells"] == [("pass", 200), ("failed", None)]
     assert row(rows, "offset", "offset_mv")["cells"] == [("ran", 3.6), ("ran", 3.6)]
