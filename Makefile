@@ -73,7 +73,7 @@ build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py
 build/benches/reset_read.sp: scripts/make_benches.py scripts/pattern_plan.py
 	$(PYTHON) scripts/make_benches.py reset_read --output $@
 
-build/benches/energy.sp: scripts/make_benches.py scripts/pattern_plan.py cells/edeon_core.spice
+build/benches/energy.sp: scripts/make_benches.py scripts/pattern_plan.py cells/edeon_core.spice cells/edeon_timer.spice
 	$(PYTHON) scripts/make_benches.py energy --output $@
 
 # Copy built views over the committed ones, after a change to their sources

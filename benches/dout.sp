@@ -30,10 +30,14 @@ Cdout dout vss 10f
 .meas tran fall trig v(dout) val={0.9*vdd} fall=1 targ v(dout) val={0.1*vdd} fall=1
 .meas tran set_delay trig v(sense_one_b) val={vdd/2} fall=1 targ v(dout) val={vdd/2} rise=1
 .meas tran clear_delay trig v(sense_zero_b) val={vdd/2} fall=1 targ v(dout) val={vdd/2} fall=1
+.meas tran set_settle trig v(sense_one_b) val={vdd/2} fall=1 targ v(dout) val={0.9*vdd} rise=1
+.meas tran clear_settle trig v(sense_zero_b) val={vdd/2} fall=1 targ v(dout) val={0.1*vdd} fall=1
 .meas tran rise_ps param='rise*1e12'
 .meas tran fall_ps param='fall*1e12'
 .meas tran set_delay_ps param='set_delay*1e12'
 .meas tran clear_delay_ps param='clear_delay*1e12'
+.meas tran set_settle_ps param='set_settle*1e12'
+.meas tran clear_settle_ps param='clear_settle*1e12'
 .meas tran dout_after_clear find v(dout) at=3.9n
 .meas tran dout_set_again find v(dout) at=4.9n
 .meas tran dout_after_second_reset find v(dout) at=5.9n

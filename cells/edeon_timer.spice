@@ -3,20 +3,20 @@
 
 * Trip inverter on the replica bitline
 * Ratio 2 puts the threshold just under vdd/2, so the split grows a little.
-Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF of wl_en, sae and latch gates
-Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet, threshold near vdd/2
+Xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores trip; half the pfet, threshold near vdd/2
+Xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ raises trip into 20 fF of wl_en pull-down, sae and latch gates
 
 * Trip latch, set by trip
-* tripped_b = nor(trip, tripped); fans out to four gates
-Xlsetn tripped_b trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast set from trip
-Xlsetm tripped_b tripped vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the set state
-Xlsetp1 lset_mid trip vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rises only at release
-Xlsetp2 tripped_b tripped lset_mid vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair
+* tripped_b = nor(trip, tripped); fans out to three gates
+Xlsetn tripped_b trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast set from trip
+Xlsetm tripped_b tripped vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the set state
+Xlsetp1 lset_mid trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair, rises only at release
+Xlsetp2 tripped_b tripped lset_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair
 * tripped = nor(release, tripped_b); feedback only
-Xlresn tripped release vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum-ish, feedback only
-Xlresm tripped tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum-ish, feedback only
-Xlresp1 lres_mid release vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
-Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ series pair
+Xlresn tripped release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, feedback only
+Xlresm tripped tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, feedback only
+Xlresp1 lres_mid release vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ series pair
+Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ series pair
 
 * Replica bitline keeper
 * Hold rbl at ground from the trip until the precharge starts. Without it rbl
@@ -24,37 +24,37 @@ Xlresp2 tripped tripped_b lres_mid vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0
 * the access devices of the replica cells. The gate is done, which is trip or
 * the latch, since reset releases the latch while rbl is still low, and it
 * keeps the load off trip.
-Xkeep_done rbl done keep_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ off until the trip, only its drain loads rbl
-Xkeep_pre keep_mid pre_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ lets go as pre_b falls, so it never fights the precharge
+Xkeep_done rbl done keep_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.072 pd=1.58 ps=0.79 $ off until the trip, only its drain loads rbl
+Xkeep_pre keep_mid pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.072 as=0.145 pd=0.79 ps=1.58 $ lets go as pre_b falls, so it never fights the precharge
 
 * Latch release
 * release = !((acc_q | trip) & rst_n): the access has ended and rbl is restored, or reset
-Xreln1 release acc_q rel_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, off the fast path
-Xreln2 release trip rel_mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small, off the fast path
-Xreln3 rel_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ reset foot
-Xrelp1 rel_pmid acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xrelp2 release trip rel_pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xrelp3 release rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset pulls release high
+Xreln1 release acc_q rel_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, off the fast path
+Xreln2 release trip rel_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, off the fast path
+Xreln3 rel_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset foot
+Xrelp1 rel_pmid acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xrelp2 release trip rel_pmid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xrelp3 release rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset pulls release high
 
 * Wordline enable chain
 * Two NAND2, an inverter and the NOR2 make four gates from acc_q, one more than the predecoder.
 * acc_b = nand(acc_q, rst_n), so reset drops wl_en without waiting for the register
-Xacc1n1 acc_b acc_q acc1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ series pair, twice minimum to match one minimum nfet
-Xacc1n2 acc1_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ series pair
-Xacc1p1 acc_b acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, adds delay only
-Xacc1p2 acc_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends the wordline on reset
-Xacc2n acc_delayed acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives one NAND2 input
-Xacc2p acc_delayed acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one NAND2 input
+Xacc1n1 acc_b acc_q acc1_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 $ series pair at minimum, off the fast path
+Xacc1n2 acc1_mid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ series pair
+Xacc1p1 acc_b acc_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, adds delay only
+Xacc1p2 acc_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ends the wordline on reset
+Xacc2n acc_delayed acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives one NAND2 input
+Xacc2p acc_delayed acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives one NAND2 input
 * hold_b = nand(acc_delayed, tripped_b)
-Xholdn1 hold_b acc_delayed hold_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xholdn2 hold_mid tripped_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xholdp1 hold_b acc_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wl_en NOR2 pfet
-Xholdp2 hold_b tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wl_en NOR2 pfet
+Xholdn1 hold_b acc_delayed hold_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xholdn2 hold_mid tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xholdp1 hold_b acc_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the wl_en NOR2 pfet
+Xholdp2 hold_b tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the wl_en NOR2 pfet
 * wl_en = nor(hold_b, trip): trip drops it one gate after rbl crosses, before the latch settles
-Xwlenn1 wl_en hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls wl_en down at the end of an access
-Xwlenn2 wl_en trip vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fast fall from trip into 17 NAND3 inputs, ends the wordline
-Xwlenp1 wlen_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
-Xwlenp2 wl_en trip wlen_mid vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ series pair into about 85 fF
+Xwlenn1 wl_en hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ pulls wl_en down at the end of an access
+Xwlenn2 wl_en trip vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ fast fall from trip into 17 NAND3 inputs, ends the wordline
+Xwlenp1 wlen_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ series pair into about 60 fF, rises before the wordline
+Xwlenp2 wl_en trip wlen_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ series pair into about 60 fF, rises before the wordline
 
 * Write enable
 * write_go = nor(hold_b, trip) is a lightly loaded copy of wl_en, so we_en rises
@@ -75,75 +75,79 @@ Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 
 * Sense enable, reads only
 * Take sae from trip itself, not from the latch, to save two gates. trip holds
 * until rbl is restored, which waits for an amplifier output to fall.
-Xsaebn1 sae_b trip sae_mid vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair into the driver gate
-Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases sae, off the fast path
-Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sae low on writes, drops it fast on reset
+Xsaebn1 sae_b trip sae_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the driver gate
+Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases sae, off the fast path
+Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sae low on writes, drops it fast on reset
 * driver for 16 amplifier tails
-Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifier tails, about 80 fF, and wire
-Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 16 amplifier tails, about 80 fF, and wire
+Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 16 amplifiers and output latches, about 70 fF, and wire
+Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifiers and output latches, about 70 fF, and wire
 
 * Amplifier isolation
-* isolate = not(tripped_b): cuts the amplifier inputs off the bitlines at the trip,
-* and joins them again when the latch is released during the precharge.
-Xisolaten isolate tripped_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 isolation gates, about 45 fF, and wire
-Xisolatep isolate tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise, ahead of sae
+* isolate = nand(rbl, sae_b): rises with the trip, one gate ahead of sae, and
+* falls only once rbl is restored and sae is down again. Taken from the trip
+* latch it rose after sae at typical; rising and falling with rbl alone, it
+* joined the inputs to the bitlines while the latch was still on.
+Xisolatep isolate rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 32 isolation gates, about 45 fF, and wire; threshold above vdd/2
+Xisolatep2 isolate sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds isolate while sae is up, rbl already low
+Xisolaten1 isolate rbl isolate_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ series pair, falls during the precharge only
+Xisolaten2 isolate_mid sae_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ series pair
 
 * Done, to the access register
-Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one register reset gate, the abort latch, the rbl keeper and wire
-Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as the nfet
+Xdonen done tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one register reset gate, the abort latch, the rbl keeper and wire
+Xdonep done tripped_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the nfet
 
 * Abort latch
 * abort = reset or (done and abort): set by reset and held until rbl is restored,
 * so that sae cannot fire again on a half-precharged column once reset ends.
 * done stands for trip here, since reset has released the trip latch.
 Xresetn reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xresetp reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-Xabortn1 abort_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets the latch
+Xresetp reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+Xabortn1 abort_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the latch
 Xabortn2 abort_b done abort_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xabortn3 abort_mid abort vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds
-Xabortp1 abort_pmid reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series with the two below
+Xabortp1 abort_pmid reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series with the two below
 Xabortp2 abort_b done abort_pmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, releases the latch
-Xabortp3 abort_b abort abort_pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds abort_b high between resets
-Xabortin abort abort_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the we_b NOR2
-Xabortip abort abort_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the we_b NOR2
+Xabortp3 abort_b abort abort_pmid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds abort_b high between resets
+Xabortin abort abort_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the we_b NOR2
+Xabortip abort abort_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the we_b NOR2
 
 * Read enable
 * we_b = nor(we_q, abort): an abort drops sae, and lets the precharge start once
 * rwl is down without waiting for an amplifier, as on a write.
 Xwebn1 we_b we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xwebn2 we_b abort vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drops sae on reset, into 4 um of gate
-Xwebp1 web_mid abort vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, static during an access
-Xwebp2 we_b we_q web_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwebn2 we_b abort vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drops sae on reset, into 3 um of gate
+Xwebp1 web_mid abort vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair, static during an access
+Xwebp2 we_b we_q web_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
 
 * Precharge release conditions
 * settled = nand(we_b, sense_one_b, sense_zero_b): a write or an abort, or one amplifier output down
-Xsetn1 settled we_b set_mid1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
-Xsetn2 set_mid1 sense_one_b set_mid2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
-Xsetn3 set_mid2 sense_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
-Xsetp1 settled we_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
-Xsetp2 settled sense_one_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
-Xsetp3 settled sense_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off the access path
+Xsetn1 settled we_b set_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
+Xsetn2 set_mid1 sense_one_b set_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
+Xsetn3 set_mid2 sense_zero_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
+Xsetp1 settled we_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
+Xsetp2 settled sense_one_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
+Xsetp3 settled sense_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off the access path
 Xunsn unsettled settled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xunsp unsettled settled vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+Xunsp unsettled settled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 * ready = nor(rwl, unsettled): the far end of rwl is down and the column may be precharged
 Xrdyn1 ready rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xrdyn2 ready unsettled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xrdyp1 rdy_mid unsettled vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xrdyp2 ready rwl rdy_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xrdyp1 rdy_mid unsettled vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xrdyp2 ready rwl rdy_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
 * waiting = nor(tripped_b, ready): tripped and not yet ready
 Xwaitn1 waiting tripped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 Xwaitn2 waiting ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Xwaitp1 wait_mid ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-Xwaitp2 waiting tripped_b wait_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwaitp1 wait_mid ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
+Xwaitp2 waiting tripped_b wait_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair
 
 * Precharge
 * precharge = nor(acc_q, waiting): two gates from acc_q to pre_b, so precharge ends before wl_en rises
-Xpren1 precharge acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the pre_b inverter
-Xpren2 precharge waiting vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ drives the pre_b inverter
-Xprep1 pre_mid waiting vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, drives 11 um of gate
-Xprep2 precharge acc_q pre_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, drives 11 um of gate
+Xpren1 precharge acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the pre_b inverter
+Xpren2 precharge waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the pre_b inverter
+Xprep1 pre_mid waiting vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, drives 5.5 um of gate
+Xprep2 precharge acc_q pre_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, drives 5.5 um of gate
 * driver for 17 precharge blocks
-Xpredn pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 17 precharge blocks and wire
-Xpredp pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ releases the bitlines fast
+Xpredn pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 17 precharge blocks and wire
+Xpredp pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ releases the bitlines fast
 .ends edeon_timer

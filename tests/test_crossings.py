@@ -132,4 +132,4 @@ def test_status_zero_without_figures_fails(tmp_path):
     (place / "signoff" / "spec" / "dout" / "ss_1v62_125c" / "run.log").write_text("Doing analysis at TEMP = 125\n")
     outcomes, rows = crossings.collect(tmp_path, corners)
     assert outcomes["dout", "ss_1v62_125c"].failed == "the run printed no figure"
-    assert row(rows, "dout", "rise_ps")["cells"][0] == ("failed", None)
+    assert row(rows, "dout", "set_settle_ps")["cells"][0] == ("failed", None)
