@@ -38,7 +38,8 @@ Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
-* sae load of the 15 other amplifiers, about 7 fF each, and its wire across the row
+* sae load of the 15 other amplifiers and its wire across the row, 7 fF an
+* amplifier, a margin over the 4.5 fF of the present tail and reset gates
 Csae sae vss 103f
 Cwire_sae sae vss {8.8f*wire_scale}
 
@@ -60,7 +61,9 @@ Cdout dout vss 10f
 * search ends there and takes that split; earlier, it stops and prints no
 * offset_mv, so the run has no figure and fails. Each run's plot is destroyed before the
 * search vectors are updated, since a vector made while the run's plot is current
-* would shadow them.
+* would shadow them. Each step runs to 3 ns: at ss_1v62_m40c this bench's sae takes
+* about 0.8 ns to rise, and an input of 10 mV decides about 0.75 ns after sae
+* crosses vdd/2, past the end of a 2 ns step.
 .control
 let search_low = -0.1
 let search_high = 0.1
@@ -74,7 +77,7 @@ while search_step < 10
   alter vblb dc = blb_shift
 
   * fire sae and see which output fell
-  tran 2p 2n
+  tran 2p 3n
   let last = length(time) - 1
   let one_end = v(sense_one_b)[last]
   let zero_end = v(sense_zero_b)[last]

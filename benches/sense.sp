@@ -40,7 +40,8 @@ Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
-* sae load of the 14 other amplifiers, about 7 fF each, and its wire across the row
+* sae load of the 14 other amplifiers and its wire across the row, 7 fF an
+* amplifier, a margin over the 4.5 fF of the present tail and reset gates
 Csae sae vss 103f
 Cwire_sae sae vss {8.8f*wire_scale}
 
