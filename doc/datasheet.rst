@@ -65,7 +65,7 @@ Inside the macro, one access runs as follows:
 1. The edge loads the address, the write strobe and the access request into ``edeon_front``.
 2. The request turns the precharge off and, one gate after the predecoded address has settled, raises the selected wordline and the replica wordline ``rwl``.
 3. The selected cells pull one bitline of each pair down, and the four replica cells pull ``rbl`` down four times faster.
-4. When ``rbl`` crosses the trip inverter, the timer ends the wordline and, on a read, fires the sense amplifiers. On a write the write drivers act while the wordline is high instead.
+4. When ``rbl`` crosses the trip inverter, the timer cuts the amplifier inputs off the bitlines (``isolate``), ends the wordline and, on a read, fires the sense amplifiers one gate later. The amplifiers then resolve the split held on their inputs, and their kick stays off the bitlines. On a write the write drivers act while the wordline is high instead.
 5. The amplifiers set the output latches, and ``dout`` changes. The precharge restores the bitlines once the amplifiers have resolved, and the timer is ready for the next edge.
 
 ``rst_n`` low ends an access under way, drops the wordline, restores the precharge and clears ``dout``. A read aborted by reset disturbs no word, and ``dout`` stays 0 until the next read.
@@ -76,7 +76,7 @@ Results
 Sign-off
 ~~~~~~~~
 
-These figures come from one clean-clone run of ``.ci/run`` on commit 56e715f (``signoff run signoff/edeon.toml`` and ``signoff/edeon_unit.toml``), on the transistors with the extracted column and the routed input registers, except where a row says otherwise.
+The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at the five corners on commit f9a319e, the second design of the read path, on the transistors with the extracted column and the routed input registers. The rows marked 56e715f come from the clean-clone run of ``.ci/run`` on that commit (``signoff run signoff/edeon.toml`` and ``signoff/edeon_unit.toml``), whose cell, registers, logic and layout this work did not change.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -93,109 +93,115 @@ These figures come from one clean-clone run of ``.ci/run`` on commit 56e715f (``
      - extracted column
    * - Read access
      - at most 5 ns
-     - 2.14 ns
+     - 2.87 ns
      - ``ss_1v62_m40c``
      - extracted column
-   * - Bitline split at ``sae``
+   * - Bitline split when the isolation turns off
      - at least 100 mV
-     - 807 mV
+     - 646 mV
      - ``fs_1v62_125c``
      - extracted column
    * - Read energy
      - at most 3 pJ
-     - 4.92 pJ, **missed**
+     - 3.44 pJ, **missed**
      - ``tt_1v80_27c``
      - extracted column
    * - Sense offset sigma, 50 samples
      - at most 15 mV
-     - 10.8 mV
+     - 9.35 mV
      - ``tt_1v80_27c``
      - schematic
    * - Read noise margin, mean - 3 sigma, 30 samples a corner
      - at least 80 mV
      - 194 mV
      - ``sf_1v62_125c``
-     - schematic
+     - schematic, 56e715f
    * - Standby current (stretch)
      - at most 10 uA
-     - 30.1 uA, missed
+     - 23.2 uA, missed
      - ``ff_1v98_125c``
      - extracted column
    * - Model access against the transistors
      - at most 10%
-     - 6.6% (1.253 against 1.341 ns)
+     - 9.95% (1.671 against 1.856 ns)
      - ``tt_1v80_27c``
      - model and extracted column
    * - Logic bench, failed checks
      - 0
      - 0 of 36,741
      - no corner
-     - model and RTL
+     - model and RTL, 56e715f
    * - Reset test, unknown outputs
      - 0
      - 0
      - no corner
-     - model, RTL and routed gates
+     - model, RTL and routed gates, 56e715f
    * - Routing violations of ``edeon_front``
      - 0
      - 0
      - no corner
-     - routed layout
+     - routed layout, 56e715f
    * - Setup and recovery slack of ``edeon_front``, 5% derate
      - at least 0 ns
      - 0.092 ns
      - slow
-     - routed layout
+     - routed layout, 56e715f
    * - Hold and removal slack of ``edeon_front``, 5% derate
      - at least 0 ns
      - 0.060 ns
      - slow
-     - routed layout
+     - routed layout, 56e715f
 
 .. image:: access_corners.png
    :alt: Read access and bitline split at each corner
 
-.. list-table:: The ``pattern`` bench at each corner, extracted column
+.. list-table:: The ``pattern`` bench at each corner on commit f9a319e, extracted column
    :header-rows: 1
 
    * - Corner
      - Access (ns)
      - Split (mV)
+     - Kick (mV)
      - Swing (mV)
      - Write flip
      - Energy (pJ)
    * - ``tt_1v80_27c``
-     - 1.43
-     - 1078
-     - 1657
-     - 0.34
-     - 4.92
+     - 1.95
+     - 950
+     - 89
+     - 1683
+     - 0.31
+     - 3.44
    * - ``ss_1v62_m40c``
-     - 2.14
-     - 1127
-     - 1547
-     - 0.33
-     - 3.89
+     - 2.87
+     - 973
+     - 68
+     - 1578
+     - 0.29
+     - 2.75
    * - ``ff_1v98_125c``
-     - 1.13
-     - 1024
-     - 1774
-     - 0.37
-     - 7.10
+     - 1.53
+     - 929
+     - 114
+     - 1816
+     - 0.31
+     - 4.95
    * - ``sf_1v62_125c``
-     - 1.75
-     - 1005
-     - 1522
-     - 0.32
-     - 4.08
+     - 2.35
+     - 892
+     - 71
+     - 1574
+     - 0.28
+     - 2.87
    * - ``fs_1v62_125c``
-     - 1.80
-     - 807
-     - 1214
+     - 2.46
+     - 646
+     - 99
+     - 1323
      - 0.37
-     - 4.16
+     - 2.92
 
-Split is the difference of the column 15 bitlines when ``sae`` crosses vdd/2, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 295 ps, ``ff_1v98_125c``, schematic), and the model's access under 5 ns (1.90 ns at worst, ``ss_1v62_m40c``). The fitted stage from the replica trip to ``sae`` is 0.097 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
+Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 370 ps, ``ff_1v98_125c``, schematic), and the model's access under 5 ns (2.55 ns at worst, ``ss_1v62_m40c``). The fitted stage from the replica trip to ``sae`` is 0.120 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
 
 One read
 ~~~~~~~~
@@ -203,55 +209,87 @@ One read
 .. image:: read_waveform.png
    :alt: One read at the typical corner
 
-The plot shows read 48 of the ``pattern`` run at ``tt_1v80_27c`` of the same clean-clone run (word 15, 0xAAAA, extracted column). The wordline of word 15 and ``rwl`` rise 0.84 ns after the clock edge, the wordline falls and ``sae`` rises at 1.14 ns, and ``dout15`` settles at 1.43 ns.
+The plot is of the first design and was not redrawn for the second: read 48 of the ``pattern`` run at ``tt_1v80_27c`` in the clean-clone run of commit 56e715f (word 15, 0xAAAA, extracted column). The wordline of word 15 and ``rwl`` rise 0.84 ns after the clock edge, the wordline falls and ``sae`` rises at 1.14 ns, and ``dout15`` settles at 1.43 ns.
 
 Read energy by block
 ~~~~~~~~~~~~~~~~~~~~
 
-The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit 56e715f, extracted column, with the routed input registers.
+The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit f9a319e, extracted column, with the routed input registers. The budget is that of the second design.
 
 .. list-table:: Energy a read at ``tt_1v80_27c``
    :header-rows: 1
 
    * - Block
      - Energy (pJ)
-     - Share
+     - Budget (pJ)
    * - Input registers and clock gate (``edeon_front``)
-     - 0.28
-     - 6%
+     - 0.27
+     - 0.27
    * - Array: 15 columns and the drawn unit, with their precharge
-     - 0.82
-     - 17%
+     - 0.86
+     - 0.55
    * - Decoder and wordlines
+     - 0.30
+     - 0.25
+   * - 16 sense amplifiers
      - 0.40
-     - 8%
-   * - Column periphery: 16 sense amplifiers, output latches and drivers, write drivers
-     - 2.00
-     - 41%
-   * - Timer: trip latch, ``wl_en``, ``sae``, ``we_en``, ``pre_b`` drivers
-     - 1.29
-     - 27%
+     - 0.48
+   * - 16 output latches and drivers, with their 10 fF loads
+     - 0.49
+     - 0.42
+   * - 16 write drivers
+     - 0.003
+     - 
+   * - Timer: trip latch, ``wl_en``, ``sae``, ``isolate``, ``we_en``, ``pre_b`` drivers
+     - 0.99
+     - 0.75
    * - Clock driver
      - 0.07
-     - 1%
+     - 0.07
    * - **Total**
-     - **4.87**
-     - 100%
+     - **3.38**
+     - **2.79**
 
-The total differs a little from the 4.92 pJ of ``pattern`` because the words, the addresses and the cycles read differ. The read energy row is missed, and stays open in ``signoff/pending`` with its best figure: the 16 sense amplifiers and output stages and the timer's drivers take most of it, and the bitlines swing about 1.6 V at typical because the wordline ends several gates after the replica trip.
+In the timer, ``sae`` takes 0.19 pJ, ``pre_b`` 0.19 pJ, ``wl_en`` 0.16 pJ, ``isolate`` 0.15 pJ and ``trip`` 0.08 pJ. The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ. The read energy row is missed, and stays open in ``signoff/pending`` with its best figure. The attempts and the floor of this architecture are in the design notes (note "Read energy, second design").
 
+Standby current by block
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``standby`` bench holds the macro idle after a reset, with the clock stopped, ``ce`` low and a supply for each block, and averages each supply's current from 30 to 40 ns. The figures come from ``signoff sim signoff/edeon.toml standby --corner ff_1v98_125c`` on commit f9a319e, where leakage is largest.
+
+.. list-table:: Standby current at ``ff_1v98_125c``
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+   * - Decoder: 17 wordline drivers and two predecoders
+     - 13.50
+   * - Timer
+     - 5.57
+   * - 16 output latches and drivers
+     - 3.85
+   * - Input registers (``edeon_front``)
+     - 0.13
+   * - Array: 272 cells with their precharge
+     - 0.11
+   * - 16 sense amplifiers and 16 write drivers
+     - 0.01
+   * - **Total**
+     - **23.2**
+
+The row is a stretch row (10 uA) and gates nothing. The off pull-ups of the 17 wordline drivers, 5.2 um each for the 150 ps wordline rise, leak most.
 Mismatch
 ~~~~~~~~
 
 .. image:: mismatch_histograms.png
    :alt: Offset and read noise margin histograms
 
-The histograms come from ``make mismatch`` on commit 1a2b0f2, which has the circuits of the sign-off run: 300 samples at the corner where each row is worst (seeds 10001 to 10300), on the schematic. The offset sigma there is 11.8 mV (worst sample -31.5 mV) against 15 mV, and the read noise margin's mean - 3 sigma 201.5 mV against 80 mV. ``doc/mismatch.rst`` has the whole record.
+The histograms come from ``make mismatch`` on commit 20716b0: 300 samples at the corner where each row is worst (seeds 10001 to 10300), on the schematic. The offset sigma there is 8.94 mV at ``ss_1v62_m40c`` (worst sample -26.9 mV) against 15 mV, and the read noise margin's mean - 3 sigma 201.5 mV at ``sf_1v62_125c`` against 80 mV. ``doc/mismatch.rst`` has the whole record.
 
 Corners outside sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 1a2b0f2): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound; the slowest read there took 2.14 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 809 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
+Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 20716b0): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound but one: the amplifier resolved 100 mV in 511.5 ps at ``ss_1v62_125c`` against its 500 ps budget (design notes, "Amplifier slow at slow and hot"). The slowest read there took 2.87 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 693 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
 
 Drawn unit
 ~~~~~~~~~~
@@ -266,7 +304,7 @@ Timing model
 
 ``model/edeon_sram16x16.sv`` is a real-number SystemVerilog model with the macro's ports, for your logic simulation. It holds the RTL of the input registers and a behavioural array, drives ``dout`` unknown from the start of a read until its access time and the word after it, and follows the cycle rules above: a read or write on each rising edge with ``ce``, nothing with ``ce`` low, and ``rst_n`` clearing ``dout`` and ending an access. Its access time is the sum of one equation a part of the read path, fitted on 4x4 and 8x8 paths simulated from the macro's own blocks at each corner (``doc/model.rst``).
 
-.. list-table:: Model at 16x16, and the same equations extrapolated (``model`` bench, same clean-clone run)
+.. list-table:: Model at 16x16, and the same equations extrapolated (``model`` bench on commit f9a319e)
    :header-rows: 1
 
    * - Corner
@@ -276,37 +314,37 @@ Timing model
      - 32x32 access, extrapolated (ns)
      - 64x64 access, extrapolated (ns)
    * - ``tt_1v80_27c``
-     - 1.253
-     - 1.930
-     - 0.097
-     - 1.343
-     - 1.478
+     - 1.671
+     - 2.405
+     - 0.120
+     - 1.771
+     - 1.918
    * - ``ss_1v62_m40c``
-     - 1.899
-     - 2.949
-     - 0.139
-     - 2.045
-     - 2.264
+     - 2.548
+     - 3.715
+     - 0.173
+     - 2.712
+     - 2.954
    * - ``ff_1v98_125c``
-     - 0.996
-     - 1.504
-     - 0.079
-     - 1.061
-     - 1.155
+     - 1.325
+     - 1.849
+     - 0.099
+     - 1.397
+     - 1.499
    * - ``sf_1v62_125c``
-     - 1.538
-     - 2.334
-     - 0.119
-     - 1.643
-     - 1.796
+     - 2.051
+     - 2.913
+     - 0.148
+     - 2.165
+     - 2.333
    * - ``fs_1v62_125c``
-     - 1.586
-     - 2.411
-     - 0.122
-     - 1.699
-     - 1.871
+     - 2.171
+     - 3.059
+     - 0.151
+     - 2.296
+     - 2.487
 
-At ``tt_1v80_27c`` the model's 1.253 ns is 6.6% short of the 1.341 ns of the bench's own read of the whole macro with the extracted column (limit 10%). The 32x32 and 64x64 figures were not simulated: they are the fitted equations taken beyond the sizes that were, and read low, since the decoder and the sense stage grow with their load faster than their equations do.
+At ``tt_1v80_27c`` the model's 1.671 ns is 9.95% short of the 1.856 ns of the bench's own read of the whole macro with the extracted column (limit 10%), so the model's margin on this row is small. The 32x32 and 64x64 figures were not simulated: they are the fitted equations taken beyond the sizes that were, and read low, since the decoder and the sense stage grow with their load faster than their equations do.
 
 Input registers
 ---------------
@@ -339,7 +377,8 @@ What applies and what was not run
 - Only the unit of column 15 and the replica column is drawn. The other 15 columns, the decoder, the timer and the column periphery are schematics with estimated wire loads, and the extraction is of capacitance only.
 - The ``pattern`` bench runs on nominal devices only, not under mismatch. Mismatch is held by the offset and read noise margin rows.
 - The model's transistor comparison runs at ``tt_1v80_27c`` only; at the other corners its access rests on the 4x4 and 8x8 paths.
-- The reset-during-read bench and the amplifier race bench were not run at the crossing corners.
+- The plot of one read (``read_waveform.png``) is of the first design and were not redrawn for the second.
+- The steps and variants of the second design's read energy before commit f9a319e were run on a working tree that no commit holds (design notes).
 - The routed input registers are simulated in the macro without their wiring parasitics, their timing uses the flow's one RC extraction, and their GDS was not checked by DRC or LVS. The 1 ns minimum delay given to ``done`` in their constraints was read from ``pattern_short`` at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only.
 - The logic bench and the reset test use the model's default timing (the plan's budget at ``ss_1v62_m40c``), not a fitted corner; the logic bench runs on the RTL of ``edeon_front``, and the reset test on the RTL and the routed gates.
 - Standby current misses its stretch limit, and read energy misses its limit (see above).

@@ -33,8 +33,75 @@ Read energy over the limit
 
    The figures of the attempts are from ``pattern_short`` at ``tt_1v80_27c``, whose one measured read moves all 16 outputs as every read of ``pattern`` does. With the first two attempts kept, ``pattern`` at ``tt_1v80_27c`` gave 4.74 pJ, and the row stays open. The amplifiers alone take about 1.3 pJ, against 0.5 pJ budgeted with ``sae``, since the 1 um2 input pair that the offset needs also kicks both bitlines down by about 150 mV when ``sae`` fires. Meeting the limit needs a shorter wordline pulse than three gates after the trip allow, and a cheaper amplifier at the same offset.
 
+Isolation devices wired gate for source
+   The isolation PMOS of the first isolated read path had their gate on the bitline and their source on ``isolate``, so each amplifier input was charged from ``isolate`` once the bitline had fallen, and the bitline itself never reached it. The reads still returned the right data, since the falling bitline turned the device on, but the amplifier saw a split degraded by the ``isolate`` edge. In the sense bench at ``tt_1v80_27c`` the amplifier then resolved 100 mV in 375 ps, and in 197 ps with the gate on ``isolate`` and the source on the bitline. The offset sigma at the same sizes fell from 10.7 to 6.8 mV (``offset``, 50 samples at ``tt_1v80_27c``). The devices are now wired gate to ``isolate``, and the energy figures of the isolated probe in the plan were made with the swapped devices.
+
+Isolation after sae
+   With every timer device halved, ``isolate``, an inverter on the trip latch into 32 isolation gates, rose 384 ps after the trip and 220 ps after ``sae`` (``energy`` at ``tt_1v80_27c``), so the amplifiers fired on inputs still joined to the bitlines. A driver three times wider still rose 25 ps after ``sae``. An inverter on ``rbl`` alone rose in time but fell as ``rbl`` was restored, while ``sae`` was still high, so the inputs were joined to the precharging bitlines with the latch on, and the amplifiers drew 0.55 pJ instead of 0.38 pJ. ``isolate`` is now ``nand(rbl, sae_b)``. In a copy of the ``energy`` bench with probes at ``tt_1v80_27c`` it rose 56 ps after the trip and 132 ps ahead of ``sae``. It falls only once ``rbl`` is restored and ``sae`` is down.
+
+Read energy, second design
+   The second design keeps the blocks and the cycle and holds each block to a budget (2.79 pJ in all). Each attempt below was run through the ``energy`` bench at ``tt_1v80_27c`` (``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c``, column 15 and the replica column extracted, routed input registers). The variants that were not kept were run on copies of the same deck.
+
+   .. list-table:: Energy a read at ``tt_1v80_27c`` by block (pJ)
+      :header-rows: 1
+
+      * - Step
+        - Array
+        - Amplifiers
+        - Output
+        - Timer
+        - Decoder
+        - Total
+      * - budget
+        - 0.55
+        - 0.48
+        - 0.42
+        - 0.75
+        - 0.25
+        - 2.79
+      * - sized-down probe, isolation as first built
+        - 0.78
+        - 0.66
+        - 0.34
+        - 1.02
+        - 0.25
+        - 3.40
+      * - 1. isolation wired right, input pair 1/0.7 um, latch nfets 0.6/0.3 um, tail 0.84 um
+        - 0.82
+        - 0.45
+        - 0.50
+        - 0.94
+        - 0.25
+        - 3.30
+      * - 2. ``isolate = nand(rbl, sae_b)``, trip inverter 1.5/3 um, ``wl_en`` pull-down 4 um, ``sae`` driver 1.2/3 um, write path at its first sizes
+        - 0.77
+        - 0.39
+        - 0.50
+        - 1.00
+        - 0.27
+        - 3.28
+      * - 3. wordline pull-up back to 5.2 um for its 150 ps rise
+        - 0.86
+        - 0.40
+        - 0.49
+        - 0.99
+        - 0.30
+        - 3.38
+
+   The registers take 0.27 pJ, the clock driver 0.07 pJ and the write drivers under 0.01 pJ in every step. Step 3 is the design as it stands (``energy`` on commit f9a319e). Steps 1 and 2 and the variants below were run on the working tree between commits 8a8f41c and f9a319e, and no commit holds them. In step 2 the 2.6 um wordline pull-up rose in 231 ps at ``ss_1v62_m40c`` (``decoder``) against the 150 ps budget, and the larger pull-up of step 3 ends the wordline about 15 ps later, since the NAND3 pull-up now charges 6.7 um of driver gate, so the array gains 0.09 pJ. In the timer of step 3, ``sae`` takes 0.19 pJ, ``pre_b`` 0.19 pJ, ``wl_en`` 0.16 pJ, ``isolate`` 0.15 pJ, ``trip`` 0.08 pJ, ``write_go`` 0.05 pJ and ``precharge`` 0.04 pJ, and the latches and gates the rest.
+
+   These variants were run and not kept:
+
+   * Isolation devices of 0.5 um: 3.19 pJ, but the amplifier resolved 100 mV in 500 ps at ``ss_1v62_m40c`` (budget 500 ps), and one of 50 ``offset`` samples at ``tt_1v80_27c`` stopped its search undecided.
+   * Six replica cells on ``rwl`` instead of four, as two more access devices on ``rbl`` in a copy of the extracted unit: the trip came 12 to 18 ps sooner and the total changed by 0.03 pJ, within the spread of the other steps.
+   * A faster end of the wordline (NAND3 pull-up 2 um, driver pull-down 2.5 um): the array fell by 0.08 pJ and the decoder rose by 0.06 pJ, and the wordline rose 100 ps later.
+   * No isolation: 3.37 pJ, with the amplifiers at 0.69 pJ.
+   * An output driver of 2/1 um for 150 ps edges: 0.08 pJ more in the output stages. The driver stays at 1/0.42 um, which settles ``dout`` within 0.61 ns of the sense output at ``ss_1v62_m40c`` (``dout``) against the 0.8 ns budget.
+
+   The row stays open: ``pattern`` at ``tt_1v80_27c`` on commit f9a319e gives 3.44 pJ, and the access at ``ss_1v62_m40c`` grew from 2.14 to 2.87 ns, inside the 4.0 ns of the second timing budget. The floor is in three places. The array's charge is the cell current times the wordline's time, about 120 ps from ``rwl`` to the trip and 175 ps from the trip to the fall of the wordline, six gate delays that a smaller load can shorten only by moving energy into the decoder and ``wl_en``. In the copies of the bench with probes, a bitline read through ``blb`` fell to 0.3 to 0.4 V and one read through ``bl`` to about 0.75 V. With ``din`` low the write driver's data device on ``bl`` is on and joins the floating drain of its 6 um enable device to ``bl``, which is the likely cause; it was not isolated by a run. The 10 fF loads take 0.26 pJ of the output stages, and each rising output 55 fJ in all. In the timer, ``sae``, ``pre_b``, ``wl_en`` and ``isolate`` are gate loads of 16 or 17 blocks that the offset, the restore and the wordline end set.
+
 Replica bitline below ground
-   In ``pattern`` at ``tt_1v80_27c`` the replica bitline ``rbl`` discharged to ground on every access, went to about -0.13 V when ``rwl`` fell, and floated there for about 0.5 ns (read 48). Nothing drives ``rbl`` between the fall of ``rwl`` and the fall of ``pre_b``, since the replica access devices are then off and the precharge waits for an amplifier. The charge that the falling ``rwl`` couples through the four replica access devices therefore stays on ``rbl``, and the n+ drains of the 16 replica cells are forward-biased by that voltage. A keeper of two series 1 um NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, now holds ``rbl`` at ground from the trip until ``pre_b`` falls, and lets go before the precharge turns on. In ``pattern_short`` at ``tt_1v80_27c`` the time that ``rbl`` spent below -50 mV over the six accesses fell from 3.1 to 0.26 ns, and from the fall of ``rwl`` to the precharge ``rbl`` stays within 10 mV of ground. A dip to about -0.09 V for some 40 ps at the end of each discharge, before ``rwl`` falls, was there before the change (-0.10 V) and remains. A 2 um keeper did not change it, and its cause has not been traced. Its junction current was not simulated at ``ff_1v98_125c``. In ``pattern`` at ``tt_1v80_27c`` with the extracted column (clean-clone ``.ci/run`` of commit 3aca69f, read 48), ``rbl`` reaches -0.12 V 1.07 ns after the clock edge and stays below -20 mV until 1.20 ns, around the fall of ``rwl`` at 1.14 ns; that bench saves a point every 0.1 ns at most, so the depth and width are coarse. The bench ``rbl_junction`` holds ``rbl`` of the idle extracted unit below ground with a source and reads the current drawn through it (junctions and reverse channel current of the 16 replica access devices, and the precharge). At ``ff_1v98_125c``, where junction current is largest, ``rbl`` at -0.12 V draws 35 nA more than at ground, and 86 nA more at -0.2 V; at ``tt_1v80_27c`` 0.08 nA (``signoff sim signoff/edeon.toml rbl_junction``, this tree). Over the 0.14 ns of the dip that is about 5 aC, which moves ``rbl`` by well under 1 mV and is small beside the idle leakage of 150 nA that the same bench reads at ground, so the dip is harmless and is left in.
+   In ``pattern`` at ``tt_1v80_27c`` the replica bitline ``rbl`` discharged to ground on every access, went to about -0.13 V when ``rwl`` fell, and floated there for about 0.5 ns (read 48). Nothing drives ``rbl`` between the fall of ``rwl`` and the fall of ``pre_b``, since the replica access devices are then off and the precharge waits for an amplifier. The charge that the falling ``rwl`` couples through the four replica access devices therefore stays on ``rbl``, and the n+ drains of the 16 replica cells are forward-biased by that voltage. A keeper of two series 1 um NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, now holds ``rbl`` at ground from the trip until ``pre_b`` falls, and lets go before the precharge turns on. In ``pattern_short`` at ``tt_1v80_27c`` the time that ``rbl`` spent below -50 mV over the six accesses fell from 3.1 to 0.26 ns, and from the fall of ``rwl`` to the precharge ``rbl`` stays within 10 mV of ground. A dip to about -0.09 V for some 40 ps at the end of each discharge was there before the change (-0.10 V) and remains in the sign-off benches. A 2 um keeper did not change it. A copy of the ``energy`` bench at ``tt_1v80_27c`` with a 1 ps step and probes on ``rbl``, ``rwl``, the trip and the keeper traced it: ``rbl`` goes to -27 mV for about 60 ps exactly while ``rwl`` falls, and is back above -5 mV 70 ps later. The falling ``rwl`` couples through the gate overlap and the channel charge of the four replica access devices, and the keeper, whose gate ``done`` is still rising, takes it back. The deeper figures come from the 0.1 ns time step of ``pattern``, ``pattern_short`` and ``energy``, which shows the same edge as an overshoot. The dip is therefore coupling, not a fault of the design, and is left in. Its junction current was not simulated at ``ff_1v98_125c``. In ``pattern`` at ``tt_1v80_27c`` with the extracted column (clean-clone ``.ci/run`` of commit 3aca69f, read 48), ``rbl`` reaches -0.12 V 1.07 ns after the clock edge and stays below -20 mV until 1.20 ns, around the fall of ``rwl`` at 1.14 ns; that bench saves a point every 0.1 ns at most, so the depth and width are coarse. The bench ``rbl_junction`` holds ``rbl`` of the idle extracted unit below ground with a source and reads the current drawn through it (junctions and reverse channel current of the 16 replica access devices, and the precharge). At ``ff_1v98_125c``, where junction current is largest, ``rbl`` at -0.12 V draws 35 nA more than at ground, and 86 nA more at -0.2 V; at ``tt_1v80_27c`` 0.08 nA (``signoff sim signoff/edeon.toml rbl_junction``, this tree). Over the 0.14 ns of the dip that is about 5 aC, which moves ``rbl`` by well under 1 mV and is small beside the idle leakage of 150 nA that the same bench reads at ground, so the dip is harmless and is left in.
 
 Output set again after a reset during a read
    At ``ss_1v62_m40c`` a reset from 0.8 to 3.0 ns after the clock edge of a read left ``dout`` holding the aborted read once ``rst_n`` rose. The wordline still rose, ``sae`` fired while ``rst_n`` was low, and ``sae`` fell only when ``rbl`` had been restored. The low amplifier output then takes about 1 ns to come back through its minimum reset devices, so the level-sensitive output latch was set again when ``rst_n`` rose. At ``tt_1v80_27c`` a reset from 1.4 to 2.0 ns did the same after a completed read. Three changes end it:
@@ -52,7 +119,7 @@ Precharge released by amplifier 0 alone
    ``pre_b`` falls once amplifier 0, at the far end of ``sae``, has resolved. The block bench ``sense_race`` checks that the other 15 amplifiers resolve first. It drives ``edeon_timer`` with 16 ``edeon_io`` and 17 precharge blocks. Amplifier 0 gets the smallest split seen at ``sae`` (838 mV) plus a 3 sigma offset of 32 mV, and the others get the split minus it. ``rwl`` falls with ``rbl``, so amplifier 0 alone holds the precharge back. At ``fs_1v62_125c``, the slowest corner, amplifier 0 resolved 173 ps after ``sae`` and the others 164 ps after it, since amplifier 0 also drives the timer's gates, and the precharge began 478 ps after the last of them. The own row ``sense_before_precharge`` holds this margin above 0 at every corner, so the circuit was left as it is.
 
 Standby current over the stretch limit
-   ``standby`` at ``ff_1v98_125c`` gave 29.1 uA against the 10 uA stretch limit. A copy of the bench with separate supplies for each block gave 13.3 uA in the decoder, 8.6 uA in the column periphery, 6.9 uA in the timer, 0.12 uA in the 272 cells and 0.06 uA in the registers. The off pfets of the 17 wordline drivers (4.5 um each) and the wide timer drivers leak most. Longer channels in those drivers are the next step; the row is a stretch row and gates nothing.
+   ``standby`` at ``ff_1v98_125c`` gave 29.1 uA against the 10 uA stretch limit. A copy of the bench with separate supplies for each block gave 13.3 uA in the decoder, 8.6 uA in the column periphery, 6.9 uA in the timer, 0.12 uA in the 272 cells and 0.06 uA in the registers. The off pfets of the 17 wordline drivers (4.5 um each) and the wide timer drivers leak most. Longer channels in those drivers are the next step; the row is a stretch row and gates nothing. The sizing of the second design of the read path took it to 23.2 uA (``standby`` at ``ff_1v98_125c`` on commit f9a319e): 13.5 uA in the decoder, 5.6 uA in the timer, 3.9 uA in the output latches and drivers, and under 0.3 uA in the rest. The 17 wordline pull-ups of 5.2 um, which the 150 ps wordline rise needs, now leak most; a longer channel there slows the rise, so they were left as they are.
 
 Column periphery
 ----------------
@@ -134,4 +201,10 @@ Measure at a measured time
 
 Offset search undecided at fs
    In a 30-sample run of ``offset`` at ``fs_1v62_125c``, three samples stopped their search with no decision once the bracket was 0.4 to 0.8 mV wide, because the latch regenerates too slowly to resolve so small an input within the 1 ns after ``sae``. A sample then printed no figure and the run failed. An undecided step now ends the search successfully at that split once the bracket is 2 mV wide or less, since the split then sits within the latch's balance window, and still fails at an earlier step. The stand-ins ``balanced`` and ``balanced_early`` of ``tests/test_offset_search.py`` hold both cases.
+
+Amplifier slow at slow and hot
+   In ``make crossings`` on commit 20716b0 the ``sense`` bench resolved 100 mV in 511.5 ps at ``ss_1v62_125c``, against the 500 ps budget that the second design holds at ``ss_1v62_m40c`` (420.6 ps there). The tail was cut from 1.5 to 0.84 um and the input pair to 1/0.7 um for the read energy, and at 125 C the slow NMOS is slower still. The bench's ``sae`` stand-in carries 7 fF for each of the 14 other amplifiers, against about 4.5 fF for the present tail and reset gates, so its ``sae`` edge is slower than the macro's. The miss is recorded and not mended: a wider tail costs read energy, and in the macro at that corner the split at the cut was 693 mV and the read took 2.84 ns (``pattern_short``).
+
+Offset search undecided at slow corners
+   After the amplifier was cut to the offset's area, the 30-sample ``offset`` runs of ``make mismatch`` on commit f9a319e printed no figure for any sample at ``ss_1v62_m40c`` and ``fs_1v62_125c``: every search stopped at its first step, a split of 0, with neither output down. At ``ss_1v62_m40c`` the bench's ``sae`` takes about 0.8 ns to rise into its 112 fF stand-in load, and with 10 mV on the inputs the smaller latch fell about 0.75 ns after ``sae`` crossed vdd/2, at 2.2 ns, past the end of the 2 ns step. Each step now runs to 3 ns. With no mismatch the search then ends at -0.5 mV at ``ss_1v62_m40c`` and -1.3 mV at ``fs_1v62_125c``. In the macro the split at the cut is at least 646 mV (``pattern``), so the slow regeneration near zero input costs no access time.
 

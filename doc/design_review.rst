@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, and a review of the first macro as built added cases 19 to 22. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, and a review of the read-energy plan added cases 23 to 27. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - 19
      - The replica bitline ``rbl`` was pulled to about -0.13 V when ``rwl`` fell and floated there for about 0.5 ns, since nothing drives it between the fall of ``rwl`` and the precharge, which forward-biased the replica access junctions.
      - low
-     - A keeper of two series NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, holds ``rbl`` at ground from the trip until ``pre_b`` falls. A dip around the fall of ``rwl`` remains: about -0.09 V for some 40 ps in ``pattern_short``, and -0.12 V in ``pattern`` with the extracted column (see the design notes). Its cause is not traced; at ``ff_1v98_125c`` the idle extracted unit draws 35 nA more through ``rbl`` at -0.12 V than at ground, which is harmless.
-     - ``pattern_short`` at ``tt_1v80_27c``, and the bench ``rbl_junction`` at ``ff_1v98_125c`` and ``tt_1v80_27c`` on the extracted unit, recorded in the design notes
+     - A keeper of two series NMOS in ``edeon_timer``, gated by ``done`` and ``pre_b``, holds ``rbl`` at ground from the trip until ``pre_b`` falls. A dip around the fall of ``rwl`` remains: about -0.09 V for some 40 ps in ``pattern_short``, and -0.12 V in ``pattern`` with the extracted column (see the design notes). With a 1 ps step it is -27 mV for about 60 ps while ``rwl`` falls, coupled through the four replica access devices, and the deeper figures come from the benches' 0.1 ns step; at ``ff_1v98_125c`` the idle extracted unit draws 35 nA more through ``rbl`` at -0.12 V than at ground, which is harmless.
+     - ``pattern_short`` at ``tt_1v80_27c``, a copy of ``energy`` with a 1 ps step, and the bench ``rbl_junction`` at ``ff_1v98_125c`` and ``tt_1v80_27c`` on the extracted unit, recorded in the design notes
    * - 20
      - ``pre_b`` falls once amplifier 0 alone has resolved, so an amplifier slowed by its offset could lose its decision to the precharge.
      - medium
@@ -122,3 +122,28 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - high
      - The abort latch of case 21 ends the access on reset, so the precharge restores ``rbl`` once ``rwl`` is down.
      - ``make crossings``, ``pattern_short`` at ``ff_1v98_m40c`` (``doc/crossings.rst``)
+   * - 23
+     - The read-energy plan needed 2.32 pJ of savings from 4.87 pJ at ``tt_1v80_27c``, but its levers added up to 1.7 pJ, so ``energy`` would have come to about 3.17 pJ and ``pattern`` to about 3.22 pJ. The decoder had no lever, and a cut of the cell current made it worse (longer access devices double the access gates on each wordline and slow its rise at ``ss_1v62_m40c``).
+     - high
+     - The budget is rebuilt block by block from a measured probe (2.79 pJ), with a decoder line and no cut of the cell current. A row still missed after three recorded attempts stays open with its best figure and split.
+     - ``read_energy`` in ``pattern`` at ``tt_1v80_27c``; the ``energy`` split of every attempt in the design notes (note "Read energy, second design") and in the datasheet
+   * - 24
+     - The isolation saving was booked under the column periphery, but the kick is bitline charge that the precharge returns from the array supply. A pair small enough to kick at most 50 mV multiplies its mismatch by about 2.8 and breaks the 12 mV offset.
+     - high
+     - The kick is booked under the array, and the periphery is split into amplifiers and output stages, each with its own budget. The input pair keeps 0.7 um2 a device and is isolated from the bitlines at the trip.
+     - the ``energy`` split; ``offset`` with the isolation devices in the bench, 50 samples at ``tt_1v80_27c`` in the sign-off and the 300-sample run of ``make mismatch`` (``doc/mismatch.rst``)
+   * - 25
+     - ``wl_en``, ``sae``, ``pre_b`` and ``trip`` alone took about 0.45 pJ after the plan's levers, and moving ``wl_en`` to the predecoder would put two more gates between the trip and the end of the wordline (about 0.3 V more swing) and end ``rwl`` before the data wordlines.
+     - high
+     - ``wl_en`` stays at the last NAND3, so the wordline falls within two gates of the trip, and the timer is budgeted net by net.
+     - the timer's split by net in the design notes; ``pattern.overlap_ps`` and ``pattern.swing_mv`` at every corner
+   * - 26
+     - Each amplifier and output latch put 3.68 um of gate on ``sae``. Removing the output arming gates would undo case 21, a 1 um tail resolves near its budget, and isolation devices gated by ``sae`` turn off only after the tail conducts, so the kick still passes.
+     - medium
+     - The arming gates stay, and the amplifier gets 0.5 ns to resolve at ``ss_1v62_m40c``. The isolation has its own net, ``isolate = nand(rbl, sae_b)``, which rises with the trip, one gate ahead of ``sae``, and is budgeted in the timer. Driven from the trip latch, as first planned, it rose after ``sae`` (note "Isolation after sae").
+     - own row ``reset_read`` at every corner and in ``make crossings``; ``sense.resolve_ps`` at ``ss_1v62_m40c``; the ``energy`` split
+   * - 27
+     - At ``fs_1v62_125c`` the write pulse is mostly the fixed delay after the trip, and halving the cell current would take the flip to about 0.56 of the pulse against 0.5. Fewer replica cells on ``rwl`` would lengthen every read and its swing.
+     - medium
+     - The cell and the four replica cells on ``rwl`` stay as they are. A cell change would be made only with the flip within 0.45 of the pulse at ``fs_1v62_125c`` in ``pattern_short`` before a redraw, and none was made.
+     - own row ``write_flip`` at every corner; no ``pattern_short`` run for a redraw, since the unit was not redrawn

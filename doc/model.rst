@@ -211,7 +211,7 @@ The planted fault ``tests/faults/timer_sense_driver_long.patch`` draws the ``sae
 Results
 -------
 
-The figures below come from ``signoff sim signoff/edeon.toml model --corner CORNER -j 2 --out build/signoff_lead_m/CORNER`` at each corner, on commit ``52b5559``. The transistor read runs at ``tt_1v80_27c`` only.
+The figures below come from ``signoff sim signoff/edeon.toml model --corner tt_1v80_27c,ss_1v62_m40c,ff_1v98_125c,sf_1v62_125c,fs_1v62_125c -j 1 --out build/runs/model`` on commit ``f9a319e``, the second design of the read path. The transistor read runs at ``tt_1v80_27c`` only.
 
 .. list-table:: Fitted parameters (ns)
    :header-rows: 1
@@ -223,65 +223,65 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
      - ``sf_1v62_125c``
      - ``fs_1v62_125c``
    * - ``DECODE_NS``
-     - 0.4501
-     - 0.6928
-     - 0.3610
-     - 0.5492
-     - 0.5904
+     - 0.4707
+     - 0.7282
+     - 0.3690
+     - 0.5573
+     - 0.6481
    * - ``DECODE_NS_PER_BIT``
-     - 0.0449
-     - 0.0736
-     - 0.0344
-     - 0.0540
-     - 0.0512
+     - 0.0528
+     - 0.0860
+     - 0.0417
+     - 0.0631
+     - 0.0607
    * - ``WORDLINE_NS``
-     - 0.0273
-     - 0.0495
-     - 0.0155
-     - 0.0328
-     - 0.0252
-   * - ``WORDLINE_NS_PER_COLUMN``
-     - 0.00230
-     - 0.00322
-     - 0.00177
-     - 0.00289
-     - 0.00252
-   * - ``REPLICA_NS``
-     - 0.0830
-     - 0.1210
-     - 0.0663
-     - 0.0971
-     - 0.1010
-   * - ``REPLICA_NS_PER_ROW``
-     - 0.00052
-     - 0.00136
-     - 0.00011
-     - 0.00018
-     - 0.00125
-   * - ``SENSE_NS`` (spread)
-     - 0.0968 (0.0133)
-     - 0.1386 (0.0172)
-     - 0.0791 (0.0124)
-     - 0.1196 (0.0167)
-     - 0.1221 (0.0148)
-   * - ``OUTPUT_NS`` (spread)
-     - 0.3707 (0.0005)
-     - 0.5268 (0.0050)
-     - 0.3061 (0.0026)
-     - 0.4738 (0.0027)
-     - 0.4823 (0.0007)
-   * - ``RESTORE_NS``
-     - 0.9761
-     - 1.4644
-     - 0.7652
-     - 1.1911
-     - 1.2291
-   * - ``RESTORE_NS_PER_ROW``
+     - 0.0286
+     - 0.0600
      - 0.0112
-     - 0.0178
-     - 0.0084
-     - 0.0131
-     - 0.0129
+     - 0.0330
+     - 0.0185
+   * - ``WORDLINE_NS_PER_COLUMN``
+     - 0.00278
+     - 0.00388
+     - 0.00208
+     - 0.00350
+     - 0.00335
+   * - ``REPLICA_NS``
+     - 0.0843
+     - 0.1206
+     - 0.0693
+     - 0.0986
+     - 0.1072
+   * - ``REPLICA_NS_PER_ROW``
+     - 0.00016
+     - 0.00099
+     - -0.00019
+     - -0.00024
+     - 0.00072
+   * - ``SENSE_NS`` (spread)
+     - 0.1201 (0.0253)
+     - 0.1731 (0.0354)
+     - 0.0994 (0.0231)
+     - 0.1478 (0.0317)
+     - 0.1507 (0.0264)
+   * - ``OUTPUT_NS`` (spread)
+     - 0.7087 (0.0329)
+     - 1.0440 (0.0475)
+     - 0.5792 (0.0212)
+     - 0.9088 (0.0394)
+     - 0.9381 (0.0418)
+   * - ``RESTORE_NS``
+     - 1.1505
+     - 1.7813
+     - 0.8914
+     - 1.4208
+     - 1.4812
+   * - ``RESTORE_NS_PER_ROW``
+     - 0.0258
+     - 0.0377
+     - 0.0195
+     - 0.0312
+     - 0.0310
 
 .. list-table:: Figures (ns, and %)
    :header-rows: 1
@@ -293,76 +293,76 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner CORN
      - ``sf_1v62_125c``
      - ``fs_1v62_125c``
    * - 4x4 path, access
-     - 1.122
-     - 1.683
-     - 0.899
-     - 1.386
-     - 1.431
+     - 1.501
+     - 2.276
+     - 1.197
+     - 1.849
+     - 1.966
    * - 8x8 path, access
-     - 1.191
-     - 1.797
-     - 0.951
-     - 1.466
-     - 1.512
+     - 1.624
+     - 2.464
+     - 1.290
+     - 1.997
+     - 2.111
    * - ``access_ns``, model at 16x16
-     - 1.252
-     - 1.896
-     - 0.995
-     - 1.537
-     - 1.586
+     - 1.671
+     - 2.548
+     - 1.325
+     - 2.051
+     - 2.171
    * - ``cycle_ns``, model at 16x16
-     - 1.940
-     - 2.980
-     - 1.510
-     - 2.345
-     - 2.418
+     - 2.405
+     - 3.715
+     - 1.849
+     - 2.913
+     - 3.059
    * - ``sense_delay_ns``
-     - 0.097
-     - 0.139
-     - 0.079
      - 0.120
-     - 0.122
+     - 0.173
+     - 0.099
+     - 0.148
+     - 0.151
    * - ``transistor_access_ns``
-     - 1.341
+     - 1.856
      - not run
      - not run
      - not run
      - not run
    * - ``access_error_pct``
-     - 6.62
+     - 9.95
      - not run
      - not run
      - not run
      - not run
    * - ``access_32x32_ns``, extrapolated
-     - 1.342
-     - 2.043
-     - 1.060
-     - 1.641
-     - 1.697
+     - 1.771
+     - 2.712
+     - 1.397
+     - 2.165
+     - 2.296
    * - ``access_64x64_ns``, extrapolated
-     - 1.477
-     - 2.264
-     - 1.155
-     - 1.794
-     - 1.869
+     - 1.918
+     - 2.954
+     - 1.499
+     - 2.333
+     - 2.487
    * - ``cycle_32x32_ns``, extrapolated
-     - 2.209
-     - 3.411
-     - 1.709
-     - 2.659
-     - 2.736
+     - 2.918
+     - 4.481
+     - 2.233
+     - 3.527
+     - 3.680
    * - ``cycle_64x64_ns``, extrapolated
-     - 2.701
-     - 4.200
-     - 2.072
-     - 3.232
-     - 3.322
+     - 3.891
+     - 5.929
+     - 2.958
+     - 4.691
+     - 4.862
 
 Limits of the fit
 -----------------
 
-The model reads the 16x16 macro 6.6% early at ``tt_1v80_27c``: 1.252 ns against 1.341 ns. A 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
+The model reads the 16x16 macro 9.95% early at ``tt_1v80_27c``: 1.671 ns against 1.856 ns, just inside the 10% limit. For the first design it read 6.6% early (1.252 ns against 1.341 ns). The 16x16 path was not run again for the second design, so the split of the larger gap between the parts below was not measured; the smaller output driver and the lighter ``sae`` driver both make those parts grow faster with the array than the 4x4 and 8x8 paths show. For the first design, a 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
 
 - The decoder part grows with the load of ``wl_en`` and of the predecoded lines, which follow the rows, not the address bits: the equation in address bits adds 45 ps for each doubling at ``tt_1v80_27c``, while the load doubles each time. In the fit of commit ``4a4637b``, whose decoder part ran to the driver's output, that part took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, against 0.684 ns from the equation.
 - The sense part grows with the ``sae`` load of the columns, but its equation is a constant, the mean of the two sizes: 0.090 and 0.103 ns at 4x4 and 8x8 (0.128 ns at 16x16 in the path of commit ``4a4637b``), against 0.097 ns.

@@ -2,7 +2,7 @@
 
 Edeon is a 16-word by 16-bit single-port 6T SRAM macro for the scratch memory of a SKY130 microcontroller. It is built from the kit's `nfet_01v8` and `pfet_01v8` devices and runs from 1.62 to 1.98 V and -40 to 125 C on a 100 MHz clock. A read starts at the rising clock edge, and `dout` is valid within 5 ns.
 
-A replica column times every access. Four replica cells, each with its storage node tied low, discharge the replica bitline `rbl` four times faster than a data cell discharges its bitline. When `rbl` crosses the trip inverter, the timer ends the wordline and fires the 16 latch-type sense amplifiers, so the sense instant follows the real bitlines over process, supply and temperature without a tuned delay chain.
+A replica column times every access. Four replica cells, each with its storage node tied low, discharge the replica bitline `rbl` four times faster than a data cell discharges its bitline. When `rbl` crosses the trip inverter, the timer cuts the amplifier inputs off the bitlines, ends the wordline and fires the 16 latch-type sense amplifiers, so the sense instant follows the real bitlines over process, supply and temperature without a tuned delay chain.
 
 ## Block diagram
 
@@ -42,9 +42,9 @@ A replica column times every access. Four replica cells, each with its storage n
 | `edeon_predecoder` | `cells/edeon_predecoder.spice` | 2-to-4 NAND2 predecoder |
 | `edeon_wordline_driver` | `cells/edeon_wordline_driver.spice` | NAND3 of two predecoded lines and `wl_en`, inverting driver |
 | `edeon_decoder` | `cells/edeon_decoder.spice` | two predecoders, 16 wordline drivers, the replica wordline driver |
-| `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `we_en`, `pre_b`, `done` |
+| `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `isolate`, `we_en`, `pre_b`, `done` |
 | `edeon_write_driver` | `cells/edeon_write_driver.spice` | NMOS pull-down on `we_en`, cross-coupled PMOS hold |
-| `edeon_sense_amp` | `cells/edeon_sense_amp.spice` | StrongARM latch with NMOS inputs on the bitlines, no trim |
+| `edeon_sense_amp` | `cells/edeon_sense_amp.spice` | StrongARM latch with NMOS inputs behind PMOS isolation devices that turn off at the replica trip, no trim |
 | `edeon_dout` | `cells/edeon_dout.spice` | NAND set-reset latch cleared by `rst_n`, armed only by a rise of `sae` after reset, output driver |
 | `edeon_io` | `cells/edeon_io.spice` | write driver, sense amplifier and `edeon_dout` |
 | `edeon_core` | `cells/edeon_core.spice` | the array, decoder, timer and 16 `edeon_io` |
@@ -66,48 +66,52 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 56e715f, which ran `make check` and ended `SIGNOFF OPEN` for `signoff/edeon.toml`, with `read_energy` as the only open row of `signoff/pending`, and `SIGNOFF PASS` for `signoff/edeon_unit.toml`. The macro rows are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy by block and the plots.
+The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read`, `sense_race` and `model`), and the offset on commit 20716b0, which changes only the offset bench's search window. They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
-| Read access, extracted column | at most 5 ns | 2.14 ns | `ss_1v62_m40c` |
-| Bitline split at `sae`, extracted column | at least 100 mV | 807 mV | `fs_1v62_125c` |
-| Read energy, extracted column | at most 3 pJ | 4.92 pJ (missed) | `tt_1v80_27c` |
-| Sense offset sigma, 50 samples | at most 15 mV | 10.8 mV | `tt_1v80_27c` |
-| Read noise margin, mean - 3 sigma, 30 samples a corner | at least 80 mV | 194 mV | `sf_1v62_125c` |
-| Standby current (stretch) | at most 10 uA | 30.1 uA (missed) | `ff_1v98_125c` |
-| Model access against the transistors, 16x16 | at most 10% | 6.6% (1.253 against 1.341 ns) | `tt_1v80_27c` |
-| Logic bench around `edeon_front` and the model, failed checks | 0 | 0 of 36,741 | no corner |
-| Reset test, unknown outputs (RTL and routed gates) | 0 | 0 | no corner |
-| Routing violations of `edeon_front` | 0 | 0 | stock flow |
-| Setup and recovery slack, 5% derate | at least 0 ns | 0.092 ns | slow Liberty |
-| Hold and removal slack, 5% derate | at least 0 ns | 0.060 ns | slow Liberty |
+| Read access, extracted column | at most 5 ns | 2.87 ns | `ss_1v62_m40c` |
+| Bitline split when the isolation turns off, extracted column | at least 100 mV | 646 mV | `fs_1v62_125c` |
+| Read energy, extracted column | at most 3 pJ | 3.44 pJ (missed) | `tt_1v80_27c` |
+| Sense offset sigma, 50 samples | at most 15 mV | 9.35 mV | `tt_1v80_27c` |
+| Read noise margin, mean - 3 sigma, 30 samples a corner (56e715f) | at least 80 mV | 194 mV | `sf_1v62_125c` |
+| Standby current (stretch) | at most 10 uA | 23.2 uA (missed) | `ff_1v98_125c` |
+| Model access against the transistors, 16x16 | at most 10% | 9.95% (1.671 against 1.856 ns) | `tt_1v80_27c` |
+| Logic bench around `edeon_front` and the model, failed checks (56e715f) | 0 | 0 of 36,741 | no corner |
+| Reset test, unknown outputs, RTL and routed gates (56e715f) | 0 | 0 | no corner |
+| Routing violations of `edeon_front` (56e715f) | 0 | 0 | stock flow |
+| Setup and recovery slack, 5% derate (56e715f) | at least 0 ns | 0.092 ns | slow Liberty |
+| Hold and removal slack, 5% derate (56e715f) | at least 0 ns | 0.060 ns | slow Liberty |
 | Precharge overlap (own row) | at most 0 ps | 0 ps | every corner |
 | Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.37 | `fs_1v62_125c` |
 | Outputs set after a reset that aborts a read (own row) | 0 | 0 | every corner |
-| Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 295 ps | `ff_1v98_125c` |
-| Model access (own row) | at most 5 ns | 1.90 ns | `ss_1v62_m40c` |
-| Replica trip to `sae`, fitted (own row) | at most 0.4 ns | 0.097 ns | `tt_1v80_27c` |
-| Unit alone: bit 15 split when `rbl` crosses vdd/2 (`edeon_unit`) | at least 100 mV | 187 mV | `fs_1v62_125c` |
+| Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 370 ps | `ff_1v98_125c` |
+| Model access (own row) | at most 5 ns | 2.55 ns | `ss_1v62_m40c` |
+| Replica trip to `sae`, fitted (own row) | at most 0.4 ns | 0.120 ns | `tt_1v80_27c` |
+| Unit alone: bit 15 split when `rbl` crosses vdd/2, `edeon_unit` (56e715f) | at least 100 mV | 187 mV | `fs_1v62_125c` |
 
-The `pattern` bench at each corner, from the same run:
+The `pattern` bench at each corner, from the same runs on commit f9a319e:
 
-| Corner | Wrong bits | Access (ns) | Split (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
-|---|---|---|---|---|---|---|---|---|
-| `tt_1v80_27c` | 0 | 1.43 | 1078 | 1657 | 0.34 | 4.92 | 10,123 | 1,282 |
-| `ss_1v62_m40c` | 0 | 2.14 | 1127 | 1547 | 0.33 | 3.89 | 9,349 | 1,304 |
-| `ff_1v98_125c` | 0 | 1.13 | 1024 | 1774 | 0.37 | 7.10 | 10,201 | 1,218 |
-| `sf_1v62_125c` | 0 | 1.75 | 1005 | 1522 | 0.32 | 4.08 | 9,314 | 1,141 |
-| `fs_1v62_125c` | 0 | 1.80 | 807 | 1214 | 0.37 | 4.16 | 9,305 | 1,160 |
+| Corner | Wrong bits | Access (ns) | Split (mV) | Kick (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| `tt_1v80_27c` | 0 | 1.95 | 950 | 89 | 1683 | 0.31 | 3.44 | 9,490 | 1,417 |
+| `ss_1v62_m40c` | 0 | 2.87 | 973 | 68 | 1578 | 0.29 | 2.75 | 8,844 | 1,424 |
+| `ff_1v98_125c` | 0 | 1.53 | 929 | 114 | 1816 | 0.31 | 4.95 | 9,631 | 1,373 |
+| `sf_1v62_125c` | 0 | 2.35 | 892 | 71 | 1574 | 0.28 | 2.87 | 8,774 | 1,282 |
+| `fs_1v62_125c` | 0 | 2.46 | 646 | 99 | 1323 | 0.37 | 2.92 | 8,636 | 1,258 |
 
-Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The five corners ran side by side on one thread each, beside the configuration of the drawn unit, and the whole of `.ci/run` took 25 minutes on 8 cores. The four planted faults were caught: the bitcell pull-down drawn no wider than its access device fails `read_noise_margin`, the unit drawn without one bitline contact fails LVS, the sense-enable driver drawn ten times too long moves the fitted trip-to-`sae` stage to 0.89 ns and fails `sense_delay`, and the write strobe registered without chip enable gives 490 failed checks in the logic bench.
+Split is the smallest difference of the column 15 bitlines when `isolate` crosses vdd/2 and the amplifier inputs are cut off, and kick the largest drop of the high column 15 bitline from that moment until the precharge starts. The amplifiers no longer reach the bitlines, and the cause of the remaining drop was not traced. Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The limit on read energy applies at `tt_1v80_27c` only. The five corners ran side by side on one thread each and took about 24 minutes.
 
-The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`. Both were run on commit 1a2b0f2, which has the circuits of this run but the synthesised, not the routed, input registers.
+The sign-off plants four faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), and the write strobe registered without chip enable (the logic bench). In the clean-clone run of commit 56e715f each was caught; the patch of the sense-enable driver was rewritten for the timer of the second design.
+
+The read energy row stays open in `signoff/pending`. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
+
+The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. One budget figure missed at a crossing corner: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps.
 
 ![One read at the typical corner](doc/read_waveform.png)
 
-The plot shows read 48 of the `pattern` run at `tt_1v80_27c` of that clean-clone run (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. Read off those waveforms at vdd/2, `rwl` and the wordline of word 15 rise 0.84 ns after the clock edge, while the replica bitline `rbl` falls; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.43 ns. `rbl` dips below ground around the fall of `rwl` (to -0.05 V at the points saved in this run, and -0.12 V in an earlier one; the bench saves a point every 0.1 ns at most, and the design notes show that the dip is harmless). Both bitlines dip when `sae` fires, which is the input pair's kickback.
+The plot is of the first design, read 48 of the `pattern` run at `tt_1v80_27c` in the clean-clone run of commit 56e715f (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. It was not redrawn for the second design. Read off those waveforms at vdd/2, `rwl` and the wordline of word 15 rise 0.84 ns after the clock edge, while the replica bitline `rbl` falls; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.43 ns. Both bitlines dip when `sae` fires, which is the input pair's kickback, and which the isolation of the second design keeps off the bitlines. `rbl` dips below ground as `rwl` falls; with a 1 ps step the dip is -27 mV, and the deeper dips of the sign-off benches come from their 0.1 ns step (design notes, "Replica bitline below ground").
 
 ## Drawn unit
 
@@ -136,7 +140,7 @@ Run the main job, the `pattern` bench at the typical corner:
 make sim BENCH=pattern CORNER=tt_1v80_27c
 ```
 
-It takes about 22 minutes on one thread and prints each figure and each row at that corner. `signoff sim` ends with exit status 1 when a row is missed, so while `read_energy` is open this command ends with an error from `make` after printing `read_energy, missed` (4.92 pJ against 3 pJ); on a clean clone of commit b74c1f3 every other row at that corner was met.
+It takes about 22 minutes on one thread and prints each figure and each row at that corner. `signoff sim` ends with exit status 1 when a row is missed, so while `read_energy` is open this command ends with an error from `make` after printing `read_energy, missed` (3.44 pJ against 3 pJ on commit f9a319e, where every other row at that corner was met).
 
 Run the tests and the whole sign-off, as CI does:
 
