@@ -289,7 +289,7 @@ The histograms come from ``make mismatch`` on commit 20716b0: 300 samples at the
 Corners outside sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 20716b0): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound but one: the amplifier resolved 100 mV in 511.5 ps at ``ss_1v62_125c`` against its 500 ps budget (design notes, "Amplifier slow at slow and hot"). The slowest read there took 2.87 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 693 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
+Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 20716b0): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound except two. The amplifier resolved 100 mV in 511.5 ps at ``ss_1v62_125c`` against its 500 ps budget (design notes, "Amplifier slow at slow and hot"). The output edges, 10-90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the output driver was cut to 1/0.42 um; the output still settles within 0.61 ns of the sense output, inside the second design's 0.8 ns (design notes, "Read energy, second design"). The slowest read there took 2.87 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 693 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
 
 Drawn unit
 ~~~~~~~~~~

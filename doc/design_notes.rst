@@ -96,7 +96,7 @@ Read energy, second design
    * Six replica cells on ``rwl`` instead of four, as two more access devices on ``rbl`` in a copy of the extracted unit: the trip came 12 to 18 ps sooner and the total changed by 0.03 pJ, within the spread of the other steps.
    * A faster end of the wordline (NAND3 pull-up 2 um, driver pull-down 2.5 um): the array fell by 0.08 pJ and the decoder rose by 0.06 pJ, and the wordline rose 100 ps later.
    * No isolation: 3.37 pJ, with the amplifiers at 0.69 pJ.
-   * An output driver of 2/1 um for 150 ps edges: 0.08 pJ more in the output stages. The driver stays at 1/0.42 um, which settles ``dout`` within 0.61 ns of the sense output at ``ss_1v62_m40c`` (``dout``) against the 0.8 ns budget.
+   * An output driver of 2/1 um for 150 ps edges: 0.08 pJ more in the output stages. The driver stays at 1/0.42 um, which settles ``dout`` within 0.61 ns of the sense output at ``ss_1v62_m40c`` (``dout``) against the 0.8 ns budget. Its 10-90% edges into 10 fF take up to 219 ps at the crossing corners (``make crossings`` on commit 20716b0) against the first design's 150 ps, which the crossings still judge and record as misses.
 
    The row stays open: ``pattern`` at ``tt_1v80_27c`` on commit f9a319e gives 3.44 pJ, and the access at ``ss_1v62_m40c`` grew from 2.14 to 2.87 ns, inside the 4.0 ns of the second timing budget. The floor is in three places. The array's charge is the cell current times the wordline's time, about 120 ps from ``rwl`` to the trip and 175 ps from the trip to the fall of the wordline, six gate delays that a smaller load can shorten only by moving energy into the decoder and ``wl_en``. In the copies of the bench with probes, a bitline read through ``blb`` fell to 0.3 to 0.4 V and one read through ``bl`` to about 0.75 V. With ``din`` low the write driver's data device on ``bl`` is on and joins the floating drain of its 6 um enable device to ``bl``, which is the likely cause; it was not isolated by a run. The 10 fF loads take 0.26 pJ of the output stages, and each rising output 55 fJ in all. In the timer, ``sae``, ``pre_b``, ``wl_en`` and ``isolate`` are gate loads of 16 or 17 blocks that the offset, the restore and the wordline end set.
 

@@ -36,6 +36,8 @@ CHECKS = [
     ("edeon_unit", "unit_split", "split_mv", "min", 100, "specification: bitline split"),
     ("edeon_precharge", "precharge", "restore_ns", "max", 2.0, "budget: bitlines back within 10 mV"),
     ("edeon_write_driver", "write", "fall_ps", "max", 150, "budget: 30% of the 0.5 ns pulse"),
+    ("edeon_dout", "dout", "rise_ps", "max", 150, "budget of the first design: 10 fF, 10-90%"),
+    ("edeon_dout", "dout", "fall_ps", "max", 150, "budget of the first design: 10 fF, 10-90%"),
     ("edeon_dout", "dout", "set_settle_ps", "max", 800, "budget: 10 fF, to 10% of vdd within 0.8 ns"),
     ("edeon_dout", "dout", "clear_settle_ps", "max", 800, "budget: 10 fF, to 10% of vdd within 0.8 ns"),
     ("edeon_bitcell", "rsnm", "margin_mv", "min", 100, "budget: read noise margin (limit 80)"),

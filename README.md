@@ -107,7 +107,7 @@ The sign-off plants four faults, each in a copy of the project, and expects its 
 
 The read energy row stays open in `signoff/pending`. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
 
-The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. One budget figure missed at a crossing corner: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps.
+The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. Two budget figures missed at crossing corners: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps, and the output edges took up to 219 ps against the first design's 150 ps at five of the seven corners, though the output settles within the second design's 0.8 ns.
 
 ![One read at the typical corner](doc/read_waveform.png)
 
