@@ -48,13 +48,19 @@ class Outcome:
         return self.samples[0]["figures"] if len(self.samples) == 1 else {}
 
 
+def changed_files(porcelain):
+    """Paths in the output of git status --porcelain, outside build/."""
+    return [line[3:] for line in porcelain.splitlines() if len(line) > 3 and not line[3:].startswith("build/")]
+
+
 def source_state():
     """The commit of the tree, and the files changed since it."""
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else ""
-    changes = [line[3:] for line in git("status", "--porcelain").splitlines() if not line[3:].startswith("build/")]
-    return {"commit": git("rev-parse", "--short=12", "HEAD") or "unknown", "changes": changes}
+        return done.stdout.rstrip("\n") if done.returncode == 0 else ""
+    # Keep the leading blank of the status lines: it is part of the two-letter code
+    changes = changed_files(git("status", "--porcelain"))
+    return {"commit": git("rev-parse", "--short=12", "HEAD").strip() or "unknown", "changes": changes}
 
 
 def fresh_folder(folder):

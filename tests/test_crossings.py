@@ -133,3 +133,8 @@ def test_status_zero_without_figures_fails(tmp_path):
     outcomes, rows = crossings.collect(tmp_path, corners)
     assert outcomes["dout", "ss_1v62_125c"].failed == "the run printed no figure"
     assert row(rows, "dout", "set_settle_ps")["cells"][0] == ("failed", None)
+
+
+def test_changed_files_keep_the_first_letter():
+    porcelain = " M README.md\nM  cells/edeon_timer.spice\n?? notes.txt\n M build/x.log"
+    assert sim_runs.changed_files(porcelain) == ["README.md", "cells/edeon_timer.spice", "notes.txt"]
