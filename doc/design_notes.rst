@@ -199,6 +199,9 @@ Supply lost between sweeps
 Measure at a measured time
    In ``unit_split``, ``.meas ... at=`` with a measured value voided the run with an undefined parameter. The split is now taken with ``find ... when v(rbl)='vdd/2' fall=1``.
 
+Changed file named without its first letter
+   The run records of ``make crossings`` and ``make mismatch`` on commit 20716b0 named a local change to ``README.md`` as ``EADME.md``. ``scripts/sim_runs.py`` stripped the whole output of ``git status --porcelain``, which took the leading blank of the first line's two-letter code, and then cut three characters from every line. Only the trailing newline is stripped now, a test gives it such a line, and both pages were written again from their records with the name set right.
+
 Offset search undecided at fs
    In a 30-sample run of ``offset`` at ``fs_1v62_125c``, three samples stopped their search with no decision once the bracket was 0.4 to 0.8 mV wide, because the latch regenerates too slowly to resolve so small an input within the 1 ns after ``sae``. A sample then printed no figure and the run failed. An undecided step now ends the search successfully at that split once the bracket is 2 mV wide or less, since the split then sits within the latch's balance window, and still fails at an earlier step. The stand-ins ``balanced`` and ``balanced_early`` of ``tests/test_offset_search.py`` hold both cases.
 
