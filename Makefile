@@ -17,7 +17,7 @@ all: front benches layout
 # and typed out as kit cells from the routed netlist
 FRONT_ROUTED := build/front/flow/results/sky130hd/edeon_front/base/6_final.v
 FRONT_FLOW := flow/edeon_front.mk flow/edeon_front.sdc flow/edeon_front_pre_cts.tcl \
-	flow/edeon_front_post_cts.tcl scripts/front_flow.sh
+	flow/edeon_front_post_cts.tcl flow/front_flow.sh
 
 front: build/front/edeon_front.spice
 
@@ -28,13 +28,13 @@ build/front/edeon_front.json build/front/edeon_front.v &: logic/edeon_front.sv l
 
 $(FRONT_ROUTED): build/front/edeon_front.v $(FRONT_FLOW)
 	@echo "make: routing edeon_front"
-	scripts/front_flow.sh build/front/edeon_front.v build/front/flow
+	flow/front_flow.sh build/front/edeon_front.v build/front/flow
 
 build/front/edeon_front_routed.json: $(FRONT_ROUTED) flow/edeon_front_routed.tcl
 	TMPDIR=/tmp yosys -q -l build/front/yosys_routed.log -c flow/edeon_front_routed.tcl
 
-build/front/edeon_front.spice: build/front/edeon_front_routed.json build/front/edeon_front.json scripts/front_netlist.py
-	$(PYTHON) scripts/front_netlist.py build/front/edeon_front_routed.json $@ \
+build/front/edeon_front.spice: build/front/edeon_front_routed.json build/front/edeon_front.json flow/front_netlist.py
+	$(PYTHON) flow/front_netlist.py build/front/edeon_front_routed.json $@ \
 		--port-order build/front/edeon_front.json \
 		--layout build/front/flow/results/sky130hd/edeon_front/base/6_final.def
 

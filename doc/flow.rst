@@ -9,13 +9,13 @@ Running it
 Run ``make front``. It takes about a minute on two cores and does four steps:
 
 1. Yosys synthesises ``logic/edeon_front.sv`` with ``logic/edeon_front.tcl``, which puts the 16 ``din`` registers behind the kit's clock gate, and writes ``build/front/edeon_front.v``.
-2. ``scripts/front_flow.sh`` runs ``make -f $FLOW_HOME/Makefile`` with ``flow/edeon_front.mk`` in an empty ``build/front/flow``, from floorplan to the routed, filled and extracted design. ``FLOW_HOME`` defaults to ``/opt/orfs/flow``.
+2. ``flow/front_flow.sh`` runs ``make -f $FLOW_HOME/Makefile`` with ``flow/edeon_front.mk`` in an empty ``build/front/flow``, from floorplan to the routed, filled and extracted design. ``FLOW_HOME`` defaults to ``/opt/orfs/flow``.
 3. ``flow/edeon_front_routed.tcl`` reads the routed netlist ``6_final.v`` into Yosys JSON.
-4. ``scripts/front_netlist.py`` writes ``build/front/edeon_front.spice`` with the ports in the order of the synthesised module, and checks it against the routed DEF.
+4. ``flow/front_netlist.py`` writes ``build/front/edeon_front.spice`` with the ports in the order of the synthesised module, and checks it against the routed DEF.
 
 After a change to the RTL, the constraints or the flow settings, run ``make update`` to copy the netlist to ``cells/edeon_front.spice``, and commit it. Sign-off compares the two (``[[rebuilt]]``), so the flow must give the same netlist on every run: two runs from an empty folder gave byte-identical ``6_final.v`` and SPICE files.
 
-Run ``signoff sim signoff/edeon.toml flow`` to time the routed design. The ``flow`` bench runs ``scripts/flow_figures.py``, which times ``build/front/flow`` in OpenROAD with ``flow/edeon_front_sta.tcl``, one corner a session, and prints the figures below. It fails when the routed design or a report is missing, or when a path is left untimed.
+Run ``signoff sim signoff/edeon.toml flow`` to time the routed design. The ``flow`` bench runs ``flow/flow_figures.py``, which times ``build/front/flow`` in OpenROAD with ``flow/edeon_front_sta.tcl``, one corner a session, and prints the figures below. It fails when the routed design or a report is missing, or when a path is left untimed.
 
 Flow settings
 -------------

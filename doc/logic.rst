@@ -1,7 +1,7 @@
 Logic bench and reset test
 ==========================
 
-The input registers ``edeon_front`` (``logic/edeon_front.sv``) and the real-number model of the core ``edeon_core_model`` (``model/edeon_core_model.sv``) are checked in Icarus Verilog by two testbenches in ``logic/bench/``. Both instantiate the macro model ``edeon_sram16x16`` (``model/edeon_sram16x16.sv``), which joins the registers to the core model. The ``logic`` bench of ``signoff/edeon.toml`` runs them through ``scripts/logic_bench.py`` and prints two figures.
+The input registers ``edeon_front`` (``logic/edeon_front.sv``) and the real-number model of the core ``edeon_core_model`` (``model/edeon_core_model.sv``) are checked in Icarus Verilog by two testbenches in ``logic/bench/``. Both instantiate the macro model ``edeon_sram16x16`` (``model/edeon_sram16x16.sv``), which joins the registers to the core model. The ``logic`` bench of ``signoff/edeon.toml`` runs them through ``logic/bench/logic_bench.py`` and prints two figures.
 
 .. list-table::
    :header-rows: 1
@@ -136,20 +136,20 @@ You can also run the script alone. It writes the compiled images and one log for
 
 ::
 
-   python3 scripts/logic_bench.py --folder build/logic
+   python3 logic/bench/logic_bench.py --folder build/logic
 
 To run the reset test on another gate-level netlist of ``edeon_front``, give its Verilog file (the path below is an example):
 
 ::
 
-   python3 scripts/logic_bench.py --folder build/logic --netlist build/other/edeon_front.v
+   python3 logic/bench/logic_bench.py --folder build/logic --netlist build/other/edeon_front.v
 
 The netlist must hold a module ``edeon_front`` with the ports of ``logic/edeon_front.sv`` and no supply pins. The script fails, and prints no figure, when a source or netlist is missing, a compile or simulation fails, a log has a line that it does not recognise, the summary is missing or disagrees with the lines above it, or a run reaches its cycle limit. ``tests/test_logic_bench.py`` tests the script with the logs in ``tests/cases/logic_*.log`` and with changed copies of ``edeon_front``.
 
 Results
 -------
 
-``python3 scripts/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on commit 1de1977. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
+``python3 logic/bench/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on commit 1de1977. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
 
 .. list-table::
    :header-rows: 1

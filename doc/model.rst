@@ -49,9 +49,9 @@ How the fit is made
 
 The ``model`` bench of ``signoff/edeon.toml`` fits the equations at one corner:
 
-1. ``scripts/model_paths.py`` types out the critical read path of a 4x4 and an 8x8 array from the leaf blocks of ``cells/``, and writes each deck into the run folder.
+1. ``model/model_paths.py`` types out the critical read path of a 4x4 and an 8x8 array from the leaf blocks of ``cells/``, and writes each deck into the run folder.
 2. ngspice reads the last word of each path, which holds ones, so ``dout`` rises from its reset 0.
-3. ``scripts/model_fit.py`` measures each part and fits each equation. Two sizes give the two constants of a linear part exactly. A constant part is the mean of the two sizes, and its spread is printed.
+3. ``model/model_fit.py`` measures each part and fits each equation. Two sizes give the two constants of a linear part exactly. A constant part is the mean of the two sizes, and its spread is printed.
 4. The SystemVerilog model runs in Icarus with the fitted parameters at 16x16 (``model/edeon_model_access_tb.sv``). It writes ones to word 15 and zeros to word 0 and reads both, so each read changes all 16 outputs. The bench takes the later of the two reads, from the clock edge to the last change of ``dout`` and to the release of ``done``.
 5. At ``tt_1v80_27c`` only, ngspice also reads word 15 (0xFFFF) of the whole ``edeon_sram16x16`` with the drawn unit extracted, and the bench compares the model's access with it.
 
@@ -362,7 +362,7 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner tt_1
 Limits of the fit
 -----------------
 
-The model reads the 16x16 macro 9.95% early at ``tt_1v80_27c``: 1.671 ns against 1.856 ns, just inside the 10% limit. For the first design it read 6.6% early (1.252 ns against 1.341 ns). The 16x16 path was not run again for the second design, so the split of the larger gap between the parts below was not measured; the smaller output driver and the lighter ``sae`` driver both make those parts grow faster with the array than the 4x4 and 8x8 paths show. For the first design, a 16x16 path written by ``scripts/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
+The model reads the 16x16 macro 9.95% early at ``tt_1v80_27c``: 1.671 ns against 1.856 ns, just inside the 10% limit. For the first design it read 6.6% early (1.252 ns against 1.341 ns). The 16x16 path was not run again for the second design, so the split of the larger gap between the parts below was not measured; the smaller output driver and the lighter ``sae`` driver both make those parts grow faster with the array than the 4x4 and 8x8 paths show. For the first design, a 16x16 path written by ``model/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
 
 - The decoder part grows with the load of ``wl_en`` and of the predecoded lines, which follow the rows, not the address bits: the equation in address bits adds 45 ps for each doubling at ``tt_1v80_27c``, while the load doubles each time. In the fit of commit ``4a4637b``, whose decoder part ran to the driver's output, that part took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, against 0.684 ns from the equation.
 - The sense part grows with the ``sae`` load of the columns, but its equation is a constant, the mean of the two sizes: 0.090 and 0.103 ns at 4x4 and 8x8 (0.128 ns at 16x16 in the path of commit ``4a4637b``), against 0.097 ns.

@@ -1,6 +1,6 @@
 # Edeon input registers, ORFS design configuration
 
-# Paths from scripts/front_flow.sh: FRONT_NETLIST, FRONT_SDC, FRONT_PRE_CTS, FRONT_POST_CTS
+# Paths from flow/front_flow.sh: FRONT_NETLIST, FRONT_SDC, FRONT_PRE_CTS, FRONT_POST_CTS
 
 export DESIGN_NAME = edeon_front
 export DESIGN_NICKNAME = edeon_front

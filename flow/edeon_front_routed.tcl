@@ -12,7 +12,7 @@ read_liberty -lib $liberty
 read_verilog $routed
 hierarchy -check -top edeon_front
 
-# Write it unchanged, as JSON for scripts/front_netlist.py
+# Write it unchanged, as JSON for flow/front_netlist.py
 puts "edeon_front_routed: writing $output"
 check -assert
 select edeon_front

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "scripts", "flow_figures.py")
+SCRIPT = os.path.join(ROOT, "flow", "flow_figures.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 ROUTE = os.path.join(CASES, "flow_route.json")
 ROUTE_CLEAN = os.path.join(CASES, "flow_route_clean.json")

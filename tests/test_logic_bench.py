@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "scripts", "logic_bench.py")
+SCRIPT = os.path.join(ROOT, "logic", "bench", "logic_bench.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 FRONT = os.path.join(ROOT, "logic", "edeon_front.sv")
 

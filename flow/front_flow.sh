@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Edeon input registers through the stock OpenROAD flow
 
-# Usage: scripts/front_flow.sh NETLIST BUILD_FOLDER
+# Usage: flow/front_flow.sh NETLIST BUILD_FOLDER
 # Takes the gated netlist of logic/edeon_front.tcl (Verilog) to a routed design in
 # BUILD_FOLDER, with flow/edeon_front.mk and flow/edeon_front.sdc. The routed netlist is
 # BUILD_FOLDER/results/sky130hd/edeon_front/base/6_final.v.

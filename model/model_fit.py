@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from pattern_figures import MeasurementError, crossings, load_table, settle_time, value_at
 
 # Vectors that the parts are taken from

@@ -151,7 +151,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="time the routed design, then print the figures")
-    run.add_argument("flow", help="build folder of scripts/front_flow.sh")
+    run.add_argument("flow", help="build folder of flow/front_flow.sh")
     run.add_argument("--output", default=None, help="folder for the timing logs")
     read = commands.add_parser("read", help="print the figures of existing reports")
     read.add_argument("--route", required=True, help="route metrics (5_2_route.json)")

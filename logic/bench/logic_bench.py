@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 FRONT = "logic/edeon_front.sv"
 MODEL = ["model/edeon_core_model.sv", "model/edeon_sram16x16.sv"]
 BENCH = "logic/bench/edeon_logic_bench.sv"
