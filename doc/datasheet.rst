@@ -103,7 +103,7 @@ The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at 
      - extracted column
    * - Read energy
      - at most 3 pJ
-     - 3.44 pJ, **missed**
+     - 3.44 pJ, **missed**, out of reach
      - ``tt_1v80_27c``
      - extracted column
    * - Sense offset sigma, 50 samples
@@ -250,7 +250,7 @@ The ``energy`` bench types out the macro with a supply for each block and reads 
      - **3.38**
      - **2.79**
 
-In the timer, ``sae`` takes 0.19 pJ, ``pre_b`` 0.19 pJ, ``wl_en`` 0.16 pJ, ``isolate`` 0.15 pJ and ``trip`` 0.08 pJ. The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ. The read energy row is missed, and stays open in ``signoff/pending`` with its best figure. The attempts and the floor of this architecture are in the design notes (note "Read energy, second design").
+In the timer, ``sae`` takes 0.19 pJ, ``pre_b`` 0.19 pJ, ``wl_en`` 0.16 pJ, ``isolate`` 0.15 pJ and ``trip`` 0.08 pJ. The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ. The read energy row is missed and out of reach in this architecture after three recorded attempts. It stays open in ``signoff/pending`` with its best figure, 3.44 pJ in ``pattern``. The floor is about 3.2 pJ and lies in the array, whose charge a read is the cell current times the time the wordline is open, and in the timer, whose four global nets are the gate loads of 16 or 17 blocks. The levers that were not tried add up to about 0.27 pJ. The attempts and the floor of this architecture are in the design notes (note "Read energy, second design").
 
 Standby current by block
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, and a review of the read-energy plan added cases 23 to 27. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, a review of the read-energy plan added cases 23 to 27, and a review of the plan for the model per load, byte write and the drawn bit slice added cases 28 to 30 on the model (its findings on byte write and on the order of the energy trims are taken with byte write). The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,18 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - medium
      - The cell and the four replica cells on ``rwl`` stay as they are. A cell change would be made only with the flip within 0.45 of the pulse at ``fs_1v62_125c`` in ``pattern_short`` before a redraw, and none was made.
      - own row ``write_flip`` at every corner; no ``pattern_short`` run for a redraw, since the unit was not redrawn
+   * - 28
+     - The 4x4 and 8x8 paths differ by 123 ps at ``tt_1v80_27c``, and decode, wordline and replica explain 64 ps of it, so the sense and output parts grow with the array too. With the output held constant, equations per load would still read the 16x16 macro 3.7% early (1.787 against 1.856 ns) and 64x64 at ``ss_1v62_m40c`` about 13% early.
+     - high
+     - The sense and output parts each follow the columns, the load on ``sae``, whose slower edge delays the amplifiers' resolution, and the output part ends at the last ``dout`` of all columns.
+     - ``model_agreement`` at ``tt_1v80_27c``; own row ``model_path_agreement`` (``model.path_error_pct`` against the 16x16 path) at every corner; ``make model-large`` at 32x32 and 64x64 (``doc/model.rst``)
+   * - 29
+     - At 64 rows a 2-to-4 beside a 3-to-8 predecoder gives only 32 selects, so two rows open together on word 63, both bitlines fall and ``dout0`` resolves at random. The front registers only four address bits, and a predecoder fan-in term cannot be fitted from paths that both use 2-to-4 predecoders.
+     - high
+     - The path writer puts two 3-to-8 predecoders (``edeon_predecoder3``, 8 gates a line) at 64 rows and a 2-to-4 beside a 3-to-8 at 32 rows, registers the address bits beyond four in kit flip-flops on the same clock, and the model takes the address path's arrival at the wordline driver from a decoder block deck at the same corner inside the ``model`` bench.
+     - the path writer's test that every address selects exactly one row at 32 and 64 rows; the 64x64 path reading the right word in ``make model-large``; the decoder deck in the ``model`` bench
+   * - 30
+     - Square paths fix only the sum of a row slope and a column slope, so the restore of a 64x16 array could lie anywhere from 2.38 to 4.19 ns at ``ss_1v62_m40c``. The replica part, timed from the data wordline, had a negative row slope at ``ff_1v98_125c`` and ``sf_1v62_125c``, because the data wordline lags ``rwl`` by an amount that follows the columns.
+     - medium
+     - Each part follows the one load that its circuit drives, the replica part is timed from ``rwl`` at 50%, and the wordline part ends at ``rwl``. A figure for a shape that is not square is printed and tabulated as an estimate.
+     - the fitted slopes at each corner in ``doc/model.rst``; the ``model`` bench's ``estimate_`` figures

@@ -73,7 +73,7 @@ The macro rows below were run on commit f9a319e, the second design of the read p
 | Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
 | Read access, extracted column | at most 5 ns | 2.87 ns | `ss_1v62_m40c` |
 | Bitline split when the isolation turns off, extracted column | at least 100 mV | 646 mV | `fs_1v62_125c` |
-| Read energy, extracted column | at most 3 pJ | 3.44 pJ (missed) | `tt_1v80_27c` |
+| Read energy, extracted column | at most 3 pJ | 3.44 pJ (missed, out of reach) | `tt_1v80_27c` |
 | Sense offset sigma, 50 samples | at most 15 mV | 9.35 mV | `tt_1v80_27c` |
 | Read noise margin, mean - 3 sigma, 30 samples a corner (56e715f) | at least 80 mV | 194 mV | `sf_1v62_125c` |
 | Standby current (stretch) | at most 10 uA | 23.2 uA (missed) | `ff_1v98_125c` |
@@ -105,7 +105,7 @@ Split is the smallest difference of the column 15 bitlines when `isolate` crosse
 
 The sign-off plants four faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), and the write strobe registered without chip enable (the logic bench). In the clean-clone run of commit 56e715f each was caught; the patch of the sense-enable driver was rewritten for the timer of the second design.
 
-The read energy row stays open in `signoff/pending`. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
+The read energy row is out of reach in this architecture after three recorded attempts, and the locked limits carry it as such. It is still run, printed as missed, and kept in `signoff/pending` with its best figure, 3.44 pJ in `pattern` at `tt_1v80_27c` on commit f9a319e. Its floor is about 3.2 pJ and lies in the array and the timer. A bitline of 16 cells is light, so the charge of a read is the cell current times the time the wordline is open (about 120 ps from `rwl` to the trip and 175 ps from the trip to the fall of the wordline), and a lighter bitline or a weaker cell barely lowers it. The timer's four global nets are the gate loads of 16 or 17 blocks, set by the offset, the restore and the end of the wordline. The untried levers found in the netlists add up to about 0.27 pJ, which does not reach 3 pJ. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
 
 The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. Two budget figures missed at crossing corners: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps, and the output edges took up to 219 ps against the first design's 150 ps at five of the seven corners, though the output settles within the second design's 0.8 ns.
 
