@@ -209,7 +209,7 @@ One read
 .. image:: read_waveform.png
    :alt: One read at the typical corner
 
-The plot is of the first design and was not redrawn for the second: read 48 of the ``pattern`` run at ``tt_1v80_27c`` in the clean-clone run of commit 56e715f (word 15, 0xAAAA, extracted column). The wordline of word 15 and ``rwl`` rise 0.84 ns after the clock edge, the wordline falls and ``sae`` rises at 1.14 ns, and ``dout15`` settles at 1.43 ns.
+The plot is read 48 of the ``pattern`` run at ``tt_1v80_27c`` (word 15, 0xAAAA, extracted column), from ``signoff sim signoff/edeon.toml pattern --corner tt_1v80_27c`` on commit 0684a72, whose circuits are those of f9a319e. ``rwl`` rises 0.86 ns after the clock edge and the wordline of word 15 at 0.87 ns. ``isolate`` rises at 1.03 ns, the wordline falls at 1.16 ns, ``sae`` rises at 1.17 ns, and ``dout15`` crosses vdd/2 at 1.71 ns. The waveforms are saved every 0.1 ns, so fast edges look coarse.
 
 Read energy by block
 ~~~~~~~~~~~~~~~~~~~~
@@ -377,7 +377,6 @@ What applies and what was not run
 - Only the unit of column 15 and the replica column is drawn. The other 15 columns, the decoder, the timer and the column periphery are schematics with estimated wire loads, and the extraction is of capacitance only.
 - The ``pattern`` bench runs on nominal devices only, not under mismatch. Mismatch is held by the offset and read noise margin rows.
 - The model's transistor comparison runs at ``tt_1v80_27c`` only; at the other corners its access rests on the 4x4 and 8x8 paths.
-- The plot of one read (``read_waveform.png``) is of the first design and were not redrawn for the second.
 - The steps and variants of the second design's read energy before commit f9a319e were run on a working tree that no commit holds (design notes).
 - The routed input registers are simulated in the macro without their wiring parasitics, their timing uses the flow's one RC extraction, and their GDS was not checked by DRC or LVS. The 1 ns minimum delay given to ``done`` in their constraints was read from ``pattern_short`` at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only.
 - The logic bench and the reset test use the model's default timing (the plan's budget at ``ss_1v62_m40c``), not a fitted corner; the logic bench runs on the RTL of ``edeon_front``, and the reset test on the RTL and the routed gates.

@@ -111,7 +111,7 @@ The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of p
 
 ![One read at the typical corner](doc/read_waveform.png)
 
-The plot is of the first design, read 48 of the `pattern` run at `tt_1v80_27c` in the clean-clone run of commit 56e715f (word 15, 0xAAAA), drawn by `scripts/plot_read.py` from its waveforms, with column 15 extracted. It was not redrawn for the second design. Read off those waveforms at vdd/2, `rwl` and the wordline of word 15 rise 0.84 ns after the clock edge, while the replica bitline `rbl` falls; the wordline falls and `sae` rises at 1.14 ns, and `dout15` settles at 1.43 ns. Both bitlines dip when `sae` fires, which is the input pair's kickback, and which the isolation of the second design keeps off the bitlines. `rbl` dips below ground as `rwl` falls; with a 1 ps step the dip is -27 mV, and the deeper dips of the sign-off benches come from their 0.1 ns step (design notes, "Replica bitline below ground").
+The plot is of the second design, read 48 of the `pattern` run at `tt_1v80_27c` (word 15, 0xAAAA), from `signoff sim signoff/edeon.toml pattern --corner tt_1v80_27c` on commit 0684a72, whose circuits are those of f9a319e and whose figures equal that run's. Column 15 is extracted, and `scripts/plot_read.py` drew it from the run's waveforms, which are saved every 0.1 ns. Read off those waveforms at vdd/2, `rwl` rises 0.86 ns after the clock edge and the wordline of word 15 at 0.87 ns, while the replica bitline `rbl` falls (0.91 ns). `isolate` rises at 1.03 ns and cuts the amplifier inputs off the bitlines, the wordline falls at 1.16 ns, `sae` rises at 1.17 ns, and `dout15` crosses vdd/2 at 1.71 ns. The low bitline bottoms out near 0.45 V and no longer dips when `sae` fires, since the isolation keeps the amplifier's kick off the bitlines. `rbl` dips below ground as `rwl` falls; with a 1 ps step the dip is -27 mV, and the deeper dip of the plot comes from the bench's 0.1 ns step (design notes, "Replica bitline below ground").
 
 ## Drawn unit
 
