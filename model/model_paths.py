@@ -17,7 +17,19 @@ RESET_RELEASE_NS = 1.0
 INPUTS_NS = 2.0
 EDGE_NS = 4.0
 PATH_STOP_NS = 12.0
+DECODER_STOP_NS = 6.0
 MACRO_STOP_NS = 8.0
+
+# Array sizes: rows and columns each a power of two in this range
+SMALLEST, LARGEST = 4, 64
+
+# Registers of edeon_front; address bits beyond its four get kit flip-flops
+FRONT_ADDRESS_BITS = 4
+FRONT_DATA_BITS = plan.BITS
+ADDRESS_REGISTER = "sky130_fd_sc_hd__dfrtp_1"
+
+# Predecoders by address bits: cell and output lines
+PREDECODERS = {2: ("edeon_predecoder", 4), 3: ("edeon_predecoder3", 8)}
 
 # Replica cells on rwl, as in cells/edeon_unit.spice
 REPLICA_ON_RWL = 4
@@ -52,11 +64,18 @@ def cell_pitch_um():
     return geometry.width / 1000, geometry.height / 1000
 
 
-def address_bits(size):
-    bits = int(round(math.log2(size))) if size > 0 else 0
-    if size not in (4, 8, 16) or 2 ** bits != size:
-        raise PathError(f"a path of {size} rows is not typed out; give 4, 8 or 16")
+def power_of_two(count, what):
+    """Address bits of count rows or columns; PathError outside the sizes typed out."""
+    if isinstance(count, bool) or not isinstance(count, int):
+        raise PathError(f"{count!r} {what} is not a whole number")
+    bits = count.bit_length() - 1
+    if not SMALLEST <= count <= LARGEST or 2 ** bits != count:
+        raise PathError(f"a path of {count} {what} is not typed out; give a power of two from {SMALLEST} to {LARGEST}")
     return bits
+
+
+def address_bits(rows):
+    return power_of_two(rows, "rows")
 
 
 def wire_loads(rows, columns, pitch=None):
@@ -91,10 +110,19 @@ def preamble(title, generator_args, header, netlist, levels):
         "* Models and corner, then the cells",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        "",
-        "* Levels above the leaf blocks",
     ]
-    return lines + [f'.include "{ROOT}/cells/{level}.spice"' for level in levels]
+    if levels:
+        lines += ["", "* Levels above the leaf blocks"]
+        lines += [f'.include "{ROOT}/cells/{level}.spice"' for level in levels]
+    return lines
+
+
+def load_comment(loads, names=None):
+    names = names or list(loads)
+    return [
+        "* Estimated wire loads in fF: " + ", ".join(f"{name} {loads[name]:.2f}" for name in names),
+        "* No wire resistance: each wire is one node with its estimated capacitance, as in the macro's netlist.",
+    ]
 
 
 def supplies():
@@ -107,8 +135,8 @@ def supplies():
     ]
 
 
-def stimulus(address):
-    """Reset, one read request of address and one clock edge, all through kit buffers."""
+def clock_and_reset():
+    """One rising clock edge through a kit clock buffer, and the reset released before it."""
     lines = [
         "",
         "* Clock, one rising edge through a kit clock buffer",
@@ -118,46 +146,96 @@ def stimulus(address):
         "",
         "* Reset, then a read request",
     ]
-    lines += make_benches.buffered("rst_n", [(0, 0), (RESET_RELEASE_NS, 1)])
+    return lines + make_benches.buffered("rst_n", [(0, 0), (RESET_RELEASE_NS, 1)])
+
+
+def address_inputs(address, bits):
+    """Address bits 0 to bits - 1, all 0 during the reset, then address, through kit buffers."""
+    lines = []
+    for bit in range(bits):
+        lines += make_benches.buffered(f"addr{bit}", [(0, 0), (INPUTS_NS, (address >> bit) & 1)])
+    return lines
+
+
+def stimulus(address, bits=FRONT_ADDRESS_BITS):
+    """Reset, one read request of address and one clock edge, all through kit buffers."""
+    lines = clock_and_reset()
     lines += make_benches.buffered("ce", [(0, 0), (INPUTS_NS, 1)])
     lines += make_benches.buffered("we", [(0, 0)])
-    for bit in range(4):
-        lines += make_benches.buffered(f"addr{bit}", [(0, 0), (INPUTS_NS, (address >> bit) & 1)])
-    for bit in range(plan.BITS):
+    lines += address_inputs(address, max(bits, FRONT_ADDRESS_BITS))
+    for bit in range(FRONT_DATA_BITS):
         lines += make_benches.buffered(f"din{bit}", [(0, 0)])
     return lines
 
 
 def front_lines():
-    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(plan.BITS)]
-    ports += ["done", "acc_q", "we_q"] + [f"addr_q{bit}" for bit in range(4)] + [f"din_q{bit}" for bit in range(plan.BITS)]
+    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(FRONT_ADDRESS_BITS)]
+    ports += [f"din{bit}" for bit in range(FRONT_DATA_BITS)]
+    ports += ["done", "acc_q", "we_q"] + [f"addr_q{bit}" for bit in range(FRONT_ADDRESS_BITS)]
+    ports += [f"din_q{bit}" for bit in range(FRONT_DATA_BITS)]
     return ["", "* Input registers", "xfront " + " ".join(ports) + " vdd 0 edeon_front"]
 
 
-def decoder_lines(rows, loads):
-    """Predecoders and wordline drivers of a decoder of rows words."""
+def address_registers(bits):
+    """A kit flip-flop, reset by rst_n, for each address bit in bits."""
+    if not bits:
+        return []
+    lines = ["", f"* Address registers of bits {', '.join(str(bit) for bit in bits)}, on clk and reset by rst_n"]
+    lines += [f"xaddress_register{bit} clk addr{bit} rst_n 0 0 vdd vdd addr_q{bit} {ADDRESS_REGISTER}" for bit in bits]
+    return lines
+
+
+def predecoders(rows):
+    """The low and high predecoder of rows words: instance, cell, inputs, outputs, and outputs used."""
     bits = address_bits(rows)
-    lines = ["", f"* Decoder of {bits} address bits", "xpredecoder_low addr_q0 addr_q1 pa0 pa1 pa2 pa3 vdd 0 edeon_predecoder"]
-    high = []
-    if bits == 3:
-        lines.append("* One address bit left: the second input held low selects pb0 and pb1 only.")
-        lines.append("xpredecoder_high addr_q2 0 pb0 pb1 pb2 pb3 vdd 0 edeon_predecoder")
-        high = ["pb0", "pb1"]
-    elif bits == 4:
-        lines.append("xpredecoder_high addr_q2 addr_q3 pb0 pb1 pb2 pb3 vdd 0 edeon_predecoder")
-        high = ["pb0", "pb1", "pb2", "pb3"]
+    low_bits = 3 if bits == 6 else 2
+    found = []
+    for name, prefix, first, count in (("low", "pa", 0, low_bits), ("high", "pb", low_bits, bits - low_bits)):
+        if count == 0:
+            continue
+        inputs = [f"addr_q{first + bit}" for bit in range(count)]
+        if count == 1:
+            inputs.append("0")
+        cell, outputs = PREDECODERS[len(inputs)]
+        lines = [f"{prefix}{line}" for line in range(outputs)]
+        found.append({"instance": f"xpredecoder_{name}", "cell": cell, "inputs": inputs, "lines": lines,
+                      "used": lines[:2 ** count]})
+    return found
+
+
+def word_selects(rows):
+    """The two predecoded lines of each word, low first; vdd where the high predecoder is left out."""
+    found = predecoders(rows)
+    low = found[0]["used"]
+    high = found[1]["used"] if len(found) > 1 else ["vdd"]
+    return [(low[word % len(low)], high[word // len(low)]) for word in range(rows)]
+
+
+def decoder_lines(rows, columns, loads, replica=True):
+    """Predecoders, wordline drivers and their wire loads for rows words of columns cells."""
+    bits = address_bits(rows)
+    found = predecoders(rows)
+    lines = ["", f"* Decoder of {bits} address bits"]
+    for predecoder in found:
+        if len(predecoder["used"]) < len(predecoder["lines"]):
+            lines.append("* One address bit left: the second input held low selects pb0 and pb1 only.")
+        lines.append(" ".join([predecoder["instance"], *predecoder["inputs"], *predecoder["lines"], "vdd 0",
+                               predecoder["cell"]]))
+    if len(found) == 1:
+        lines.append("* No high predecoder: each driver's second select is tied to vdd.")
     lines.append(f"* Predecoded lines down {rows} rows of {DECODER_ROW_UM} um")
-    for line in ["pa0", "pa1", "pa2", "pa3"] + high:
-        lines.append(capacitor(f"c{line}", line, loads["predecoded"]))
-    lines.append("* Wordline drivers, word i on pa(i mod 4) and pb(i div 4)")
-    for word in range(rows):
-        select_high = high[word // 4] if high else "vdd"
-        lines.append(f"xdriver{word} pa{word % 4} {select_high} wl_en wl{word} vdd 0 edeon_wordline_driver")
-    lines.append("xdriver_replica vdd vdd wl_en rwl vdd 0 edeon_wordline_driver")
-    lines.append(f"* Wordlines across {rows} columns and the replica column")
-    for word in range(rows):
-        lines.append(capacitor(f"cwl{word}", f"wl{word}", loads["wordline"]))
-    lines.append(capacitor("crwl", "rwl", loads["wordline"]))
+    for predecoder in found:
+        lines += [capacitor(f"c{line}", line, loads["predecoded"]) for line in predecoder["used"]]
+    low = len(found[0]["used"])
+    lines.append(f"* Wordline drivers, word i on pa(i mod {low})" + (f" and pb(i div {low})" if len(found) > 1 else ""))
+    for word, (select_low, select_high) in enumerate(word_selects(rows)):
+        lines.append(f"xdriver{word} {select_low} {select_high} wl_en wl{word} vdd 0 edeon_wordline_driver")
+    if replica:
+        lines.append("xdriver_replica vdd vdd wl_en rwl vdd 0 edeon_wordline_driver")
+    lines.append(f"* Wordlines across {columns} columns" + (" and the replica column" if replica else ""))
+    lines += [capacitor(f"cwl{word}", f"wl{word}", loads["wordline"]) for word in range(rows)]
+    if replica:
+        lines.append(capacitor("crwl", "rwl", loads["wordline"]))
     return lines
 
 
@@ -188,8 +266,12 @@ def periphery_lines(columns, loads):
     """Every column's periphery on sae and we_en, the timer, and the wires between them."""
     lines = ["", f"* Column periphery, {columns} columns"]
     lines.append("* The output latch takes sae too, so each column has its whole edeon_io.")
+    if columns > FRONT_DATA_BITS:
+        lines.append(f"* din from column {FRONT_DATA_BITS} on is vss: on a read the din registers are not clocked "
+                     "and the write driver is off, so din_q holds still as vss does.")
     for column in range(columns):
-        lines.append(f"xio{column} bl{column} blb{column} din_q{column} we_en isolate sae rst_n dout{column} "
+        data = f"din_q{column}" if column < FRONT_DATA_BITS else "0"
+        lines.append(f"xio{column} bl{column} blb{column} {data} we_en isolate sae rst_n dout{column} "
                      f"sense_one_b{column} sense_zero_b{column} vdd 0 edeon_io")
         lines.append(f"cload{column} dout{column} 0 {OUTPUT_LOAD_FF:g}f")
     lines += [
@@ -213,37 +295,88 @@ def power_up(rows, columns, selected):
     return lines
 
 
-def path_probes(selected):
+def select_probes(rows):
+    """The selected driver's NAND3 output and the two predecoded lines into it; no high line at 4 rows."""
+    selected = rows - 1
+    select_low, select_high = word_selects(rows)[selected]
+    nodes = {"select_b": f"xdriver{selected}.select_b", "predecoded_low": select_low}
+    if select_high != "vdd":
+        nodes["predecoded_high"] = select_high
+    return nodes
+
+
+def path_probes(rows, columns):
     """Vectors that the path deck writes, by short name."""
-    nodes = {
-        "clk": "clk", "select_b": f"xdriver{selected}.select_b", "wordline": f"wl{selected}", "rwl": "rwl", "rbl": "rbl", "trip": "xtimer.trip",
-        "sae": "sae", "dout": "dout0", "done": "done", "pre_b": "pre_b", "wl_en": "wl_en", "acc_q": "acc_q",
-    }
+    address_bits(rows)
+    power_of_two(columns, "columns")
+    selected = rows - 1
+    nodes = {"clk": "clk", "wl_en": "wl_en"}
+    nodes.update(select_probes(rows))
+    nodes.update({
+        "replica_select_b": "xdriver_replica.select_b", "wordline": f"wl{selected}", "rwl": "rwl", "rbl": "rbl",
+        "trip": "xtimer.trip", "sae": "sae", "done": "done", "pre_b": "pre_b", "acc_q": "acc_q",
+    })
+    nodes.update({f"dout{column}": f"dout{column}" for column in range(columns)})
     return {name: f"v({node})" for name, node in nodes.items()}
 
 
-def path_deck(size, header, netlist, table="path.txt"):
-    """A read of the last word of a size x size array, typed out along its critical path."""
-    bits = address_bits(size)
-    rows = columns = size
+def path_deck(rows, columns, header, netlist, table="path.txt"):
+    """A read of the last word of a rows x columns array, typed out along its critical path."""
+    bits = address_bits(rows)
+    power_of_two(columns, "columns")
     selected = rows - 1
     loads = wire_loads(rows, columns)
-    lines = preamble(f"Edeon read path, {rows} rows by {columns} columns", f"--size {size}", header, netlist, PATH_LEVELS)
-    lines += [f"* Estimated wire loads in fF: " + ", ".join(f"{name} {value:.2f}" for name, value in loads.items())]
+    lines = preamble(f"Edeon read path, {rows} rows by {columns} columns", f"--rows {rows} --columns {columns}",
+                     header, netlist, PATH_LEVELS)
+    lines += load_comment(loads)
     lines += supplies()
-    lines += stimulus(selected)
+    lines += stimulus(selected, bits)
     lines += front_lines()
-    lines += decoder_lines(rows, loads)
+    lines += address_registers(range(FRONT_ADDRESS_BITS, bits))
+    lines += decoder_lines(rows, columns, loads)
     lines += array_lines(rows, columns, selected, loads)
     lines += periphery_lines(columns, loads)
     lines += power_up(rows, columns, selected)
-    vectors = path_probes(selected)
+    vectors = path_probes(rows, columns)
     lines += [
         "",
         "* Analysis",
         f"* Read word {selected} ({bits} address bits all 1) at the edge of {EDGE_NS} ns.",
     ]
     lines += make_benches.transient_lines(vectors, "10p", f"{PATH_STOP_NS:g}n", table)
+    return lines
+
+
+def decoder_probes(rows):
+    """Vectors that the decoder deck writes, by short name."""
+    nodes = {"clk": "clk"}
+    nodes.update(select_probes(rows))
+    return {name: f"v({node})" for name, node in nodes.items()}
+
+
+def decoder_deck(rows, header, netlist, table="decoder.txt"):
+    """The address path of a rows-word decoder alone, from the clock to the selected NAND3 output."""
+    bits = address_bits(rows)
+    selected = rows - 1
+    loads = wire_loads(rows, rows)
+    lines = preamble(f"Edeon decoder, {rows} rows", f"--decoder {rows}", header, netlist, [])
+    lines += load_comment(loads, ["wordline", "predecoded", "wl_en"])
+    lines += [f"* Each wordline carries the wire of a row of {rows} columns, without its cells."]
+    lines += supplies()
+    lines += clock_and_reset()
+    lines += address_inputs(selected, bits)
+    lines += ["", "* Wordline enable, high from the start, so select_b falls as soon as its lines arrive"]
+    lines += make_benches.buffered("wl_en", [(0, 1)])
+    lines += address_registers(range(bits))
+    lines += decoder_lines(rows, rows, loads, replica=False)
+    lines += ["* The replica driver takes no address and is left out.", capacitor("cwl_en", "wl_en", loads["wl_en"])]
+    vectors = decoder_probes(rows)
+    lines += [
+        "",
+        "* Analysis",
+        f"* Read word {selected} ({bits} address bits all 1) at the edge of {EDGE_NS} ns; word 0 is open until then.",
+    ]
+    lines += make_benches.transient_lines(vectors, "10p", f"{DECODER_STOP_NS:g}n", table)
     return lines
 
 
@@ -278,16 +411,31 @@ def macro_deck(header, netlist, table="macro.txt"):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--size", type=int, help="rows and columns of the path")
+    parser.add_argument("--rows", type=int, help="rows of the path, a power of two from 4 to 64")
+    parser.add_argument("--columns", type=int, help="columns of the path, a power of two from 4 to 64")
+    parser.add_argument("--size", type=int, help="rows and columns of a square path")
+    parser.add_argument("--decoder", type=int, metavar="ROWS", help="the decoder block of ROWS words instead of a path")
     parser.add_argument("--macro", action="store_true", help="the 16x16 macro read instead of a path")
     parser.add_argument("--header", required=True, help="models and corner, as $SIGNOFF_HEADER")
     parser.add_argument("--netlist", required=True, help="the cells, as $SIGNOFF_NETLIST")
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args()
-    if args.macro == (args.size is not None):
-        parser.error("give either --size or --macro")
+    if args.size is not None:
+        if args.rows is not None or args.columns is not None:
+            parser.error("give --size or --rows and --columns, not both")
+        args.rows = args.columns = args.size
+    if (args.rows is None) != (args.columns is None):
+        parser.error("give --rows and --columns together")
+    kinds = [args.rows is not None, args.decoder is not None, args.macro]
+    if sum(kinds) != 1:
+        parser.error("give one of --rows and --columns (or --size), --decoder or --macro")
     try:
-        lines = macro_deck(args.header, args.netlist) if args.macro else path_deck(args.size, args.header, args.netlist)
+        if args.macro:
+            lines = macro_deck(args.header, args.netlist)
+        elif args.decoder is not None:
+            lines = decoder_deck(args.decoder, args.header, args.netlist)
+        else:
+            lines = path_deck(args.rows, args.columns, args.header, args.netlist)
     except PathError as error:
         parser.error(str(error))
     args.output.parent.mkdir(parents=True, exist_ok=True)
