@@ -55,29 +55,53 @@ The ``model`` bench of ``signoff/edeon.toml`` fits the equations at one corner:
 4. The SystemVerilog model runs in Icarus with the fitted parameters at 16x16 (``model/edeon_model_access_tb.sv``). It writes ones to word 15 and zeros to word 0 and reads both, so each read changes all 16 outputs. The bench takes the later of the two reads, from the clock edge to the last change of ``dout`` and to the release of ``done``.
 5. At ``tt_1v80_27c`` only, ngspice also reads word 15 (0xFFFF) of the whole ``edeon_sram16x16`` with the drawn unit extracted, and the bench compares the model's access with it.
 
-Each path holds the following, with the same subcircuits as the macro:
+Each path holds the following, with the same subcircuits as the macro. A path has 2^n rows by 2^m columns, each from 4 to 64, and reads its last word, whose address bits are all 1:
 
-.. list-table:: Contents of an N x N path
+.. list-table:: Contents of a path of R rows by C columns
    :header-rows: 1
 
    * - Part
      - Contents
    * - Registers
-     - ``edeon_front``; the clock through a ``sky130_fd_sc_hd__clkbuf_4``, the other inputs through ``sky130_fd_sc_hd__buf_2``, with 100 ps edges
+     - ``edeon_front``; the clock through a ``sky130_fd_sc_hd__clkbuf_4``, the other inputs through ``sky130_fd_sc_hd__buf_2``, with 100 ps edges; at 32 and 64 rows, address bits 4 and 5 in ``sky130_fd_sc_hd__dfrtp_1`` flip-flops on the same clock, reset by ``rst_n``
    * - Decoder
-     - the low ``edeon_predecoder``; at 8x8 the high one with its second input held low, at 16x16 both; N wordline drivers and the replica wordline driver
+     - the predecoders of the table below; R wordline drivers and the replica wordline driver
    * - Wordline
-     - the selected row's N cells, one in each column
+     - the selected row's C cells, one in each column
    * - Data column
-     - bit 0: N cells and ``edeon_precharge``
+     - bit 0: R cells and ``edeon_precharge``
    * - Other columns
      - the selected row's cell and ``edeon_precharge`` on each bitline pair
    * - Replica column
-     - N replica cells, 4 of them on ``rwl``, and ``edeon_precharge``
+     - R replica cells, 4 of them on ``rwl``, and ``edeon_precharge``
    * - Periphery
-     - ``edeon_timer`` on the amplifier of bit 0, and one ``edeon_io`` for each column with 10 fF on its ``dout``; the output latch takes ``sae`` too, so each column has its whole ``edeon_io``
+     - ``edeon_timer`` on the amplifier of bit 0, and one ``edeon_io`` for each column with 10 fF on its ``dout``; the output latch takes ``sae`` too, so each column has its whole ``edeon_io``. Columns from 16 up have no ``din`` register, so their ``din`` is tied to ``vss``: on a read the ``din`` registers are not clocked and the write driver is off, so nothing there moves either way.
 
-Only the number of rows and columns and the wire loads change with the size. The wire loads follow from the drawn cell of ``layout/edeon_unit.py`` (5.53 um wide, 1.55 um high) and from the capacitance per length that ``cells/edeon_column.spice``, ``cells/edeon_decoder.spice`` and ``cells/edeon_core.spice`` use. Each load is multiplied by ``wire_scale``, which is 1 unless the corner sets it.
+.. list-table:: Decoder of each row count
+   :header-rows: 1
+
+   * - Rows
+     - Predecoders
+     - Word i selected by
+   * - 4
+     - ``edeon_predecoder`` on bits 0 and 1; the drivers' second select tied to ``vdd``
+     - ``pa(i)``
+   * - 8
+     - ``edeon_predecoder`` on bits 0 and 1; ``edeon_predecoder`` on bit 2 with its second input held low
+     - ``pa(i mod 4)``, ``pb(i div 4)``
+   * - 16
+     - ``edeon_predecoder`` on bits 0 and 1, and on bits 2 and 3
+     - ``pa(i mod 4)``, ``pb(i div 4)``
+   * - 32
+     - ``edeon_predecoder`` on bits 0 and 1; ``edeon_predecoder3`` on bits 2 to 4
+     - ``pa(i mod 4)``, ``pb(i div 4)``
+   * - 64
+     - ``edeon_predecoder3`` on bits 0 to 2, and on bits 3 to 5 (8 gates a line)
+     - ``pa(i mod 8)``, ``pb(i div 8)``
+
+The wordline driver is ``edeon_wordline_driver`` at every size, and the timer and every driver keep their 16x16 sizes, so a larger path shows what the same circuits do with more load. ``edeon_predecoder3`` is a 3-to-8 NAND3 predecoder with input inverters and an output inverter sized for its load at 64 rows: eight NAND3 inputs of 2.2 fF and 18.6 fF of wire.
+
+Beyond the decoder, only the number of rows and columns and the wire loads change with the size. The wire loads follow the rows and the columns apart. They come from the drawn cell of ``layout/edeon_unit.py`` (5.53 um wide, 1.55 um high) and from the capacitance per length that ``cells/edeon_column.spice``, ``cells/edeon_decoder.spice`` and ``cells/edeon_core.spice`` use. Each load is multiplied by ``wire_scale``, which is 1 unless the corner sets it.
 
 .. list-table:: Estimated wire loads (fF)
    :header-rows: 1
@@ -122,6 +146,41 @@ Only the number of rows and columns and the wire loads change with the size. The
      - 3
      - 3
      - 3 (3)
+
+Typing out a deck
+-----------------
+
+``model/model_paths.py`` writes each deck that the model runs. Give it the kit header and the cells as signoff gives them to a command bench:
+
+.. code-block:: sh
+
+   python3 model/model_paths.py --rows 64 --columns 16 --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --output path.sp
+   python3 model/model_paths.py --decoder 32 --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --output decoder.sp
+   python3 model/model_paths.py --macro --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --output macro.sp
+
+``--size N`` is short for ``--rows N --columns N``. A size that is not a power of two from 4 to 64 is refused. From Python, ``path_deck(rows, columns, header, netlist)``, ``decoder_deck(rows, header, netlist)`` and ``macro_deck(header, netlist)`` return the deck's lines, and ``path_probes(rows, columns)`` and ``decoder_probes(rows)`` name the vectors that the deck writes to its table:
+
+.. list-table:: Vectors of a path deck (``path.txt``)
+   :header-rows: 1
+
+   * - Name
+     - Node
+   * - ``clk``, ``wl_en``, ``rwl``, ``rbl``, ``sae``, ``done``, ``pre_b``, ``acc_q``
+     - the net of that name
+   * - ``select_b``
+     - the selected driver's NAND3 output
+   * - ``replica_select_b``
+     - the replica driver's NAND3 output
+   * - ``wordline``
+     - the selected wordline
+   * - ``trip``
+     - ``xtimer.trip``, the trip inverter's output
+   * - ``predecoded_low``, ``predecoded_high``
+     - the two predecoded lines into the selected driver; at 4 rows the high select is ``vdd`` and is not written
+   * - ``dout0`` to ``dout{C-1}``
+     - every output, so a measurement can take the last one
+
+The decoder deck holds the address path alone at R rows: every address bit in a ``sky130_fd_sc_hd__dfrtp_1`` on the ``clkbuf_4`` clock, the predecoders of that row count, R wordline drivers with the wire loads of their wordlines (a square array's row, without its cells) and of the predecoded lines, and ``wl_en`` held high from the start through a ``sky130_fd_sc_hd__buf_2``. The replica driver takes no address and is left out. After the reset, word 0 is open; the read of the last word closes it and opens the last one, so the selected ``select_b`` falls as soon as its predecoded lines arrive. Its table, ``decoder.txt``, holds ``clk``, ``select_b``, ``predecoded_low`` and ``predecoded_high``. It gives the address path's arrival at the selected NAND3 output, which neither fitted path can give at 32 and 64 rows, since both have 2-to-4 predecoders only.
 
 Running the bench
 -----------------

@@ -40,6 +40,7 @@ A replica column times every access. Four replica cells, each with its storage n
 | `edeon_column` | `cells/edeon_column.spice` | 16 bitcells, precharge, estimated wire load |
 | `edeon_unit` | `cells/edeon_unit.spice`, drawn by `layout/edeon_unit.py` | column 15 beside the replica column, with their precharge; drawn and simulated as extracted |
 | `edeon_predecoder` | `cells/edeon_predecoder.spice` | 2-to-4 NAND2 predecoder |
+| `edeon_predecoder3` | `cells/edeon_predecoder3.spice` | 3-to-8 NAND3 predecoder, for the model's paths of 32 and 64 rows |
 | `edeon_wordline_driver` | `cells/edeon_wordline_driver.spice` | NAND3 of two predecoded lines and `wl_en`, inverting driver |
 | `edeon_decoder` | `cells/edeon_decoder.spice` | two predecoders, 16 wordline drivers, the replica wordline driver |
 | `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `isolate`, `we_en`, `pre_b`, `done` |
