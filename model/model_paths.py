@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import math
 import sys
 from pathlib import Path
 
