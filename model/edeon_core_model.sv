@@ -3,17 +3,21 @@
 `timescale 1ns/1ps
 
 module edeon_core_model #(
-    // Path equations; defaults are the plan's budget at ss_1v62_m40c
+    // Path equations; defaults are the plan's budget at ss_1v62_m40c for 16x16
+    // Each part is an intrinsic delay plus a slope times the one load it drives.
     parameter int  ROWS                   = 16,
     parameter int  COLUMNS                = 16,
-    parameter real DECODE_NS              = 1.9,  // clock edge to the wordline driver output
-    parameter real DECODE_NS_PER_BIT      = 0.0,
-    parameter real WORDLINE_NS            = 0.2,  // driver output to the far cell
-    parameter real WORDLINE_NS_PER_COLUMN = 0.0,
-    parameter real REPLICA_NS             = 0.1,  // far cell to the replica trip
-    parameter real REPLICA_NS_PER_ROW     = 0.0,
+    parameter real DECODE_NS              = 1.9,  // clock edge to the selected NAND3 output, through wl_en
+    parameter real DECODE_NS_PER_GATE     = 0.0,
+    parameter real ADDRESS_NS             = 0.0,  // clock edge to the same output, through the address
+    parameter real WORDLINE_NS            = 0.2,  // NAND3 output to rwl
+    parameter real WORDLINE_NS_PER_PITCH  = 0.0,
+    parameter real REPLICA_NS             = 0.1,  // rwl to the replica trip
+    parameter real REPLICA_NS_PER_CELL    = 0.0,
     parameter real SENSE_NS               = 0.4,  // replica trip to sae
+    parameter real SENSE_NS_PER_COLUMN    = 0.0,
     parameter real OUTPUT_NS              = 0.9,  // sae to the last dout valid
+    parameter real OUTPUT_NS_PER_COLUMN   = 0.0,
     parameter real RESTORE_NS             = 2.0,  // replica trip to done released
     parameter real RESTORE_NS_PER_ROW     = 0.0
 ) (
@@ -28,11 +32,24 @@ module edeon_core_model #(
 
     localparam int ADDRESS_BITS = $clog2(ROWS);
 
+    // Loads, counted from the circuit at ROWS x COLUMNS
+    // The restore follows the rbl cells and the pre_b load of the columns; it is assigned the rows.
+    localparam int DECODE_GATES     = ROWS + 1;     // wordline drivers on wl_en, with the replica's
+    localparam int WORDLINE_PITCHES = COLUMNS + 1;  // rwl carries a full row's wire
+    localparam int REPLICA_CELLS    = ROWS;         // replica cells on rbl
+    localparam int SENSE_COLUMNS    = COLUMNS;      // amplifiers and output latches on sae
+    localparam int OUTPUT_COLUMNS   = COLUMNS;
+    localparam int RESTORE_ROWS     = ROWS;
+
     // Parts of the read path
-    localparam real DECODE   = DECODE_NS + DECODE_NS_PER_BIT * ADDRESS_BITS;
-    localparam real WORDLINE = WORDLINE_NS + WORDLINE_NS_PER_COLUMN * COLUMNS;
-    localparam real REPLICA  = REPLICA_NS + REPLICA_NS_PER_ROW * ROWS;
-    localparam real RESTORE  = RESTORE_NS + RESTORE_NS_PER_ROW * ROWS;
+    // wl_en reaches the NAND3 last by design; the address term covers larger predecoders.
+    localparam real DECODE_FROM_ENABLE = DECODE_NS + DECODE_NS_PER_GATE * DECODE_GATES;
+    localparam real DECODE   = DECODE_FROM_ENABLE > ADDRESS_NS ? DECODE_FROM_ENABLE : ADDRESS_NS;
+    localparam real WORDLINE = WORDLINE_NS + WORDLINE_NS_PER_PITCH * WORDLINE_PITCHES;
+    localparam real REPLICA  = REPLICA_NS + REPLICA_NS_PER_CELL * REPLICA_CELLS;
+    localparam real SENSE    = SENSE_NS + SENSE_NS_PER_COLUMN * SENSE_COLUMNS;
+    localparam real OUTPUT   = OUTPUT_NS + OUTPUT_NS_PER_COLUMN * OUTPUT_COLUMNS;
+    localparam real RESTORE  = RESTORE_NS + RESTORE_NS_PER_ROW * RESTORE_ROWS;
 
     // Sampling offset after the edge that raises acc_q
     localparam real SAMPLE = 0.001;
@@ -165,7 +182,7 @@ module edeon_core_model #(
             fork
                 begin
                     if (write !== 1'b1) begin
-                        #(SENSE_NS + OUTPUT_NS);
+                        #(SENSE + OUTPUT);
                         if (ticket == access)
                             dout = known ? memory[address] : 'x;
                     end

@@ -4,14 +4,18 @@
 
 // The synthesised registers of edeon_front and the timing model of the core
 module edeon_sram16x16 #(
+    // Path equations of edeon_core_model at 16x16
     parameter real DECODE_NS              = 1.9,
-    parameter real DECODE_NS_PER_BIT      = 0.0,
+    parameter real DECODE_NS_PER_GATE     = 0.0,
+    parameter real ADDRESS_NS             = 0.0,
     parameter real WORDLINE_NS            = 0.2,
-    parameter real WORDLINE_NS_PER_COLUMN = 0.0,
+    parameter real WORDLINE_NS_PER_PITCH  = 0.0,
     parameter real REPLICA_NS             = 0.1,
-    parameter real REPLICA_NS_PER_ROW     = 0.0,
+    parameter real REPLICA_NS_PER_CELL    = 0.0,
     parameter real SENSE_NS               = 0.4,
+    parameter real SENSE_NS_PER_COLUMN    = 0.0,
     parameter real OUTPUT_NS              = 0.9,
+    parameter real OUTPUT_NS_PER_COLUMN   = 0.0,
     parameter real RESTORE_NS             = 2.0,
     parameter real RESTORE_NS_PER_ROW     = 0.0
 ) (
@@ -48,13 +52,16 @@ module edeon_sram16x16 #(
         .ROWS                   (16),
         .COLUMNS                (16),
         .DECODE_NS              (DECODE_NS),
-        .DECODE_NS_PER_BIT      (DECODE_NS_PER_BIT),
+        .DECODE_NS_PER_GATE     (DECODE_NS_PER_GATE),
+        .ADDRESS_NS             (ADDRESS_NS),
         .WORDLINE_NS            (WORDLINE_NS),
-        .WORDLINE_NS_PER_COLUMN (WORDLINE_NS_PER_COLUMN),
+        .WORDLINE_NS_PER_PITCH  (WORDLINE_NS_PER_PITCH),
         .REPLICA_NS             (REPLICA_NS),
-        .REPLICA_NS_PER_ROW     (REPLICA_NS_PER_ROW),
+        .REPLICA_NS_PER_CELL    (REPLICA_NS_PER_CELL),
         .SENSE_NS               (SENSE_NS),
+        .SENSE_NS_PER_COLUMN    (SENSE_NS_PER_COLUMN),
         .OUTPUT_NS              (OUTPUT_NS),
+        .OUTPUT_NS_PER_COLUMN   (OUTPUT_NS_PER_COLUMN),
         .RESTORE_NS             (RESTORE_NS),
         .RESTORE_NS_PER_ROW     (RESTORE_NS_PER_ROW)
     ) core (
