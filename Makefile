@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp \
 	build/benches/energy.sp
 
-.PHONY: all front benches layout layout-plot datasheet-plots extracted update test signoff check sim names crossings mismatch clean
+.PHONY: all front benches layout layout-plot datasheet-plots extracted update test signoff check sim names crossings mismatch model-large clean
 
 all: front benches layout
 
@@ -142,6 +142,12 @@ crossings:
 mismatch:
 	$(PYTHON) scripts/mismatch.py run --jobs $(JOBS)
 	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst
+
+# Model against the 32x32 and 64x64 paths, at two corners side by side
+# Each corner runs one ngspice at a time; the table of a corner is in
+# build/model_large/spec/model_large/CORNER/model_large.txt.
+model-large:
+	signoff sim model/model_large.toml model_large --corner tt_1v80_27c,ss_1v62_m40c -j 2 --out build/model_large
 
 clean:
 	rm -rf build
