@@ -106,7 +106,7 @@ def last_output(time, signals, outputs, start, data, vdd):
         if settled is None or settled >= stop:
             raise MeasurementError(f"{name} has not settled when the run ends")
         if latest is None or settled > latest:
-            latest, slowest = settled, name
+            latest, slowest = float(settled), name
     return latest, slowest
 
 
