@@ -143,9 +143,9 @@ mismatch:
 	$(PYTHON) scripts/mismatch.py run --jobs $(JOBS)
 	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst
 
-# Model against the 32x32 and 64x64 paths, at two corners side by side
-# Each corner runs one ngspice at a time; the table of a corner is in
-# build/model_large/spec/model_large/CORNER/model_large.txt.
+# Model against the 32x32 and 64x64 paths at two corners
+# Each corner is one job that runs one ngspice at a time, so -j 2 keeps two at
+# once. The table of a corner is in build/model_large/spec/model_large/CORNER/.
 model-large:
 	signoff sim model/model_large.toml model_large --corner tt_1v80_27c,ss_1v62_m40c -j 2 --out build/model_large
 

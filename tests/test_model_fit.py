@@ -127,6 +127,14 @@ def test_decoder_never_selected_fails(tmp_path):
         model_fit.read_decoder(path, DECODER_PROBES, VDD)
 
 
+def test_decoder_table_missing_or_without_select_b_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model_fit.read_decoder(tmp_path / "decoder.txt", DECODER_PROBES, VDD)
+    waveforms.write_table(tmp_path / "decoder.txt", {"clk": waveforms.Signal()}, {"clk": DECODER_PROBES["clk"]})
+    with pytest.raises(MeasurementError, match=re.escape(f"no column {DECODER_PROBES['select_b']}")):
+        model_fit.read_decoder(tmp_path / "decoder.txt", DECODER_PROBES, VDD)
+
+
 # Loads
 
 def test_loads_follow_rows_and_columns_apart():
