@@ -204,8 +204,8 @@ def main():
         model = {(rows, columns): model_fit.equations_at(parameters, rows, columns, address[rows])
                  for rows, columns in (CHECKED, *EXTRAPOLATED, *ESTIMATED)}
         for (rows, columns), equations in model.items():
-            say(f"{rows}x{columns}: decode through wl_en {equations['address_margin']:+.4f} ns "
-                f"against the address arrival of {address[rows]:.4f} ns")
+            say(f"{rows}x{columns}: decode through wl_en {equations['address_margin'] + address[rows]:.4f} ns, "
+                f"address arrival {address[rows]:.4f} ns, margin {equations['address_margin']:+.4f} ns")
         (folder / "model_parameters.json").write_text(json.dumps(
             {"corner": args.corner, "fitted": [list(size) for size in FITTED], "parameters": parameters,
              "address_ns": {str(rows): value for rows, value in address.items()}}, indent=2) + "\n")
