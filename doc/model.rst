@@ -6,54 +6,72 @@ The macro has a real-number SystemVerilog model for logic simulation. ``model/ed
 Equations
 ---------
 
-Each part of the read path has one equation in the array's address bits, columns or rows. The model takes its parameters by these names.
+Each part of the read path is an intrinsic delay plus a slope times one load, the load that the part drives, counted from the circuit at the array's ``ROWS`` and ``COLUMNS``. The model takes its parameters by the names below, and ``edeon_core_model`` counts each load in a localparam of its own.
 
 .. list-table:: Parts of the read path
    :header-rows: 1
 
    * - Part
      - Equation (ns)
+     - Load
      - From
      - To
-   * - Register and decoder
-     - ``DECODE_NS + DECODE_NS_PER_BIT`` x address bits
+   * - Decode
+     - max(``DECODE_NS + DECODE_NS_PER_GATE`` x (ROWS + 1), ``ADDRESS_NS``)
+     - wordline drivers on ``wl_en``, with the replica's
      - clock edge at 50%
-     - input of the selected wordline driver (its NAND3 output) at 50%
-   * - Wordline rise
-     - ``WORDLINE_NS + WORDLINE_NS_PER_COLUMN`` x columns
-     - driver input
-     - wordline at 50%
-   * - Replica trip
-     - ``REPLICA_NS + REPLICA_NS_PER_ROW`` x rows
-     - wordline
-     - the trip inverter output ``trip`` of ``edeon_timer`` at 50%
+     - selected NAND3 output (``select_b``) at 50%
+   * - Wordline
+     - ``WORDLINE_NS + WORDLINE_NS_PER_PITCH`` x (COLUMNS + 1)
+     - cell pitches of wire on ``rwl``
+     - ``select_b``
+     - ``rwl`` at 50%
+   * - Replica
+     - ``REPLICA_NS + REPLICA_NS_PER_CELL`` x ROWS
+     - replica cells on ``rbl``
+     - ``rwl`` at 50%
+     - ``trip`` at 50%
    * - Sense
-     - ``SENSE_NS``
-     - replica trip
+     - ``SENSE_NS + SENSE_NS_PER_COLUMN`` x COLUMNS
+     - amplifiers and output latches on ``sae``
+     - ``trip``
      - ``sae`` at 50%
    * - Output
-     - ``OUTPUT_NS``
+     - ``OUTPUT_NS + OUTPUT_NS_PER_COLUMN`` x COLUMNS
+     - amplifiers and output latches on ``sae``
      - ``sae``
      - last ``dout`` within 10% of vdd of its final level
    * - Restore (cycle)
-     - ``RESTORE_NS + RESTORE_NS_PER_ROW`` x rows
-     - replica trip
+     - ``RESTORE_NS + RESTORE_NS_PER_ROW`` x ROWS
+     - replica cells on ``rbl``
+     - ``trip``
      - ``done`` released (falling through 50%)
 
-The replica trip is taken at the trip inverter's output, not on ``rbl``, because that node starts both the end of the wordline and ``sae``. The model's access is the sum of the first five parts. Its cycle is the trip plus the restore, or the access where that is longer.
+The model's access is the sum of the first five parts. Its cycle is the trip (decode, wordline and replica) plus the restore, or the access where that is longer.
 
-The path netlists have no wire resistance, as the macro's netlist has none. The driver output and the far cell of a wordline are therefore one node, so the wordline part is taken from the driver's input: it is the driver's delay into the cells and wire of the row, which grow with the columns.
+Each load comes from the circuit:
+
+- ``wl_en`` reaches the wordline drivers' NAND3 last by design, so the decode follows the ROWS + 1 NAND3 inputs on ``wl_en`` and its wire down the rows. The address path runs beside it through the predecoders. Its arrival at the NAND3 output, ``ADDRESS_NS``, comes from the decoder deck at the model's row count and the same corner, since neither fitted path holds a 3-to-8 predecoder. The decode is the later of the two, and the bench prints their margin.
+- The access runs through the replica wordline, not through the data wordline, so the wordline part ends at ``rwl``. ``rwl`` carries the wire of a full row, COLUMNS + 1 cell pitches, and four replica cells.
+- The replica part starts at ``rwl``. ``rbl`` carries one replica cell a row, and k = 4 of them pull it down at every size.
+- ``sae`` drives an amplifier and an output latch in every column. Its edge slows with the columns, and the slower edge also delays the amplifiers' resolution, so the output part follows the columns too.
+- The timer releases ``done`` once ``rbl`` is back above the trip point, and ``rbl`` carries a replica cell a row, so the restore is assigned the rows. Its time also follows the precharge blocks on ``pre_b``, which follow the columns. Square paths cannot tell the two apart, so the restore of a shape that is not square is an estimate.
+
+The replica trip is taken at the trip inverter's output, not on ``rbl``, because that node starts both the end of the wordline and ``sae``. The path netlists have no wire resistance, as the macro's netlist has none, so the driver output and the far cell of a wordline are one node.
+
+The two square paths fix exactly the two constants of each part. A square path cannot tell a row slope from a column slope, so every figure for a shape that is not square is an estimate, and the bench and the datasheet print it as one.
 
 How the fit is made
 -------------------
 
 The ``model`` bench of ``signoff/edeon.toml`` fits the equations at one corner:
 
-1. ``model/model_paths.py`` types out the critical read path of a 4x4 and an 8x8 array from the leaf blocks of ``cells/``, and writes each deck into the run folder.
-2. ngspice reads the last word of each path, which holds ones, so ``dout`` rises from its reset 0.
-3. ``model/model_fit.py`` measures each part and fits each equation. Two sizes give the two constants of a linear part exactly. A constant part is the mean of the two sizes, and its spread is printed.
-4. The SystemVerilog model runs in Icarus with the fitted parameters at 16x16 (``model/edeon_model_access_tb.sv``). It writes ones to word 15 and zeros to word 0 and reads both, so each read changes all 16 outputs. The bench takes the later of the two reads, from the clock edge to the last change of ``dout`` and to the release of ``done``.
-5. At ``tt_1v80_27c`` only, ngspice also reads word 15 (0xFFFF) of the whole ``edeon_sram16x16`` with the drawn unit extracted, and the bench compares the model's access with it.
+1. ``model/model_paths.py`` types out the critical read path of a 4x4, an 8x8 and a 16x16 array from the leaf blocks of ``cells/``, and the decoder deck at 16, 32 and 64 rows, and writes each deck into the run folder.
+2. ngspice reads the last word of each path, which holds ones, so every ``dout`` rises from its reset 0.
+3. ``model/model_fit.py`` measures each part of the 4x4 and 8x8 paths and fits each equation. Two sizes give the two constants of a part exactly. The 16x16 path does not enter the fit.
+4. The SystemVerilog model runs in Icarus with the fitted parameters at 16x16 (``model/edeon_model_access_tb.sv`` through ``edeon_sram16x16`` and the register RTL). It writes ones to the last word and zeros to word 0 and reads both, so each read changes every output. The bench takes the later of the two reads, from the clock edge to the last change of ``dout`` and to the release of ``done``, and checks that the model's access equals its equations within 5 ps.
+5. The bench compares the model's access with the 16x16 path at every corner (``path_error_pct``).
+6. At ``tt_1v80_27c`` only, ngspice also reads word 15 (0xFFFF) of the whole ``edeon_sram16x16`` with the drawn unit extracted, and the bench compares the model's access with it (``access_error_pct``).
 
 Each path holds the following, with the same subcircuits as the macro. A path has 2^n rows by 2^m columns, each from 4 to 64, and reads its last word, whose address bits are all 1:
 
@@ -191,29 +209,31 @@ Run the bench at one corner:
 
    signoff sim signoff/edeon.toml model --corner tt_1v80_27c -j 2 --out build/signoff_model
 
-The bench runs two ngspice processes at a time, one thread each. On commit ``4a4637b`` it took 68 s at ``tt_1v80_27c`` and 31 to 40 s at the other corners. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
+The bench runs two ngspice processes at a time, one thread each. On commit ``0985d5e`` it took 145 s at ``tt_1v80_27c``, where it also reads the macro, and 71 to 86 s at the other corners. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
 
 .. list-table:: Run folder
    :header-rows: 1
 
    * - File
      - Contents
-   * - ``path_4x4/``, ``path_8x8/``
+   * - ``path_4x4/``, ``path_8x8/``, ``path_16x16/``
      - each path's deck, its log and its waveforms ``path.txt``
+   * - ``decoder_16/``, ``decoder_32/``, ``decoder_64/``
+     - the decoder deck at each row count, its log and ``decoder.txt``
    * - ``macro_16x16/``
      - the transistor read of the macro, at ``tt_1v80_27c`` only
    * - ``model_parameters.json``
-     - the fitted parameters in ns, and the spread of the constant parts
+     - the fitted parameters in ns
    * - ``icarus/``
      - the Icarus command line with the parameters, and the model's printout
    * - ``command.log``
      - the bench's progress and figures
 
-To simulate the model with the parameters of a corner, pass each parameter of ``model_parameters.json`` to Icarus, as ``icarus/compile.cmd`` does:
+To simulate the model with the parameters of a corner, pass each parameter of ``model_parameters.json`` to Icarus, as ``icarus/compile.cmd`` does. ``ROWS`` and ``COLUMNS`` of ``edeon_model_access_tb`` set the size; at 16x16 it runs through ``edeon_sram16x16``, and at any other size it drives ``edeon_core_model`` through registers that behave as the front's do. Give ``ADDRESS_NS`` from the decoder deck at your row count.
 
 .. code-block:: sh
 
-   iverilog -g2012 -s edeon_model_access_tb -Pedeon_model_access_tb.DECODE_NS=0.468193 ... \
+   iverilog -g2012 -s edeon_model_access_tb -Pedeon_model_access_tb.DECODE_NS=0.5103 ... \
        model/edeon_model_access_tb.sv model/edeon_sram16x16.sv model/edeon_core_model.sv logic/edeon_front.sv
 
 The bench prints these figures:
@@ -226,19 +246,31 @@ The bench prints these figures:
    * - ``access_ns``
      - clock edge to the last ``dout`` change of the model at 16x16, in Icarus
    * - ``cycle_ns``
-     - clock edge to the release of ``done`` in the model at 16x16
+     - clock edge to the later of the release of ``done`` and the last ``dout`` change, in the model at 16x16
    * - ``sense_delay_ns``
-     - the fitted ``SENSE_NS``
+     - the model's sense part at 16x16, from the replica trip to ``sae``
+   * - ``path_16x16_access_ns``, ``path_16x16_cycle_ns``
+     - the same figures of the 16x16 transistor path
+   * - ``path_error_pct``
+     - abs(model - path) / path x 100 at 16x16
    * - ``transistor_access_ns``
      - at ``tt_1v80_27c``: clock edge at 50% to the last output that changes reaching 10% of vdd from its final level, in the macro read, as ``pattern`` takes it
    * - ``access_error_pct``
      - at ``tt_1v80_27c``: abs(model - transistor) / transistor x 100
+   * - ``address_R_rows_ns``
+     - the decoder deck's address arrival at the selected NAND3 output at R rows
+   * - ``address_margin_ns``
+     - the decode through ``wl_en`` less the address arrival, at 16 rows; it must stay positive
    * - ``access_32x32_ns``, ``access_64x64_ns``, ``cycle_32x32_ns``, ``cycle_64x64_ns``
-     - extrapolations of the equations to larger arrays; nothing was simulated at these sizes
-   * - ``path_NxN_PART_ns``
-     - each part of each path, and its ``access``
-   * - ``fit_PARAMETER``, ``sense_spread_ns``, ``output_spread_ns``
-     - the fitted parameters, and the difference between the two sizes of each constant part
+     - the equations at the larger square sizes; ``make model-large`` holds them against paths of those sizes
+   * - ``estimate_64x16_access_ns``, ``estimate_16x64_access_ns`` and their cycles
+     - estimates for shapes that are not square
+   * - ``path_NxN_PART_ns``, ``model_16x16_PART_ns``
+     - each part of each path, and each part of the model at 16x16
+   * - ``fit_PARAMETER``
+     - the fitted parameters
+   * - ``NAME_cpu_s``, ``NAME_timesteps``, ``NAME_analysis_s``
+     - CPU time, time points and analysis time of each ngspice run
 
 The bench exits non-zero when a simulation or a measurement fails.
 
@@ -256,10 +288,14 @@ Rows
      - ``model.access_error_pct``
      - at most 10%
      - ``tt_1v80_27c``
+   * - ``model_path_agreement``
+     - ``model.path_error_pct``
+     - at most 10%
+     - every corner
    * - ``model_access``
      - ``model.access_ns``
      - at most 5 ns
-     - every corner; away from typical the figure rests on the 4x4 and 8x8 paths alone
+     - every corner
    * - ``sense_delay``
      - ``model.sense_delay_ns``
      - at most 0.4 ns, the plan's trip-to-``sae`` budget
@@ -270,65 +306,77 @@ The planted fault ``tests/faults/timer_sense_driver_long.patch`` draws the ``sae
 Results
 -------
 
-The figures below come from ``signoff sim signoff/edeon.toml model --corner tt_1v80_27c,ss_1v62_m40c,ff_1v98_125c,sf_1v62_125c,fs_1v62_125c -j 1 --out build/runs/model`` on commit ``f9a319e``, the second design of the read path. The transistor read runs at ``tt_1v80_27c`` only.
+The figures below come from ``signoff sim signoff/edeon.toml model --corner CORNER -j 2``, one corner at a time, on commit ``0985d5e``, whose model, fit and path writer are those of later commits but for one progress line of the bench. The macro read runs at ``tt_1v80_27c`` only. At the corners other than typical each of those runs ended with exit status 1, because ``--corner`` puts the typical-only row ``model_agreement`` there, where the bench prints no macro figure; the bench itself ended with exit status 0 at every corner.
 
 .. list-table:: Fitted parameters (ns)
    :header-rows: 1
 
-   * - Parameter
+   * - Figure
      - ``tt_1v80_27c``
      - ``ss_1v62_m40c``
      - ``ff_1v98_125c``
      - ``sf_1v62_125c``
      - ``fs_1v62_125c``
    * - ``DECODE_NS``
-     - 0.4707
-     - 0.7282
-     - 0.3690
-     - 0.5573
-     - 0.6481
-   * - ``DECODE_NS_PER_BIT``
-     - 0.0528
-     - 0.0860
-     - 0.0417
-     - 0.0631
-     - 0.0607
+     - 0.5103
+     - 0.7927
+     - 0.4002
+     - 0.6046
+     - 0.6936
+   * - ``DECODE_NS_PER_GATE``
+     - 0.01321
+     - 0.02150
+     - 0.01042
+     - 0.01578
+     - 0.01517
    * - ``WORDLINE_NS``
-     - 0.0286
-     - 0.0600
-     - 0.0112
-     - 0.0330
-     - 0.0185
-   * - ``WORDLINE_NS_PER_COLUMN``
-     - 0.00278
-     - 0.00388
-     - 0.00208
-     - 0.00350
-     - 0.00335
+     - 0.0341
+     - 0.0660
+     - 0.0167
+     - 0.0406
+     - 0.0254
+   * - ``WORDLINE_NS_PER_PITCH``
+     - 0.00141
+     - 0.00222
+     - 0.00085
+     - 0.00168
+     - 0.00165
    * - ``REPLICA_NS``
-     - 0.0843
-     - 0.1206
-     - 0.0693
+     - 0.0774
+     - 0.1123
+     - 0.0630
+     - 0.0893
      - 0.0986
-     - 0.1072
-   * - ``REPLICA_NS_PER_ROW``
-     - 0.00016
-     - 0.00099
-     - -0.00019
-     - -0.00024
-     - 0.00072
-   * - ``SENSE_NS`` (spread)
-     - 0.1201 (0.0253)
-     - 0.1731 (0.0354)
-     - 0.0994 (0.0231)
-     - 0.1478 (0.0317)
-     - 0.1507 (0.0264)
-   * - ``OUTPUT_NS`` (spread)
-     - 0.7087 (0.0329)
-     - 1.0440 (0.0475)
-     - 0.5792 (0.0212)
-     - 0.9088 (0.0394)
-     - 0.9381 (0.0418)
+   * - ``REPLICA_NS_PER_CELL``
+     - 0.00154
+     - 0.00265
+     - 0.00103
+     - 0.00158
+     - 0.00241
+   * - ``SENSE_NS``
+     - 0.0822
+     - 0.1200
+     - 0.0647
+     - 0.1002
+     - 0.1111
+   * - ``SENSE_NS_PER_COLUMN``
+     - 0.00633
+     - 0.00885
+     - 0.00578
+     - 0.00793
+     - 0.00660
+   * - ``OUTPUT_NS``
+     - 0.6593
+     - 0.9727
+     - 0.5474
+     - 0.8498
+     - 0.8754
+   * - ``OUTPUT_NS_PER_COLUMN``
+     - 0.00823
+     - 0.01188
+     - 0.00530
+     - 0.00984
+     - 0.01045
    * - ``RESTORE_NS``
      - 1.1505
      - 1.7813
@@ -336,11 +384,29 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner tt_1
      - 1.4208
      - 1.4812
    * - ``RESTORE_NS_PER_ROW``
-     - 0.0258
-     - 0.0377
-     - 0.0195
-     - 0.0312
-     - 0.0310
+     - 0.02580
+     - 0.03766
+     - 0.01948
+     - 0.03116
+     - 0.03099
+   * - ``ADDRESS_NS`` at 16 rows
+     - 0.4758
+     - 0.7436
+     - 0.3740
+     - 0.5664
+     - 0.6267
+   * - ``ADDRESS_NS`` at 32 rows
+     - 0.5692
+     - 0.9071
+     - 0.4533
+     - 0.6810
+     - 0.7289
+   * - ``ADDRESS_NS`` at 64 rows
+     - 0.5984
+     - 0.9253
+     - 0.4933
+     - 0.7302
+     - 0.7752
 
 .. list-table:: Figures (ns, and %)
    :header-rows: 1
@@ -363,67 +429,171 @@ The figures below come from ``signoff sim signoff/edeon.toml model --corner tt_1
      - 1.290
      - 1.997
      - 2.111
+   * - 16x16 path, access
+     - 1.842
+     - 2.810
+     - 1.459
+     - 2.257
+     - 2.373
    * - ``access_ns``, model at 16x16
-     - 1.671
-     - 2.548
-     - 1.325
-     - 2.051
-     - 2.171
+     - 1.869
+     - 2.841
+     - 1.478
+     - 2.291
+     - 2.401
+   * - ``path_error_pct``
+     - 1.48
+     - 1.11
+     - 1.31
+     - 1.50
+     - 1.19
+   * - 16x16 path, cycle
+     - 2.423
+     - 3.758
+     - 1.869
+     - 2.932
+     - 3.083
    * - ``cycle_ns``, model at 16x16
-     - 2.405
-     - 3.715
-     - 1.849
-     - 2.913
-     - 3.059
+     - 2.458
+     - 3.801
+     - 1.892
+     - 2.976
+     - 3.119
    * - ``sense_delay_ns``
-     - 0.120
-     - 0.173
-     - 0.099
-     - 0.148
-     - 0.151
-   * - ``transistor_access_ns``
+     - 0.183
+     - 0.262
+     - 0.157
+     - 0.227
+     - 0.217
+   * - ``address_margin_ns``, 16 rows
+     - +0.259
+     - +0.415
+     - +0.203
+     - +0.306
+     - +0.325
+   * - ``transistor_access_ns``, macro
      - 1.856
      - not run
      - not run
      - not run
      - not run
    * - ``access_error_pct``
-     - 9.95
+     - 0.71
      - not run
      - not run
      - not run
      - not run
-   * - ``access_32x32_ns``, extrapolated
-     - 1.771
-     - 2.712
-     - 1.397
-     - 2.165
-     - 2.296
-   * - ``access_64x64_ns``, extrapolated
-     - 1.918
-     - 2.954
-     - 1.499
-     - 2.333
-     - 2.487
-   * - ``cycle_32x32_ns``, extrapolated
-     - 2.918
-     - 4.481
-     - 2.233
-     - 3.527
-     - 3.680
-   * - ``cycle_64x64_ns``, extrapolated
-     - 3.891
-     - 5.929
-     - 2.958
-     - 4.691
-     - 4.862
+   * - ``access_32x32_ns``
+     - 2.361
+     - 3.595
+     - 1.852
+     - 2.880
+     - 2.982
+   * - ``access_64x64_ns``
+     - 3.343
+     - 5.102
+     - 2.600
+     - 4.058
+     - 4.143
+   * - ``cycle_32x32_ns``
+     - 3.129
+     - 4.825
+     - 2.400
+     - 3.779
+     - 3.923
+   * - ``cycle_64x64_ns``
+     - 4.472
+     - 6.874
+     - 3.417
+     - 5.385
+     - 5.530
+   * - address margin at 32 and 64 rows
+     - +0.377 / +0.770
+     - +0.595 / +1.265
+     - +0.291 / +0.584
+     - +0.444 / +0.900
+     - +0.465 / +0.905
+   * - 64x16, access (estimate)
+     - 2.577
+     - 4.000
+     - 2.027
+     - 3.124
+     - 3.245
+   * - 64x16, cycle (estimate)
+     - 4.404
+     - 6.768
+     - 3.376
+     - 5.305
+     - 5.450
+   * - 16x64, access (estimate)
+     - 2.636
+     - 3.943
+     - 2.051
+     - 3.225
+     - 3.299
+   * - 16x64, cycle (estimate)
+     - 2.636
+     - 3.943
+     - 2.051
+     - 3.225
+     - 3.299
 
-Limits of the fit
------------------
 
-The model reads the 16x16 macro 9.95% early at ``tt_1v80_27c``: 1.671 ns against 1.856 ns, just inside the 10% limit. For the first design it read 6.6% early (1.252 ns against 1.341 ns). The 16x16 path was not run again for the second design, so the split of the larger gap between the parts below was not measured; the smaller output driver and the lighter ``sae`` driver both make those parts grow faster with the array than the 4x4 and 8x8 paths show. For the first design, a 16x16 path written by ``model/model_paths.py --size 16`` and run once by hand at ``tt_1v80_27c`` on commit ``4a4637b`` took 1.329 ns, so the path itself stands for the macro within 12 ps. The rest of the difference lies in two equations:
+Against the 16x16 path the model reads 1.1 to 1.5% late at every corner, and against the macro at ``tt_1v80_27c`` 0.71% late (1.869 against 1.856 ns), where the first equations read 9.95% early. Every replica slope is now positive. The decode through ``wl_en`` comes after the address by at least 0.20 ns at 16 rows, and by more at 32 and 64 rows, since ``wl_en`` carries four times the gates there while each predecoded line carries at most eight, so ``ADDRESS_NS`` sets no figure of the square sizes.
 
-- The decoder part grows with the load of ``wl_en`` and of the predecoded lines, which follow the rows, not the address bits: the equation in address bits adds 45 ps for each doubling at ``tt_1v80_27c``, while the load doubles each time. In the fit of commit ``4a4637b``, whose decoder part ran to the driver's output, that part took 0.576, 0.630 and 0.733 ns at 4x4, 8x8 and 16x16, against 0.684 ns from the equation.
-- The sense part grows with the ``sae`` load of the columns, but its equation is a constant, the mean of the two sizes: 0.090 and 0.103 ns at 4x4 and 8x8 (0.128 ns at 16x16 in the path of commit ``4a4637b``), against 0.097 ns.
+Part by part at ``tt_1v80_27c`` (ns), the model is late in the output part above all:
 
-The replica and output parts at 16x16 were within 5 ps of their equations in that path. For the same reasons, treat the 32x32 and 64x64 figures as low estimates.
+.. list-table:: Parts at ``tt_1v80_27c`` (ns)
+   :header-rows: 1
+
+   * - Part
+     - 4x4 path
+     - 8x8 path
+     - 16x16 path
+     - model at 16x16
+     - model - path
+   * - decode
+     - 0.576
+     - 0.629
+     - 0.730
+     - 0.735
+     - +0.005
+   * - wordline
+     - 0.041
+     - 0.047
+     - 0.058
+     - 0.058
+     - +0.001
+   * - replica
+     - 0.084
+     - 0.090
+     - 0.103
+     - 0.102
+     - -0.001
+   * - sense
+     - 0.108
+     - 0.133
+     - 0.183
+     - 0.183
+     - 0.000
+   * - output
+     - 0.692
+     - 0.725
+     - 0.769
+     - 0.791
+     - +0.022
+   * - restore
+     - 1.254
+     - 1.357
+     - 1.533
+     - 1.563
+     - +0.030
+   * - access
+     - 1.501
+     - 1.624
+     - 1.842
+     - 1.869
+     - +0.027
+
+The output part grows less than linearly with the columns: 33 ps from 4 to 8 columns and 44 ps from 8 to 16, where the slope gives 66 ps. The model is therefore 15 to 27 ps late at 16x16 at every corner.
+

@@ -67,7 +67,7 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read`, `sense_race` and `model`), and the offset on commit 20716b0, which changes only the offset bench's search window. They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
+The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read` and `sense_race`), the offset on commit 20716b0, which changes only the offset bench's search window, and the model rows on commit 0985d5e, whose model has its equations per load (`signoff sim signoff/edeon.toml model --corner`, one corner at a time). They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The macro rows below were run on commit f9a319e, the second design of the read p
 | Sense offset sigma, 50 samples | at most 15 mV | 9.35 mV | `tt_1v80_27c` |
 | Read noise margin, mean - 3 sigma, 30 samples a corner (56e715f) | at least 80 mV | 194 mV | `sf_1v62_125c` |
 | Standby current (stretch) | at most 10 uA | 23.2 uA (missed) | `ff_1v98_125c` |
-| Model access against the transistors, 16x16 | at most 10% | 9.95% (1.671 against 1.856 ns) | `tt_1v80_27c` |
+| Model access against the transistors, 16x16 (0985d5e) | at most 10% | 0.71% (1.869 against 1.856 ns) | `tt_1v80_27c` |
 | Logic bench around `edeon_front` and the model, failed checks (56e715f) | 0 | 0 of 36,741 | no corner |
 | Reset test, unknown outputs, RTL and routed gates (56e715f) | 0 | 0 | no corner |
 | Routing violations of `edeon_front` (56e715f) | 0 | 0 | stock flow |
@@ -88,8 +88,9 @@ The macro rows below were run on commit f9a319e, the second design of the read p
 | Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.37 | `fs_1v62_125c` |
 | Outputs set after a reset that aborts a read (own row) | 0 | 0 | every corner |
 | Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 370 ps | `ff_1v98_125c` |
-| Model access (own row) | at most 5 ns | 2.55 ns | `ss_1v62_m40c` |
-| Replica trip to `sae`, fitted (own row) | at most 0.4 ns | 0.120 ns | `tt_1v80_27c` |
+| Model access against the 16x16 transistor path (own row, 0985d5e) | at most 10% | 1.50% (2.291 against 2.257 ns) | `sf_1v62_125c` |
+| Model access (own row, 0985d5e) | at most 5 ns | 2.84 ns | `ss_1v62_m40c` |
+| Replica trip to `sae`, the model's part at 16x16 (own row, 0985d5e) | at most 0.4 ns | 0.183 ns | `tt_1v80_27c` |
 | Unit alone: bit 15 split when `rbl` crosses vdd/2, `edeon_unit` (56e715f) | at least 100 mV | 187 mV | `fs_1v62_125c` |
 
 The `pattern` bench at each corner, from the same runs on commit f9a319e:
