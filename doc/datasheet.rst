@@ -123,7 +123,7 @@ The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at 
      - extracted column
    * - Model access against the transistors
      - at most 10%
-     - 9.95% (1.671 against 1.856 ns)
+     - 0.71% (1.869 against 1.856 ns), 0985d5e
      - ``tt_1v80_27c``
      - model and extracted column
    * - Logic bench, failed checks
@@ -201,7 +201,7 @@ The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at 
      - 0.37
      - 2.92
 
-Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 370 ps, ``ff_1v98_125c``, schematic), and the model's access under 5 ns (2.55 ns at worst, ``ss_1v62_m40c``). The fitted stage from the replica trip to ``sae`` is 0.120 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
+Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 370 ps, ``ff_1v98_125c``, schematic), the model's access under 5 ns (2.84 ns at worst, ``ss_1v62_m40c``), and the model within 10% of the 16x16 path (1.50% at worst, ``sf_1v62_125c``), both from the ``model`` bench on commit 0985d5e. The model's stage from the replica trip to ``sae`` at 16x16 is 0.183 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
 
 One read
 ~~~~~~~~
@@ -302,49 +302,99 @@ Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the
 Timing model
 ------------
 
-``model/edeon_sram16x16.sv`` is a real-number SystemVerilog model with the macro's ports, for your logic simulation. It holds the RTL of the input registers and a behavioural array, drives ``dout`` unknown from the start of a read until its access time and the word after it, and follows the cycle rules above: a read or write on each rising edge with ``ce``, nothing with ``ce`` low, and ``rst_n`` clearing ``dout`` and ending an access. Its access time is the sum of one equation a part of the read path, fitted on 4x4 and 8x8 paths simulated from the macro's own blocks at each corner (``doc/model.rst``).
+``model/edeon_sram16x16.sv`` is a real-number SystemVerilog model with the macro's ports, for your logic simulation. It holds the RTL of the input registers and a behavioural array, drives ``dout`` unknown from the start of a read until its access time and the word after it, and follows the cycle rules above: a read or write on each rising edge with ``ce``, nothing with ``ce`` low, and ``rst_n`` clearing ``dout`` and ending an access. Its access time is the sum of one equation a part of the read path, each an intrinsic delay plus a slope times the load that the part drives, counted from ``ROWS`` and ``COLUMNS``. The equations are fitted on 4x4 and 8x8 paths simulated from the macro's own blocks at each corner (``doc/model.rst``). ``model/edeon_core_model.sv`` takes ``ROWS`` and ``COLUMNS`` apart, so you can ask it for another shape.
 
-.. list-table:: Model at 16x16, and the same equations extrapolated (``model`` bench on commit f9a319e)
+.. list-table:: Model at 16x16 against the transistors (``model`` bench on commit 0985d5e)
    :header-rows: 1
 
    * - Corner
-     - Access (ns)
-     - Cycle (ns)
+     - Model access (ns)
+     - 16x16 path access (ns)
+     - Error
+     - Model cycle (ns)
      - Trip to ``sae`` (ns)
-     - 32x32 access, extrapolated (ns)
-     - 64x64 access, extrapolated (ns)
    * - ``tt_1v80_27c``
-     - 1.671
-     - 2.405
-     - 0.120
-     - 1.771
-     - 1.918
+     - 1.869
+     - 1.842
+     - +1.48%
+     - 2.458
+     - 0.183
    * - ``ss_1v62_m40c``
-     - 2.548
-     - 3.715
-     - 0.173
-     - 2.712
-     - 2.954
+     - 2.841
+     - 2.810
+     - +1.11%
+     - 3.801
+     - 0.262
    * - ``ff_1v98_125c``
-     - 1.325
-     - 1.849
-     - 0.099
-     - 1.397
-     - 1.499
+     - 1.478
+     - 1.459
+     - +1.31%
+     - 1.892
+     - 0.157
    * - ``sf_1v62_125c``
-     - 2.051
-     - 2.913
-     - 0.148
-     - 2.165
-     - 2.333
+     - 2.291
+     - 2.257
+     - +1.50%
+     - 2.976
+     - 0.227
    * - ``fs_1v62_125c``
-     - 2.171
-     - 3.059
-     - 0.151
-     - 2.296
-     - 2.487
+     - 2.401
+     - 2.373
+     - +1.19%
+     - 3.119
+     - 0.217
 
-At ``tt_1v80_27c`` the model's 1.671 ns is 9.95% short of the 1.856 ns of the bench's own read of the whole macro with the extracted column (limit 10%), so the model's margin on this row is small. The 32x32 and 64x64 figures were not simulated: they are the fitted equations taken beyond the sizes that were, and read low, since the decoder and the sense stage grow with their load faster than their equations do.
+At ``tt_1v80_27c`` the model's 1.869 ns is 0.71% longer than the 1.856 ns of the bench's own read of the whole macro with the extracted column (limit 10%).
+
+The same equations at larger sizes were held against transistor paths of that size, which keep the 16x16 timer and drivers, at two corners:
+
+.. list-table:: Model against paths of each size (16x16: ``model`` bench on commit 0985d5e; 32x32 and 64x64: ``make model-large`` on commit 0e4d8d2)
+   :header-rows: 1
+
+   * - Size
+     - Corner
+     - Model access (ns)
+     - Path access (ns)
+     - Error
+     - Model cycle (ns)
+   * - 16x16
+     - ``tt_1v80_27c``
+     - 1.869
+     - 1.842
+     - +1.5%
+     - 2.458
+   * - 16x16
+     - ``ss_1v62_m40c``
+     - 2.841
+     - 2.810
+     - +1.1%
+     - 3.801
+   * - 32x32
+     - ``tt_1v80_27c``
+     - 2.361
+     - 2.233
+     - +5.7%
+     - 3.130
+   * - 32x32
+     - ``ss_1v62_m40c``
+     - 3.595
+     - 3.446
+     - +4.3%
+     - 4.825
+   * - 64x64
+     - ``tt_1v80_27c``
+     - 3.343
+     - 2.928
+     - +14.2%
+     - 4.471
+   * - 64x64
+     - ``ss_1v62_m40c``
+     - 5.102
+     - 4.622
+     - +10.4%
+     - 6.875
+
+Above 16x16 the model reads late, so use it there as a pessimistic estimate. The output stage grows more slowly with the columns than its equation, and the decode and the restore more slowly with the rows. Both larger paths read the right word at both corners, so the present timer, with its 16x16 sizes, serves arrays up to 64x64 at those corners. The other three corners were not run at 32x32 and 64x64. A shape that is not square is an estimate, since square paths cannot tell a row slope from a column slope: at ``ss_1v62_m40c`` the model gives 4.000 ns for 64 rows by 16 columns and 3.943 ns for 16 rows by 64 columns (``model`` bench on commit 0985d5e).
 
 Input registers
 ---------------
@@ -376,7 +426,7 @@ What applies and what was not run
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent in a transient.
 - Only the unit of column 15 and the replica column is drawn. The other 15 columns, the decoder, the timer and the column periphery are schematics with estimated wire loads, and the extraction is of capacitance only.
 - The ``pattern`` bench runs on nominal devices only, not under mismatch. Mismatch is held by the offset and read noise margin rows.
-- The model's transistor comparison runs at ``tt_1v80_27c`` only; at the other corners its access rests on the 4x4 and 8x8 paths.
+- The model's comparison with the whole macro runs at ``tt_1v80_27c`` only; at the other corners it is compared with the 16x16 path. The 32x32 and 64x64 paths run at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only, outside CI.
 - The steps and variants of the second design's read energy before commit f9a319e were run on a working tree that no commit holds (design notes).
 - The routed input registers are simulated in the macro without their wiring parasitics, their timing uses the flow's one RC extraction, and their GDS was not checked by DRC or LVS. The 1 ns minimum delay given to ``done`` in their constraints was read from ``pattern_short`` at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only.
 - The logic bench and the reset test use the model's default timing (the plan's budget at ``ss_1v62_m40c``), not a fitted corner; the logic bench runs on the RTL of ``edeon_front``, and the reset test on the RTL and the routed gates.

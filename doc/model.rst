@@ -597,3 +597,126 @@ Part by part at ``tt_1v80_27c`` (ns), the model is late in the output part above
 
 The output part grows less than linearly with the columns: 33 ps from 4 to 8 columns and 44 ps from 8 to 16, where the slope gives 66 ps. The model is therefore 15 to 27 ps late at 16x16 at every corner.
 
+Larger arrays
+-------------
+
+``make model-large`` holds the model against paths of 32x32 and 64x64 at ``tt_1v80_27c`` and ``ss_1v62_m40c``, outside CI. It runs ``model/model_large.py`` through ``model/model_large.toml``, a configuration outside ``signoff/`` that includes ``signoff/edeon.toml``, with one ngspice thread a run and the two corners side by side. At each corner it fits the model on the 4x4 and 8x8 paths, runs the decoder deck at 32 and 64 rows for ``ADDRESS_NS``, runs the SystemVerilog model in Icarus at each size, and runs each path. It prints a table a corner and writes it to ``build/model_large/spec/model_large/CORNER/model_large.txt`` and ``model_large.json``.
+
+.. code-block:: sh
+
+   make model-large
+
+The first run is below, as it came, from ``make model-large`` on commit ``0e4d8d2``, whose model, fit and path writer are those of later commits. It took 8 minutes 49 seconds on two cores. The equations were fixed on the 4x4, 8x8 and 16x16 paths before it, and none has been changed since, so the two larger sizes are a held-out check. While the path writer was built, the 32x32 and 64x64 decks were run once at ``tt_1v80_27c`` only to check that they read the right word, and their times were not taken.
+
+.. list-table:: Model against the larger paths (``make model-large`` on commit ``0e4d8d2``)
+   :header-rows: 1
+
+   * - Corner
+     - Size
+     - Model access (ns)
+     - Path access (ns)
+     - Error
+     - Model cycle (ns)
+     - Path cycle (ns)
+     - Address margin (ns)
+     - Path CPU time (s)
+     - Right word
+   * - ``tt_1v80_27c``
+     - 32x32
+     - 2.361
+     - 2.233
+     - +5.7%
+     - 3.130
+     - 2.966
+     - +0.377
+     - 126
+     - yes
+   * - ``tt_1v80_27c``
+     - 64x64
+     - 3.343
+     - 2.928
+     - +14.2%
+     - 4.471
+     - 3.951
+     - +0.770
+     - 324
+     - yes
+   * - ``ss_1v62_m40c``
+     - 32x32
+     - 3.595
+     - 3.446
+     - +4.3%
+     - 4.825
+     - 4.625
+     - +0.595
+     - 117
+     - yes
+   * - ``ss_1v62_m40c``
+     - 64x64
+     - 5.102
+     - 4.622
+     - +10.4%
+     - 6.875
+     - 6.239
+     - +1.265
+     - 326
+     - yes
+
+The other runs took 28 s (4x4 path), 40 to 41 s (8x8 path), 3 s (decoder deck at 32 rows) and 7 s (decoder deck at 64 rows) of processor time at each corner. Every column of both paths read the right word at both corners. In the earlier check of the same decks at ``tt_1v80_27c`` the unselected wordlines stayed below 0.4 mV, and ``trip``, ``sae`` and ``done`` all came. The present timer, with its 16x16 sizes, serves a 64x64 array at these two corners. The other three corners were not run at 32x32 and 64x64.
+
+The model reads both larger sizes late, and 64x64 beyond 10%. Measured part by part against the paths (``model_fit.read_path`` on the same waveforms, in ns), the output part carries most of the error, and the decode and the restore the rest:
+
+.. list-table:: Parts of the larger paths against the equations (ns, path / model)
+   :header-rows: 1
+
+   * - Corner and size
+     - Decode
+     - Wordline
+     - Replica
+     - Sense
+     - Output
+     - Restore
+     - Access
+   * - ``tt_1v80_27c``, 32x32
+     - 0.919 / 0.946
+     - 0.078 / 0.081
+     - 0.128 / 0.127
+     - 0.289 / 0.285
+     - 0.818 / 0.923
+     - 1.841 / 1.976
+     - 2.233 / 2.361
+   * - ``tt_1v80_27c``, 64x64
+     - 1.270 / 1.369
+     - 0.118 / 0.126
+     - 0.177 / 0.176
+     - 0.515 / 0.487
+     - 0.849 / 1.186
+     - 2.386 / 2.801
+     - 2.928 / 3.343
+   * - ``ss_1v62_m40c``, 32x32
+     - 1.472 / 1.502
+     - 0.135 / 0.139
+     - 0.198 / 0.197
+     - 0.406 / 0.403
+     - 1.235 / 1.353
+     - 2.820 / 2.986
+     - 3.446 / 3.595
+   * - ``ss_1v62_m40c``, 64x64
+     - 2.074 / 2.190
+     - 0.198 / 0.211
+     - 0.281 / 0.282
+     - 0.701 / 0.686
+     - 1.368 / 1.733
+     - 3.687 / 4.192
+     - 4.622 / 5.102
+
+The wordline, replica and sense parts follow their loads within 30 ps at 64x64. The output part does not. From ``sae`` at 50% to the last ``dout`` it took 0.692, 0.725, 0.769, 0.818 and 0.849 ns at 4, 8, 16, 32 and 64 columns at ``tt_1v80_27c``, about the same step at each doubling rather than at each added column. The paths do not save the amplifier outputs, so the cause was not measured. The likely one is that the amplifiers start to regenerate once ``sae`` passes their tail's threshold, well below 50%, so a slower ``sae`` edge moves the decision less than it moves the 50% point. The decode and the restore bend the same way, and may have the same cause on ``wl_en`` and ``rbl``.
+
+Limits of the fit
+-----------------
+
+- The model is within 1.5% of the 16x16 path at every corner and 0.71% of the macro at ``tt_1v80_27c``. It reads 32x32 4 to 6% late and 64x64 10 to 14% late at the two corners run, so for arrays larger than 16x16 treat it as a pessimistic estimate.
+- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would put the edge of ``sae`` into a part with a slope, and may straighten it; it was not tried, because an equation changed after these results would leave no held-out size.
+- Square paths fix only one slope a part, so the figures of shapes that are not square are estimates. A dry run of ``model/model_large.py`` on an 8x16 path at ``tt_1v80_27c``, made while it was written, read its access 1.1% off and its cycle 6.5% early (2.134 against 2.282 ns), since the restore follows the columns through ``pre_b`` as well as the rows.
+- The decoder deck registers every address bit in kit flip-flops, while the paths register the low four in ``edeon_front``. The address margin is at least 0.20 ns at every corner and size, so the address path sets no figure.
+- The paths have no wire resistance, so a wordline of 64 columns (about 354 um) arrives as one node.
