@@ -109,6 +109,8 @@ The sign-off plants four faults, each in a copy of the project, and expects its 
 
 The read energy row is out of reach in this architecture after three recorded attempts, and the locked limits carry it as such. It is still run, printed as missed, and kept in `signoff/pending` with its best figure, 3.44 pJ in `pattern` at `tt_1v80_27c` on commit f9a319e. Its floor is about 3.2 pJ and lies in the array and the timer. A bitline of 16 cells is light, so the charge of a read is the cell current times the time the wordline is open (about 120 ps from `rwl` to the trip and 175 ps from the trip to the fall of the wordline), and a lighter bitline or a weaker cell barely lowers it. The timer's four global nets are the gate loads of 16 or 17 blocks, set by the offset, the restore and the end of the wordline. The untried levers found in the netlists add up to about 0.27 pJ, which does not reach 3 pJ. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
 
+The timing model's equations follow the load that each part of the read path drives, counted from the array's rows and columns, so you can ask it for another shape. It reads the 16x16 macro 0.71% late at `tt_1v80_27c` and the 16x16 transistor path 1.1 to 1.5% late at every corner (`model` bench on commit 0985d5e). Outside CI, `make model-large` held it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (commit 0e4d8d2). Both read the right word, so the present timer serves a 64x64 array at those corners, and the model read them 4 to 6% and 10 to 14% late, so above 16x16 it is a pessimistic estimate (`doc/model.rst`).
+
 The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. Two budget figures missed at crossing corners: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps, and the output edges took up to 219 ps against the first design's 150 ps at five of the seven corners, though the output settles within the second design's 0.8 ns.
 
 ![One read at the typical corner](doc/read_waveform.png)
@@ -152,12 +154,13 @@ make check
 
 `make check` synthesises and routes the input registers, builds the drawn unit's GDS and the generated benches from source, extracts the unit, runs the project's own tests, and runs `signoff run` on every configuration in `signoff/` side by side (`signoff/edeon.toml` for the macro and `signoff/edeon_unit.toml` for the drawn unit). Rows that are not met yet are listed in `signoff/pending`, so the run ends `SIGNOFF OPEN` until they are. `make names` lists the benches and corners that `make sim` accepts. Each ngspice run of a macro deck takes about 2.8 GB, so `make signoff` gives each signoff run as many jobs as the memory holds at 3.5 GB a job, and no more than the cores (`SIGNOFF_JOBS`, 6 on a machine with 24 GB and 8 cores).
 
-Four more targets are run by hand, outside CI:
+Five more targets are run by hand, outside CI:
 
 | Target | What it does |
 |---|---|
 | `make crossings` | runs each block's shortest bench at the seven crossing corners of `crossings/edeon_crossings.toml` and writes `doc/crossings.rst` |
 | `make mismatch` | runs `offset` and `rsnm` with 300 samples at the corner where each is worst and writes `doc/mismatch.rst` |
+| `make model-large` | fits the model on the 4x4 and 8x8 paths and holds it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (about 9 minutes on two cores; `doc/model.rst`) |
 | `make layout-plot` | draws `doc/edeon_unit_layout.png` from the unit's GDS |
 | `make datasheet-plots RUN=...` | draws the datasheet's plots of access and split at each corner and of the mismatch samples, from the last `signoff run` and `make mismatch`, with `RUN` naming those runs under each plot |
 
