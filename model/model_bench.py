@@ -167,8 +167,9 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_arguments(description):
+    """Run folder, kit header, cells, supply and corner, from signoff's environment or the command line."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -177,6 +178,11 @@ def main():
     args = parser.parse_args()
     if None in (args.folder, args.header, args.netlist, args.vdd, args.corner):
         parser.error("give --folder, --header, --netlist, --vdd and --corner, or run under signoff")
+    return args
+
+
+def main():
+    args = bench_arguments(__doc__)
     folder = args.folder.resolve()
     started = time.monotonic()
 

@@ -1,8 +1,6 @@
 """Model against larger paths"""
 
-import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_bench
 import model_fit
 import model_paths
-from model_bench import BenchError, decoder_name, path_name
+from model_bench import BenchError, decoder_name, figure, path_name
 from pattern_figures import MeasurementError, load_table, value_at
 
 # Sizes as (rows, columns)
@@ -132,20 +130,8 @@ def read_table(path):
     return record
 
 
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    args = parser.parse_args()
-    if None in (args.folder, args.header, args.netlist, args.vdd, args.corner):
-        parser.error("give --folder, --header, --netlist, --vdd and --corner, or run under signoff")
+    args = model_bench.bench_arguments(__doc__)
     folder = args.folder.resolve()
     started = time.monotonic()
     say(f"model against the 32x32 and 64x64 paths at {args.corner}")
