@@ -710,13 +710,13 @@ The model reads both larger sizes late, and 64x64 beyond 10%. Measured part by p
      - 3.687 / 4.192
      - 4.622 / 5.102
 
-The wordline, replica and sense parts follow their loads within 30 ps at 64x64. The output part does not. From ``sae`` at 50% to the last ``dout`` it took 0.692, 0.725, 0.769, 0.818 and 0.849 ns at 4, 8, 16, 32 and 64 columns at ``tt_1v80_27c``, about the same step at each doubling rather than at each added column. The paths do not save the amplifier outputs, so the cause was not measured. The likely one is that the amplifiers start to regenerate once ``sae`` passes their tail's threshold, well below 50%, so a slower ``sae`` edge moves the decision less than it moves the 50% point. The decode and the restore bend the same way, and may have the same cause on ``wl_en`` and ``rbl``.
+The wordline, replica and sense parts follow their loads within 30 ps at 64x64. The output part does not. From ``sae`` at 50% to the last ``dout`` it took 0.692, 0.725, 0.769, 0.818 and 0.849 ns at 4, 8, 16, 32 and 64 columns at ``tt_1v80_27c``, about the same step at each doubling rather than at each added column. The amplifiers decide earlier in the ``sae`` edge as the edge slows, so a slower edge moves the decision less than it moves the 50% point (see the copies of the paths with the amplifier outputs saved, under "Limits of the fit"). The decode and the restore bend the same way, and may have the same cause on ``wl_en`` and ``rbl``, which was not measured.
 
 Limits of the fit
 -----------------
 
 - The model is within 1.5% of the 16x16 path at every corner and 0.71% of the macro at ``tt_1v80_27c``. It reads 32x32 4 to 6% late and 64x64 10 to 14% late at the two corners run, so for arrays larger than 16x16 treat it as a pessimistic estimate.
-- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would put the edge of ``sae`` into a part with a slope, and may straighten it; it was not tried, because an equation changed after these results would leave no held-out size.
+- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would not straighten it. Copies of the paths at ``tt_1v80_27c`` with the outputs of amplifier 0 saved, run outside the bench after the results above, took 0.329, 0.380, 0.464 and 0.608 ns from ``trip`` to the amplifier's decision at 4, 8, 16 and 32 columns, 12.8, 10.5 and 9.0 ps a column, while ``sae`` at 50% grew by 6.3 to 6.6 ps a column throughout and the decision to the last ``dout`` by 2 ps a column or less. The amplifier decides earlier in the ``sae`` edge as the edge slows, so the bend lies in the decision itself. Sense and output both follow the columns, so moving the boundary between them leaves their sum, and the model, unchanged. No equation was changed.
 - Square paths fix only one slope a part, so the figures of shapes that are not square are estimates. A dry run of ``model/model_large.py`` on an 8x16 path at ``tt_1v80_27c``, made while it was written, read its access 1.1% off and its cycle 6.5% early (2.134 against 2.282 ns), since the restore follows the columns through ``pre_b`` as well as the rows.
 - The decoder deck registers every address bit in kit flip-flops, while the paths register the low four in ``edeon_front``. The address margin is at least 0.20 ns at every corner and size, so the address path sets no figure.
 - The paths have no wire resistance, so a wordline of 64 columns (about 354 um) arrives as one node.
