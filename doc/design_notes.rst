@@ -179,7 +179,7 @@ Model early at 16x16 after the second design
    The second design's smaller output driver and lighter ``sae`` driver made the model read the 16x16 macro 9.95% early at ``tt_1v80_27c`` (1.671 against 1.856 ns, ``model`` bench on commit f9a319e), at the edge of the 10% limit. The decoder part was an equation in address bits, and the sense and output parts were constants, while their loads (``wl_en`` along the rows, ``sae`` across the columns) double with each size. The replica part, timed from the data wordline, had a negative row slope at ``ff_1v98_125c`` and ``sf_1v62_125c``. Each part is now an intrinsic delay plus a slope times the one load that it drives, with the replica part timed from ``rwl``, and the model reads the macro 0.71% late and the 16x16 path 1.1 to 1.5% late at every corner (commit 0985d5e).
 
 Model late at 64x64
-   The first ``make model-large`` run (commit 0e4d8d2) read the 64x64 path 14.2% late at ``tt_1v80_27c`` and 10.4% late at ``ss_1v62_m40c``, and the 32x32 path 4 to 6% late. The output part, from ``sae`` at 50% to the last ``dout``, grows by about the same step at each doubling of the columns, not at each added column, and the linear equation fitted on 4 and 8 columns overshoots it by 337 ps at 64 columns at ``tt_1v80_27c``. The decode and the restore bend the same way. In copies of the paths with the outputs of amplifier 0 saved, the time from ``trip`` to the amplifier's decision grows by 12.8, 10.5 and 9.0 ps a column from 4 to 32 columns, since the amplifier decides earlier in the slower ``sae`` edge, so ending the sense part at the decision would not straighten the equation. No equation was changed after the run, so the larger sizes stay a held-out check, and the model is given as a pessimistic estimate above 16x16 (``doc/model.rst``, "Limits of the fit").
+   The first ``make model-large`` run (commit 0e4d8d2) read the 64x64 path 14.2% late at ``tt_1v80_27c`` and 10.4% late at ``ss_1v62_m40c``, and the 32x32 path 4 to 6% late. The output part, from ``sae`` at 50% to the last ``dout``, grows by about the same step at each doubling of the columns, not at each added column, and the linear equation fitted on 4 and 8 columns overshoots it by 337 ps at 64 columns at ``tt_1v80_27c``. The decode and the restore bend the same way. In copies of the paths with the outputs of amplifier 0 saved, the time from ``trip`` to the amplifier's decision grows by 12.8, 10.5, 9.0 and 7.6 ps a column from 4 to 64 columns, since the amplifier decides earlier in the slower ``sae`` edge, so ending the sense part at the decision would not straighten the equation. No equation was changed after the run, so the larger sizes stay a held-out check, and the model is given as a pessimistic estimate above 16x16 (``doc/model.rst``, "Limits of the fit").
 
 Model outputs known before any reset
    The first core model set ``dout`` and ``done`` to 0 in an ``initial`` block, so the reset test could not see a reset that failed to clear them, and the transistor latch can sit anywhere after the operating point. The model now leaves ``dout``, ``done`` and every word unknown until the first reset, and an unknown ``rst_n`` makes ``dout`` and ``done`` unknown instead of clearing them. The reset test (``logic.unknown_outputs``) counts 192 unknown bits when the model keeps ``dout`` through reset, and 12 when ``done`` is kept.

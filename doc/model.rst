@@ -716,7 +716,7 @@ Limits of the fit
 -----------------
 
 - The model is within 1.5% of the 16x16 path at every corner and 0.71% of the macro at ``tt_1v80_27c``. It reads 32x32 4 to 6% late and 64x64 10 to 14% late at the two corners run, so for arrays larger than 16x16 treat it as a pessimistic estimate.
-- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would not straighten it. Copies of the paths at ``tt_1v80_27c`` with the outputs of amplifier 0 saved, run outside the bench after the results above, took 0.329, 0.380, 0.464 and 0.608 ns from ``trip`` to the amplifier's decision at 4, 8, 16 and 32 columns, 12.8, 10.5 and 9.0 ps a column, while ``sae`` at 50% grew by 6.3 to 6.6 ps a column throughout and the decision to the last ``dout`` by 2 ps a column or less. The amplifier decides earlier in the ``sae`` edge as the edge slows, so the bend lies in the decision itself. Sense and output both follow the columns, so moving the boundary between them leaves their sum, and the model, unchanged. No equation was changed.
+- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would not straighten it. Copies of the paths at ``tt_1v80_27c`` with the outputs of amplifier 0 saved, run outside the bench after the results above, took 0.329, 0.380, 0.464, 0.608 and 0.852 ns from ``trip`` to the amplifier's decision at 4, 8, 16, 32 and 64 columns, 12.8, 10.5, 9.0 and 7.6 ps a column, while ``sae`` at 50% grew by 6.3 to 6.6 ps a column throughout and the decision to the last ``dout`` by 2 ps a column or less. The amplifier decides earlier in the ``sae`` edge as the edge slows, so the bend lies in the decision itself. Sense and output both follow the columns, so moving the boundary between them leaves their sum, and the model, unchanged. No equation was changed.
 - Square paths fix only one slope a part, so the figures of shapes that are not square are estimates. A dry run of ``model/model_large.py`` on an 8x16 path at ``tt_1v80_27c``, made while it was written, read its access 1.1% off and its cycle 6.5% early (2.134 against 2.282 ns), since the restore follows the columns through ``pre_b`` as well as the rows.
 - The decoder deck registers every address bit in kit flip-flops, while the paths register the low four in ``edeon_front``. The address margin is at least 0.20 ns at every corner and size, so the address path sets no figure.
 - The paths have no wire resistance, so a wordline of 64 columns (about 354 um) arrives as one node.
