@@ -600,13 +600,13 @@ The output part grows less than linearly with the columns: 33 ps from 4 to 8 col
 Larger arrays
 -------------
 
-``make model-large`` holds the model against paths of 32x32 and 64x64 at ``tt_1v80_27c`` and ``ss_1v62_m40c``, outside CI. It runs ``model/model_large.py`` through ``model/model_large.toml``, a configuration outside ``signoff/`` that includes ``signoff/edeon.toml``, with one ngspice thread a run and the two corners side by side. At each corner it fits the model on the 4x4 and 8x8 paths, runs the decoder deck at 32 and 64 rows for ``ADDRESS_NS``, runs the SystemVerilog model in Icarus at each size, and runs each path. It prints a table a corner and writes it to ``build/model_large/spec/model_large/CORNER/model_large.txt`` and ``model_large.json``.
+``make model-large`` holds the model against paths of 32x32 and 64x64 at ``tt_1v80_27c`` and ``ss_1v62_m40c``, outside CI. It runs ``model/model_large.py`` through ``model/model_large.toml``, a configuration outside ``signoff/`` that includes ``signoff/edeon.toml``, with the two corners side by side. Since commit ``7f67ce9`` each run folder holds ngspice to one thread; the first run below predates that, and its processor times equal its wall times. At each corner it fits the model on the 4x4 and 8x8 paths, runs the decoder deck at 32 and 64 rows for ``ADDRESS_NS``, runs the SystemVerilog model in Icarus at each size, and runs each path. It prints a table a corner and writes it to ``build/model_large/spec/model_large/CORNER/model_large.txt`` and ``model_large.json``.
 
 .. code-block:: sh
 
    make model-large
 
-The first run is below, as it came, from ``make model-large`` on commit ``0e4d8d2``, whose model, fit and path writer are those of later commits. It took 8 minutes 49 seconds on two cores. The equations were fixed on the 4x4, 8x8 and 16x16 paths before it, and none has been changed since, so the two larger sizes are a held-out check. While the path writer was built, the 32x32 and 64x64 decks were run once at ``tt_1v80_27c`` only to check that they read the right word, and their times were not taken.
+The first run is below, as it came, from ``make model-large`` on commit ``0e4d8d2``, whose model, fit and path writer are those of later commits. It took 8 minutes 49 seconds. The equations were fixed on the 4x4, 8x8 and 16x16 paths before it, and none has been changed since, so the two larger sizes are a held-out check. While the path writer was built, the 32x32 and 64x64 decks were run once at ``tt_1v80_27c`` only to check that they read the right word, and their times were not taken.
 
 .. list-table:: Model against the larger paths (``make model-large`` on commit ``0e4d8d2``)
    :header-rows: 1
@@ -663,6 +663,8 @@ The first run is below, as it came, from ``make model-large`` on commit ``0e4d8d
      - yes
 
 The other runs took 28 s (4x4 path), 40 to 41 s (8x8 path), 3 s (decoder deck at 32 rows) and 7 s (decoder deck at 64 rows) of processor time at each corner. Every column of both paths read the right word at both corners. In the earlier check of the same decks at ``tt_1v80_27c`` the unselected wordlines stayed below 0.4 mV, and ``trip``, ``sae`` and ``done`` all came. The present timer, with its 16x16 sizes, serves a 64x64 array at these two corners. The other three corners were not run at 32x32 and 64x64.
+
+``make model-large`` was run again on commit ``7f67ce9``, the last change to the model's code, which sets one ngspice thread in each run folder and shares the argument reader of the two benches. It read the same words and gave the same figures at ``tt_1v80_27c``. At ``ss_1v62_m40c`` the figures moved by a few picoseconds (32x32: model 3.589 ns, path 3.442 ns, +4.3%; 64x64: model 5.093 ns, path 4.617 ns, +10.3%; cycles 4.818 and 4.621 ns, 6.862 and 6.234 ns), most likely because ngspice sums in another order on one thread than on several; that was not checked. That run took 29 minutes 55 seconds, and its paths took 86 to 87 s (4x4), 109 to 113 s (8x8), 437 to 441 s (32x32) and 1,097 to 1,110 s (64x64) of processor time. The analysis itself took 165 to 185 s of the 64x64 runs, and the rest went before it, to reading and setting up the netlist. The same 4x4 deck that read its netlist in about 3 s in the ``model`` bench at 08:44 took about 37 s at 10:00 on the same machine, with or without the one-thread setting, so the cause of the slower reading was not found; the processor times above are what the runs took.
 
 The model reads both larger sizes late, and 64x64 beyond 10%. Measured part by part against the paths (``model_fit.read_path`` on the same waveforms, in ns), the output part carries most of the error, and the decode and the restore the rest:
 
