@@ -82,9 +82,6 @@ def simulate(name, lines, folder):
     table.unlink(missing_ok=True)
     deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-
-    # Hold ngspice to one thread; it reads .spiceinit from its working folder
-    (place / ".spiceinit").write_text("set num_threads=1\n")
     say(f"simulating {name}")
     start = time.monotonic()
     # Bound the run by the deck's stop time; the bench's minutes in the configuration end a hang
