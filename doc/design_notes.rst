@@ -205,6 +205,9 @@ Supply lost between sweeps
 Measure at a measured time
    In ``unit_split``, ``.meas ... at=`` with a measured value voided the run with an undefined parameter. The split is now taken with ``find ... when v(rbl)='vdd/2' fall=1``.
 
+Start-up file of the model bench replaced
+   A ``.spiceinit`` written into each run folder of the ``model`` bench, to hold ngspice to one thread, took the place of the start-up file that signoff names through ``SPICE_USERINIT_DIR``, since ngspice reads the one in its working folder first. The runs lost the kit's ``ngbehavior=hsa`` and ``ng_nomodcheck`` with it. Reading a netlist then grew with about the square of its devices (200 bitcells in 25 s against 2.2 s), the macro read took 464 s instead of about 110 s, and CI took 39 minutes. At ``ss_1v62_m40c`` the larger paths moved by about 5 ps. The bench writes no start-up file of its own again, and signoff's file already sets one thread.
+
 Changed file named without its first letter
    The run records of ``make crossings`` and ``make mismatch`` on commit 20716b0 named a local change to ``README.md`` as ``EADME.md``. ``scripts/sim_runs.py`` stripped the whole output of ``git status --porcelain``, which took the leading blank of the first line's two-letter code, and then cut three characters from every line. Only the trailing newline is stripped now, a test gives it such a line, and both pages were written again from their records with the name set right.
 

@@ -600,7 +600,7 @@ The output part grows less than linearly with the columns: 33 ps from 4 to 8 col
 Larger arrays
 -------------
 
-``make model-large`` holds the model against paths of 32x32 and 64x64 at ``tt_1v80_27c`` and ``ss_1v62_m40c``, outside CI. It runs ``model/model_large.py`` through ``model/model_large.toml``, a configuration outside ``signoff/`` that includes ``signoff/edeon.toml``, with the two corners side by side. Since commit ``7f67ce9`` each run folder holds ngspice to one thread; the first run below predates that, and its processor times equal its wall times. At each corner it fits the model on the 4x4 and 8x8 paths, runs the decoder deck at 32 and 64 rows for ``ADDRESS_NS``, runs the SystemVerilog model in Icarus at each size, and runs each path. It prints a table a corner and writes it to ``build/model_large/spec/model_large/CORNER/model_large.txt`` and ``model_large.json``.
+``make model-large`` holds the model against paths of 32x32 and 64x64 at ``tt_1v80_27c`` and ``ss_1v62_m40c``, outside CI. It runs ``model/model_large.py`` through ``model/model_large.toml``, a configuration outside ``signoff/`` that includes ``signoff/edeon.toml``, with the two corners side by side and one ngspice thread a run, as signoff's start-up file sets it. At each corner it fits the model on the 4x4 and 8x8 paths, runs the decoder deck at 32 and 64 rows for ``ADDRESS_NS``, runs the SystemVerilog model in Icarus at each size, and runs each path. It prints a table a corner and writes it to ``build/model_large/spec/model_large/CORNER/model_large.txt`` and ``model_large.json``.
 
 .. code-block:: sh
 
@@ -664,7 +664,7 @@ The first run is below, as it came, from ``make model-large`` on commit ``0e4d8d
 
 The other runs took 28 s (4x4 path), 40 to 41 s (8x8 path), 3 s (decoder deck at 32 rows) and 7 s (decoder deck at 64 rows) of processor time at each corner. Every column of both paths read the right word at both corners. In the earlier check of the same decks at ``tt_1v80_27c`` the unselected wordlines stayed below 0.4 mV, and ``trip``, ``sae`` and ``done`` all came. The present timer, with its 16x16 sizes, serves a 64x64 array at these two corners. The other three corners were not run at 32x32 and 64x64.
 
-``make model-large`` was run again on commit ``7f67ce9``, the last change to the model's code, which sets one ngspice thread in each run folder and shares the argument reader of the two benches. It read the same words and gave the same figures at ``tt_1v80_27c``. At ``ss_1v62_m40c`` the figures moved by a few picoseconds (32x32: model 3.589 ns, path 3.442 ns, +4.3%; 64x64: model 5.093 ns, path 4.617 ns, +10.3%; cycles 4.818 and 4.621 ns, 6.862 and 6.234 ns), most likely because ngspice sums in another order on one thread than on several; that was not checked. That run took 29 minutes 55 seconds, and its paths took 86 to 87 s (4x4), 109 to 113 s (8x8), 437 to 441 s (32x32) and 1,097 to 1,110 s (64x64) of processor time. The analysis itself took 165 to 185 s of the 64x64 runs, and the rest went before it, to reading and setting up the netlist. The same 4x4 deck that read its netlist in about 3 s in the ``model`` bench at 08:44 took about 37 s at 10:00 on the same machine, with or without the one-thread setting, so the cause of the slower reading was not found; the processor times above are what the runs took.
+``make model-large`` was run again on commit ``9d00960``, the last change to the model's code, and gave the same figures, words and margins at both corners to the last digit of the table above. It took 8 minutes 33 seconds, and its runs took 25 to 31 s (4x4 path), 39 s (8x8 path), 3 to 4 s and 5 to 11 s (decoder decks at 32 and 64 rows), 108 to 120 s (32x32 path) and 305 to 329 s (64x64 path) of processor time. A run between the two, on commit ``7f67ce9``, is void: the bench wrote a start-up file of its own into each run folder, which took the place of signoff's and dropped the kit's settings, so its paths read their netlists many times more slowly and moved by about 5 ps at ``ss_1v62_m40c`` (design notes, "Start-up file of the model bench replaced").
 
 The model reads both larger sizes late, and 64x64 beyond 10%. Measured part by part against the paths (``model_fit.read_path`` on the same waveforms, in ns), the output part carries most of the error, and the decode and the restore the rest:
 
@@ -718,7 +718,7 @@ Limits of the fit
 -----------------
 
 - The model is within 1.5% of the 16x16 path at every corner and 0.71% of the macro at ``tt_1v80_27c``. It reads 32x32 4 to 6% late and 64x64 10 to 14% late at the two corners run, so for arrays larger than 16x16 treat it as a pessimistic estimate.
-- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would not straighten it. Copies of the paths at ``tt_1v80_27c`` with the outputs of amplifier 0 saved, run outside the bench after the results above, took 0.329, 0.380, 0.464, 0.608 and 0.852 ns from ``trip`` to the amplifier's decision at 4, 8, 16, 32 and 64 columns, 12.8, 10.5, 9.0 and 7.6 ps a column, while ``sae`` at 50% grew by 6.3 to 6.6 ps a column throughout and the decision to the last ``dout`` by 2 ps a column or less. The amplifier decides earlier in the ``sae`` edge as the edge slows, so the bend lies in the decision itself. Sense and output both follow the columns, so moving the boundary between them leaves their sum, and the model, unchanged. No equation was changed.
+- A linear equation in one load cannot follow the output part's slow growth with the columns. Ending the sense part where the amplifier output crosses vdd/2 would not straighten it. Copies of the paths at ``tt_1v80_27c`` with the outputs of amplifier 0 saved, run by hand in plain ngspice after the results above (without the kit settings of signoff's start-up file, and with the same part times as the bench's paths at every size), took 0.329, 0.380, 0.464, 0.608 and 0.852 ns from ``trip`` to the amplifier's decision at 4, 8, 16, 32 and 64 columns, 12.8, 10.5, 9.0 and 7.6 ps a column, while ``sae`` at 50% grew by 6.3 to 6.6 ps a column throughout and the decision to the last ``dout`` by 2 ps a column or less. The amplifier decides earlier in the ``sae`` edge as the edge slows, so the bend lies in the decision itself. Sense and output both follow the columns, so moving the boundary between them leaves their sum, and the model, unchanged. No equation was changed.
 - Square paths fix only one slope a part, so the figures of shapes that are not square are estimates. A dry run of ``model/model_large.py`` on an 8x16 path at ``tt_1v80_27c``, made while it was written, read its access 1.1% off and its cycle 6.5% early (2.134 against 2.282 ns), since the restore follows the columns through ``pre_b`` as well as the rows.
 - The decoder deck registers every address bit in kit flip-flops, while the paths register the low four in ``edeon_front``. The address margin is at least 0.20 ns at every corner and size, so the address path sets no figure.
 - The paths have no wire resistance, so a wordline of 64 columns (about 354 um) arrives as one node.

@@ -160,7 +160,7 @@ Five more targets are run by hand, outside CI:
 |---|---|
 | `make crossings` | runs each block's shortest bench at the seven crossing corners of `crossings/edeon_crossings.toml` and writes `doc/crossings.rst` |
 | `make mismatch` | runs `offset` and `rsnm` with 300 samples at the corner where each is worst and writes `doc/mismatch.rst` |
-| `make model-large` | fits the model on the 4x4 and 8x8 paths and holds it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (8 minutes 49 seconds and 29 minutes 55 seconds in its two recorded runs; `doc/model.rst`) |
+| `make model-large` | fits the model on the 4x4 and 8x8 paths and holds it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (about 9 minutes on two cores; `doc/model.rst`) |
 | `make layout-plot` | draws `doc/edeon_unit_layout.png` from the unit's GDS |
 | `make datasheet-plots RUN=...` | draws the datasheet's plots of access and split at each corner and of the mismatch samples, from the last `signoff run` and `make mismatch`, with `RUN` naming those runs under each plot |
 
