@@ -111,25 +111,6 @@ def format_table(corner, rows, runs_cpu_s):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path):
-    """The JSON record of one corner, checked for the fields the table needs."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path} is not JSON: {error}") from None
-    for key in ("corner", "parameters", "address_ns", "sizes", "runs_cpu_s"):
-        if key not in record:
-            raise MeasurementError(f"{path} has no {key}")
-    for row in record["sizes"]:
-        missing = [key for key, _, _ in COLUMNS if key not in row]
-        if missing:
-            raise MeasurementError(f"{path}: size {row.get('size', '?')} has no {', '.join(missing)}")
-    return record
-
-
 def main():
     args = model_bench.bench_arguments(__doc__)
     folder = args.folder.resolve()

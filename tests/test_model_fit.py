@@ -1,6 +1,5 @@
 """Timing model measurements and fit against known answers"""
 
-import json
 import re
 import sys
 from pathlib import Path
@@ -382,18 +381,11 @@ def test_large_table_text_and_record(tmp_path):
     assert re.search(r"^\s*64x64\s+2\.000\s+-\s+-\s+3\.000\s+-\s+\+0\.100\s+95\s+no$", text, re.M)
     assert "64x64: wrong dout in columns 5, 9" in text
     assert "path_4x4 10, path_64x64 180" in text
-    record = {"corner": "tt_1v80_27c", "parameters": KNOWN, "address_ns": {"32": 0.5}, "sizes": rows,
-              "runs_cpu_s": {"path_4x4": 10.4}}
-    (tmp_path / "model_large.json").write_text(json.dumps(record))
-    assert model_large.read_table(tmp_path / "model_large.json")["sizes"][1]["wrong_columns"] == [5, 9]
 
 
-def test_large_record_missing_or_garbled_fails(tmp_path):
+def test_large_word_from_missing_or_garbled_table_fails(tmp_path):
+    probes = model_paths.path_probes(8, 8)
     with pytest.raises(MeasurementError, match="missing"):
-        model_large.read_table(tmp_path / "model_large.json")
-    (tmp_path / "model_large.json").write_text("{garbled")
-    with pytest.raises(MeasurementError, match="not JSON"):
-        model_large.read_table(tmp_path / "model_large.json")
-    (tmp_path / "model_large.json").write_text(json.dumps({"corner": "tt_1v80_27c"}))
-    with pytest.raises(MeasurementError, match="has no parameters"):
-        model_large.read_table(tmp_path / "model_large.json")
+        model_large.word_read(tmp_path / "path.txt", probes, VDD)
+    with pytest.raises(MeasurementError, match="not numbers"):
+        model_large.word_read(CASES / "model_path_garbled.txt", probes, VDD)
