@@ -209,7 +209,7 @@ Run the bench at one corner:
 
    signoff sim signoff/edeon.toml model --corner tt_1v80_27c -j 2 --out build/signoff_model
 
-The bench runs two ngspice processes at a time, one thread each. In the clean-clone run of ``.ci/run`` on commit ``8b889a7``, beside the other benches, it took 173 s at ``tt_1v80_27c``, where it also reads the macro, and 84, 85, 85 and 80 s at ``ss_1v62_m40c``, ``ff_1v98_125c``, ``sf_1v62_125c`` and ``fs_1v62_125c``. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
+The bench runs two ngspice processes at a time, one thread each. In the clean-clone runs of ``.ci/run`` on commits ``8b889a7`` and ``c17db47``, beside the other benches, it took 173 and 125 s at ``tt_1v80_27c``, where it also reads the macro, and 84 and 106 s at ``ss_1v62_m40c``, 85 and 105 s at ``ff_1v98_125c``, 85 and 104 s at ``sf_1v62_125c``, and 80 and 94 s at ``fs_1v62_125c``. In the run folder, ``build/signoff_model/spec/model/CORNER/``, you find:
 
 .. list-table:: Run folder
    :header-rows: 1

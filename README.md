@@ -67,7 +67,7 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read` and `sense_race`), the offset on commit 20716b0, which changes only the offset bench's search window, and the model rows on commit 0985d5e, whose model has its equations per load (`signoff sim signoff/edeon.toml model --corner`, one corner at a time). They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. A clean-clone run of `.ci/run` on commit 8b889a7 took 27 minutes 45 seconds on 8 cores and gave every row's worst figure of the table again, with `read_energy` the only open row. Its `model` bench took 173 s at `tt_1v80_27c`, where it also reads the macro, and 80 to 85 s at each other corner. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
+The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read` and `sense_race`), the offset on commit 20716b0, which changes only the offset bench's search window, and the model rows on commit 0985d5e, whose model has its equations per load (`signoff sim signoff/edeon.toml model --corner`, one corner at a time). They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. Clean-clone runs of `.ci/run` on commits 8b889a7 and c17db47 took 27 minutes 45 seconds and 29 minutes 10 seconds on 8 cores and gave every row's worst figure of the table again, with `read_energy` the only open row. Their `model` bench took 173 and 125 s at `tt_1v80_27c`, where it also reads the macro, and 80 to 106 s at each other corner. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -105,7 +105,7 @@ The `pattern` bench at each corner, from the same runs on commit f9a319e:
 
 Split is the smallest difference of the column 15 bitlines when `isolate` crosses vdd/2 and the amplifier inputs are cut off, and kick the largest drop of the high column 15 bitline from that moment until the precharge starts. The amplifiers no longer reach the bitlines, and the cause of the remaining drop was not traced. Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The limit on read energy applies at `tt_1v80_27c` only. The five corners ran side by side on one thread each and took about 24 minutes.
 
-The sign-off plants four faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), and the write strobe registered without chip enable (the logic bench). In the clean-clone run of `.ci/run` on commit 8b889a7 each was caught: the logic bench counted 490 failures, the read noise margin fell to 14.0 mV at `sf_1v62_125c`, the model's trip-to-`sae` part rose to 2.13 ns, and LVS of the unit failed.
+The sign-off plants four faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), and the write strobe registered without chip enable (the logic bench). In the clean-clone runs of `.ci/run` on commits 8b889a7 and c17db47 each was caught: the logic bench counted 490 failures, the read noise margin fell to 14.0 mV at `sf_1v62_125c`, the model's trip-to-`sae` part rose to 2.13 ns, and LVS of the unit failed.
 
 The read energy row is out of reach in this architecture after three recorded attempts, and the locked limits carry it as such. It is still run, printed as missed, and kept in `signoff/pending` with its best figure, 3.44 pJ in `pattern` at `tt_1v80_27c` on commit f9a319e. Its floor is about 3.2 pJ and lies in the array and the timer. A bitline of 16 cells is light, so the charge of a read is the cell current times the time the wordline is open (about 120 ps from `rwl` to the trip and 175 ps from the trip to the fall of the wordline), and a lighter bitline or a weaker cell barely lowers it. The timer's four global nets are the gate loads of 16 or 17 blocks, set by the offset, the restore and the end of the wordline. The untried levers found in the netlists add up to about 0.27 pJ, which does not reach 3 pJ. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
 
