@@ -5,7 +5,7 @@ create_clock -name clk -period 10.0 [get_ports clk]
 
 # Drivers and loads, as in the benches
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set inputs [get_ports {rst_n ce we addr[*] din[*]}]
+set inputs [get_ports {rst_n ce we wmask[*] addr[*] din[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports done]
 # 5 fF of core input and 5 fF of wire
@@ -32,10 +32,11 @@ set control [get_ports {acc_q we_q addr_q[*]}]
 set_output_delay -clock clk -max 8.9 $control
 set_output_delay -clock clk -min 0.0 $control
 
-# din_q: 1.9 ns, needed only when we_en rises
-# we_en follows acc_q through the wl_en chain, which has 0.8 ns of the budget at ss.
-set_output_delay -clock clk -max 8.1 [get_ports {din_q[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {din_q[*]}]
+# din_q and wmask_q: 1.9 ns, needed only when the write enables rise
+# They follow acc_q through the wl_en chain, which has 0.8 ns of the budget at ss.
+set write_data [get_ports {din_q[*] wmask_q[*]}]
+set_output_delay -clock clk -max 8.1 $write_data
+set_output_delay -clock clk -min 0.0 $write_data
 
 # Derate cells and nets by 5%, early and late
 set_timing_derate -early 0.95

@@ -6,7 +6,7 @@ puts "edeon_front: reading $::env(FRONT_SDC) after the tree"
 read_sdc $::env(FRONT_SDC)
 set_propagated_clock [all_clocks]
 
-# Give the din registers' reset a branch of its own, behind a delay cell
+# Give the gated registers' reset a branch of its own, behind a delay cell
 # The gate clocks them about 0.5 ns after the other registers at ss, so rst_n, 0.3 ns
 # after the edge, came 0.45 ns inside their removal time. The resizer's hold repair
 # does not pad removal paths. clkdlybuf4s25_1 puts rst_n about midway between removal

@@ -9,7 +9,7 @@ set root [[$block findBTerm clk] getNet]
 puts "edeon_front: no clock tree on net [$root getName]"
 set_cts_config -skip_nets [$root getName]
 
-# Drive the 16 din registers from the clock gate itself
+# Drive the 16 din and 2 wmask registers from the clock gate itself
 # A dlclkp_1 gave them a 0.8 ns clock edge at ss.
 foreach instance [$block getInsts] {
     if {[[$instance getMaster] getName] eq "sky130_fd_sc_hd__dlclkp_1"} {

@@ -5,11 +5,13 @@ module edeon_front (
     input  logic        rst_n,
     input  logic        ce,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     input  logic        done,
     output logic        acc_q,
     output logic        we_q,
+    output logic [1:0]  wmask_q,
     output logic [3:0]  addr_q,
     output logic [15:0] din_q
 );
@@ -41,12 +43,16 @@ module edeon_front (
             acc_q <= ce;
     end
 
-    // Write data, clock gated by synthesis
+    // Write data and byte mask, clock gated by synthesis
+    // The mask shares the data's gate, so a read clocks no more registers.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            din_q <= '0;
-        else if (write)
-            din_q <= din;
+        if (!rst_n) begin
+            wmask_q <= '0;
+            din_q   <= '0;
+        end else if (write) begin
+            wmask_q <= wmask;
+            din_q   <= din;
+        end
     end
 
 endmodule
