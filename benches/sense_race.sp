@@ -48,11 +48,13 @@ Xbuffer_rst_n vdd vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * timer and its loads
-Xtimer acc_q low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en pre_b done vdd vss edeon_timer
+Xtimer acc_q low low low rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en0 we_en1 pre_b done vdd vss edeon_timer
 Cwl_en wl_en vss 80f $ 17 NAND3 inputs
 Cwire_wl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
-Cwe_en we_en vss 180f $ 16 write drivers
-Cwire_we_en we_en vss {8.8f*wire_scale} $ across 16 write drivers
+Cwe_en0 we_en0 vss 90f $ 8 write drivers
+Cwire_we_en0 we_en0 vss {4.4f*wire_scale} $ across 8 write drivers
+Cwe_en1 we_en1 vss 90f $ 8 write drivers
+Cwire_we_en1 we_en1 vss {4.4f*wire_scale} $ across 8 write drivers
 Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_isolate isolate vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns

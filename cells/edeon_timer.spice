@@ -1,5 +1,5 @@
 * Edeon replica timer
-.subckt edeon_timer acc_q we_q rst_n rbl rwl sense_one_b sense_zero_b wl_en sae isolate we_en pre_b done vdd vss
+.subckt edeon_timer acc_q we_q wmask_q0 wmask_q1 rst_n rbl rwl sense_one_b sense_zero_b wl_en sae isolate we_en0 we_en1 pre_b done vdd vss
 
 * Trip inverter on the replica bitline
 * Ratio 2 puts the threshold just under vdd/2, so the split grows a little.
@@ -57,20 +57,30 @@ Xwlenp1 wlen_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 Xwlenp2 wl_en trip wlen_mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ series pair into about 60 fF, rises before the wordline
 
 * Write enable
-* write_go = nor(hold_b, trip) is a lightly loaded copy of wl_en, so we_en rises
-* ahead of the wordline (after pre_b) and the bitline is low when the cell opens.
-Xwgon1 write_go hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ light load, one NAND2 input
+* write_go = nor(hold_b, trip, we_b) is a lightly loaded copy of wl_en, so the
+* write enables rise ahead of the wordline (after pre_b) and the bitline is low
+* when the cell opens. we_b is static during an access, so write_go stays low on
+* reads and carries we_q into both enables.
+Xwgon1 write_go hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ light load, two NAND2 inputs
 Xwgon2 write_go trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the write with wl_en
-Xwgop1 wgo_mid hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, fast rise into 6 fF
-Xwgop2 write_go trip wgo_mid vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-* we_en = we_q & write_go, so it falls with wl_en
-Xwen1 we_en_b we_q wen_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-Xwen2 wen_mid write_go vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-Xwep1 we_en_b we_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
-Xwep2 we_en_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the we_en inverter
-* driver for 16 write drivers
-Xwedn we_en we_en_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 write drivers, about 180 fF, and wire
-Xwedp we_en we_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 16 write drivers, about 180 fF, and wire
+Xwgon3 write_go we_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds write_go low on reads
+Xwgop1 wgo_mid2 we_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three, static during an access
+Xwgop2 wgo_mid hold_b wgo_mid2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three, fast rise into 6 fF
+Xwgop3 write_go trip wgo_mid vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three
+* we_en0 = write_go & wmask_q0, for bits 0 to 7
+Xwen0n1 we_en0_b write_go wen0_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, half the old 16-driver gate
+Xwen0n2 wen0_mid wmask_q0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+Xwen0p1 we_en0_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en0 inverter
+Xwen0p2 we_en0_b wmask_q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the we_en0 inverter
+Xwe0dn we_en0 we_en0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 write drivers, about 90 fF, and wire
+Xwe0dp we_en0 we_en0_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 8 write drivers, about 90 fF, and wire
+* we_en1 = write_go & wmask_q1, for bits 8 to 15
+Xwen1n1 we_en1_b write_go wen1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
+Xwen1n2 wen1_mid wmask_q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
+Xwen1p1 we_en1_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
+Xwen1p2 we_en1_b wmask_q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
+Xwe1dn we_en1 we_en1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as we_en0
+Xwe1dp we_en1 we_en1_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as we_en0
 
 * Sense enable, reads only
 * Take sae from trip itself, not from the latch, to save two gates. trip holds

@@ -161,6 +161,8 @@ def stimulus(address, bits=FRONT_ADDRESS_BITS):
     lines = clock_and_reset()
     lines += make_benches.buffered("ce", [(0, 0), (INPUTS_NS, 1)])
     lines += make_benches.buffered("we", [(0, 0)])
+    for bit in range(plan.BYTES):
+        lines += make_benches.buffered(f"wmask{bit}", [(0, 0)])
     lines += address_inputs(address, max(bits, FRONT_ADDRESS_BITS))
     for bit in range(FRONT_DATA_BITS):
         lines += make_benches.buffered(f"din{bit}", [(0, 0)])
@@ -168,9 +170,11 @@ def stimulus(address, bits=FRONT_ADDRESS_BITS):
 
 
 def front_lines():
-    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(FRONT_ADDRESS_BITS)]
+    ports = ["clk", "rst_n", "ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)]
+    ports += [f"addr{bit}" for bit in range(FRONT_ADDRESS_BITS)]
     ports += [f"din{bit}" for bit in range(FRONT_DATA_BITS)]
-    ports += ["done", "acc_q", "we_q"] + [f"addr_q{bit}" for bit in range(FRONT_ADDRESS_BITS)]
+    ports += ["done", "acc_q", "we_q"] + [f"wmask_q{bit}" for bit in range(plan.BYTES)]
+    ports += [f"addr_q{bit}" for bit in range(FRONT_ADDRESS_BITS)]
     ports += [f"din_q{bit}" for bit in range(FRONT_DATA_BITS)]
     return ["", "* Input registers", "xfront " + " ".join(ports) + " vdd 0 edeon_front"]
 
@@ -268,20 +272,25 @@ def periphery_lines(columns, loads):
     if columns > FRONT_DATA_BITS:
         lines.append(f"* din from column {FRONT_DATA_BITS} on is vss: on a read the din registers are not clocked "
                      "and the write driver is off, so din_q holds still as vss does.")
+    lines.append("* The first half of the columns is written on we_en0, the second on we_en1.")
     for column in range(columns):
         data = f"din_q{column}" if column < FRONT_DATA_BITS else "0"
-        lines.append(f"xio{column} bl{column} blb{column} {data} we_en isolate sae rst_n dout{column} "
+        enable = f"we_en{column * plan.BYTES // columns}"
+        lines.append(f"xio{column} bl{column} blb{column} {data} {enable} isolate sae rst_n dout{column} "
                      f"sense_one_b{column} sense_zero_b{column} vdd 0 edeon_io")
         lines.append(f"cload{column} dout{column} 0 {OUTPUT_LOAD_FF:g}f")
     lines += [
         "",
         "* Timer, on the amplifier of the data column",
-        "xtimer acc_q we_q rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en pre_b done vdd 0 edeon_timer",
+        "xtimer acc_q we_q wmask_q0 wmask_q1 rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_en sae isolate we_en0 we_en1 pre_b done vdd 0 "
+        "edeon_timer",
         "",
         "* Wires of the timer's outputs",
     ]
-    for net in ["pre_b", "sae", "isolate", "we_en", "wl_en", "done"]:
+    for net in ["pre_b", "sae", "isolate", "wl_en", "done"]:
         lines.append(capacitor(f"c{net}", net, loads[net]))
+    for bit in range(plan.BYTES):
+        lines.append(capacitor(f"cwe_en{bit}", f"we_en{bit}", loads["we_en"] / plan.BYTES))
     return lines
 
 
@@ -392,7 +401,7 @@ def macro_probes():
 
 def macro_deck(header, netlist, table="macro.txt"):
     """One read of the whole edeon_sram16x16 that moves all 16 outputs."""
-    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(4)]
+    ports = ["clk", "rst_n", "ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)] + [f"addr{bit}" for bit in range(4)]
     ports += [f"din{bit}" for bit in range(plan.BITS)] + [f"dout{bit}" for bit in range(plan.BITS)]
     lines = preamble("Edeon macro read", "--macro", header, netlist, MACRO_LEVELS)
     lines += ["* The netlist holds edeon_unit as extracted from its layout."]

@@ -35,7 +35,7 @@ def header(title, generator_args):
 
 def macro_lines():
     """Supplies, the macro, its output loads and the power-up state of the cells."""
-    ports = ["clk", "rst_n", "ce", "we"]
+    ports = ["clk", "rst_n", "ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)]
     ports += [f"addr{bit}" for bit in range(4)]
     ports += [f"din{bit}" for bit in range(plan.BITS)]
     ports += [f"dout{bit}" for bit in range(plan.BITS)]
@@ -99,15 +99,20 @@ def input_lines(sequence):
     lines += buffered("rst_n", [(0, 0), (plan.RESET_RELEASE_NS, 1)])
 
     signals = {"ce": [(0, 0)], "we": [(0, 0)]}
+    signals.update({f"wmask{bit}": [(0, 0)] for bit in range(plan.BYTES)})
     signals.update({f"addr{bit}": [(0, 0)] for bit in range(4)})
     signals.update({f"din{bit}": [(0, 0)] for bit in range(plan.BITS)})
-    for index, (kind, address, data) in enumerate(sequence):
+    for index, operation in enumerate(sequence):
+        kind, address, data = operation[:3]
         change = plan.edge_ns(index) - SETUP_NS
         signals["ce"].append((change, 1))
         signals["we"].append((change, int(kind == "write")))
         for bit in range(4):
             signals[f"addr{bit}"].append((change, (address >> bit) & 1))
         if kind == "write":
+            mask = plan.write_mask(operation)
+            for bit in range(plan.BYTES):
+                signals[f"wmask{bit}"].append((change, (mask >> bit) & 1))
             for bit in range(plan.BITS):
                 signals[f"din{bit}"].append((change, (data >> bit) & 1))
     idle = plan.edge_ns(len(sequence)) - SETUP_NS
@@ -237,7 +242,7 @@ def reset_read_deck():
     lines += buffered("rst_n", reset)
     for name, changes in signals.items():
         lines += buffered(name, changes)
-    for name in ["we"] + [f"din{bit}" for bit in range(plan.BITS)]:
+    for name in ["we"] + [f"wmask{bit}" for bit in range(plan.BYTES)] + [f"din{bit}" for bit in range(plan.BITS)]:
         lines += buffered(name, [(0, 0)])
 
     # Count set outputs after each reset, up to the next edge, and wrong bits of finished reads
@@ -401,8 +406,9 @@ def energy_state():
 
 def split_macro_lines(title, generator_args):
     """Header, block supplies, the macro typed out with its output loads."""
-    ports = ["clk", "rst_n", "ce", "we"] + [f"addr{bit}" for bit in range(4)]
+    ports = ["clk", "rst_n", "ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)] + [f"addr{bit}" for bit in range(4)]
     ports += [f"din{bit}" for bit in range(plan.BITS)] + ["done", "acc_q", "we_q"]
+    ports += [f"wmask_q{bit}" for bit in range(plan.BYTES)]
     ports += [f"addr_q{bit}" for bit in range(4)] + [f"din_q{bit}" for bit in range(plan.BITS)]
     lines = header(title, generator_args)
     lines += [
@@ -484,7 +490,7 @@ def standby_deck():
         "xclock_buffer clk_source 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__clkbuf_4",
     ]
     lines += buffered("rst_n", [(0, 0), (plan.RESET_RELEASE_NS, 1)])
-    for name in ["ce", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(plan.BITS)]:
+    for name in ["ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(plan.BITS)]:
         lines += buffered(name, [(0, 0)])
     lines += [
         "",

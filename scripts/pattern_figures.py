@@ -217,11 +217,11 @@ def flip_ratios(time, columns, sequence, edges, vdd):
 
 
 def worst_overlap(time, columns, vdd, step=1e-12):
-    """Longest time in one clock period with pre_b low while a wordline, rwl or we_en is high."""
+    """Longest time in one clock period with pre_b low while a wordline, rwl or a write enable is high."""
     grid = np.arange(time[0], time[-1], step)
     precharging = np.interp(grid, time, columns["pre_b"]) < vdd / 2
     driven = np.zeros(grid.size, dtype=bool)
-    for name in [f"wl{word}" for word in range(plan.WORDS)] + ["rwl", "we_en"]:
+    for name in [f"wl{word}" for word in range(plan.WORDS)] + ["rwl", "we_en0", "we_en1"]:
         driven |= np.interp(grid, time, columns[name]) > vdd / 2
     overlap = precharging & driven
     period = int(round(plan.PERIOD_NS * 1e-9 / step))

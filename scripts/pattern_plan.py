@@ -7,6 +7,8 @@ SAMPLE_AFTER_NS = 9.0
 CHECKERBOARD = (0xAAAA, 0x5555)
 WORDS = 16
 BITS = 16
+BYTES = 2
+FULL_MASK = (1 << BYTES) - 1
 
 
 def checkerboard(address, inverse=False):
@@ -51,6 +53,14 @@ def operations(name):
     return SEQUENCES[name]()
 
 
+def write_mask(operation):
+    """The byte mask of a write: its fourth field, or every byte."""
+    mask = operation[3] if len(operation) > 3 else FULL_MASK
+    if not 0 <= mask <= FULL_MASK:
+        raise ValueError(f"write mask {mask!r} is not {BYTES} bits")
+    return mask
+
+
 def edge_ns(index):
     """Rising clock edge that starts operation index."""
     return FIRST_EDGE_NS + PERIOD_NS * index
@@ -69,7 +79,8 @@ def energy_reads(sequence):
 def expected_outputs(sequence):
     """The value dout must hold at the end of each operation: reads change it, writes hold it."""
     value, expected = 0, []
-    for kind, _, data in sequence:
+    for operation in sequence:
+        kind, data = operation[0], operation[2]
         if kind == "read":
             value = data
         expected.append(value)
@@ -91,7 +102,7 @@ def probes():
     nodes = {"clk": "clk"}
     nodes.update({f"dout{bit}": f"dout{bit}" for bit in range(BITS)})
     nodes.update({f"wl{word}": f"{CORE}.wl{word}" for word in range(WORDS)})
-    for name in ("rwl", "pre_b", "we_en", "sae", "isolate", "rbl", "bl15", "blb15"):
+    for name in ("rwl", "pre_b", "we_en0", "we_en1", "sae", "isolate", "rbl", "bl15", "blb15"):
         nodes[name] = f"{CORE}.{name}"
     for word in range(WORDS):
         nodes[f"q{word}"] = UNIT_NODE.format(word=word, node="q")

@@ -72,7 +72,7 @@ def build(timing, stop=None):
         edge = plan.edge_ns(index) * 1e-9
         rise = edge + WORDLINE_DELAY
         fall = rise + timing.pulse[index]
-        for name in (f"wl{address}", "rwl") + (("we_en",) if kind == "write" else ()):
+        for name in (f"wl{address}", "rwl") + (("we_en0", "we_en1") if kind == "write" else ()):
             signals[name].move(rise, VDD)
             signals[name].move(fall, 0.0)
         signals["pre_b"].move(edge + 0.3e-9, VDD)

@@ -37,7 +37,7 @@ def test_the_real_core_is_fully_typed_out():
     lines = benches.core_lines()
     instances = [line.split()[0] for line in lines if line.startswith("x")]
     assert len(instances) == 1 + 15 + 1 + 3 * 16 + 1
-    assert sum(line.startswith("c") for line in lines) == 6
+    assert sum(line.startswith("c") for line in lines) == 7
 
 
 @pytest.mark.parametrize("name", ["core_unknown_block.spice", "core_continued.spice", "front_tiny.json"])
@@ -68,7 +68,7 @@ def test_a_pull_up_that_drives_nothing_fails():
 def test_the_real_timer_splits_its_outputs():
     print("grouping the pull-ups of cells/edeon_timer.spice")
     nets = benches.timer_nets()
-    for net in ["sae", "pre_b", "wl_en", "isolate", "we_en", "done", "trip"]:
+    for net in ["sae", "pre_b", "wl_en", "isolate", "we_en0", "we_en1", "write_go", "done", "trip"]:
         assert net in nets
 
 

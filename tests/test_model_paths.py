@@ -47,7 +47,6 @@ def test_cell_pitch_is_the_drawn_cell():
     ("predecoded", "edeon_decoder", "Cpa0"),
     ("pre_b", "edeon_core", "cpre_b"),
     ("sae", "edeon_core", "csae"),
-    ("we_en", "edeon_core", "cwe_en"),
     ("wl_en", "edeon_core", "cwl_en"),
     ("done", "edeon_core", "cdone"),
 ])
@@ -56,6 +55,15 @@ def test_loads_at_16x16_are_the_macro_estimates(load, cell, capacitor):
     ours, theirs = model_paths.wire_loads(16, 16)[load], estimated_load(cell, capacitor)
     print(f"{load}: {ours:.3f} fF here, {theirs} fF in {cell}")
     assert ours == pytest.approx(theirs, abs=0.4)
+
+
+def test_each_write_enable_takes_half_the_estimate():
+    """we_en0 and we_en1 each run across half the columns."""
+    ours = model_paths.wire_loads(16, 16)["we_en"] / 2
+    for bit in range(2):
+        theirs = estimated_load("edeon_core", f"cwe_en{bit}")
+        print(f"we_en{bit}: {ours:.3f} fF here, {theirs} fF in edeon_core")
+        assert ours == pytest.approx(theirs, abs=0.4)
 
 
 def test_loads_follow_the_array():
