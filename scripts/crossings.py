@@ -14,7 +14,7 @@ FOLDER = Path("build/crossings")
 CAUSES = Path("doc/causes/crossings.rst")
 
 # Benches, longest first, with samples left out
-BENCHES = ["pattern_short", "reset_read", "sense_race", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
+BENCHES = ["pattern_short", "byte_write", "reset_read", "sense_race", "front", "decoder", "offset", "sense", "unit_split", "precharge", "write", "dout", "rsnm"]
 
 # Judged figures: block, bench, figure, bound kind, bound, source of the bound
 # A bound given as a name is another figure of the same run.
@@ -24,6 +24,7 @@ CHECKS = [
     ("edeon_sram16x16", "pattern_short", "split_mv", "min", 100, "specification: bitline split when the isolation turns off"),
     ("edeon_sram16x16", "pattern_short", "flip_ratio", "max", 0.5, "own row: write flip"),
     ("edeon_sram16x16", "pattern_short", "overlap_ps", "max", 0, "own row: precharge overlap"),
+    ("edeon_sram16x16", "byte_write", "wrong_bits", "max", 0, "own row: byte write"),
     ("edeon_sram16x16", "reset_read", "errors", "max", 0, "own row: reset during a read"),
     ("edeon_timer", "sense_race", "margin_ps", "min", 0, "own row: sense before precharge"),
     ("edeon_front", "front", "errors", "max", 0, "registered words as written"),

@@ -75,6 +75,7 @@ def test_collect_known_case(tmp_path):
     assert "singular matrix" in outcomes["sense", "ff_1v98_m40c"].failed
     assert crossings.verdict(row(rows, "sense", "resolve_ps")["cells"], corners) == "failed at ``ff_1v98_m40c``"
     assert crossings.verdict(row(rows, "write", "fall_ps")["cells"], corners) == "pass"
+    assert crossings.verdict(row(rows, "byte_write", "wrong_bits")["cells"], corners) == "miss at ``ff_1v98_m40c``"
 
 
 def test_table_writes_record(tmp_path):
