@@ -28,6 +28,9 @@ Ports
    * - ``we``
      - input
      - 1 writes, 0 reads; sampled
+   * - ``wmask[1:0]``
+     - input
+     - byte write mask; sampled on writes only: bit 0 writes ``din[7:0]``, bit 1 writes ``din[15:8]``
    * - ``addr[3:0]``
      - input
      - word address; sampled
@@ -46,6 +49,8 @@ Operation
 
 On each rising edge of ``clk`` with ``ce`` high, Edeon reads the word at ``addr`` (``we`` low) or writes ``din`` into it (``we`` high). With ``ce`` low nothing happens, whatever ``we`` is, and ``dout`` holds. ``dout`` changes only on a read, and holds the word read until the next read, through writes and idle cycles. The inputs must be stable from 1 ns before the edge (setup) to 0.3 ns after it (hold).
 
+A write stores only the bytes that ``wmask`` enables: bit 0 enables ``din[7:0]`` and bit 1 enables ``din[15:8]``. With both bits set the whole word is written. A masked byte keeps its data, so you can store a byte in one cycle without reading the word first. A write with both bits clear opens the wordline and changes nothing. A read ignores ``wmask``. It is sampled with ``we`` and has the setup and hold of ``din``.
+
 .. code-block:: text
 
               edge 0                 edge 1                 edge 2
@@ -55,6 +60,7 @@ On each rising edge of ``clk`` with ``ce`` high, Edeon reads the word at ``addr`
    we       ===X==== 0 (read) ===X====== 1 (write) X==============
    addr     ===X==== A ==========X====== B ========X==============
    din      ========================X=== D ========X==============
+   wmask    ========================X=== K ========X==============
                  |<-- 1 ns setup, 0.3 ns hold around each edge
    dout     ==== old ====XXXXXX=== M[A] ==================== M[A] ===
                  |<- access ->|
@@ -62,10 +68,10 @@ On each rising edge of ``clk`` with ``ce`` high, Edeon reads the word at ``addr`
 
 Inside the macro, one access runs as follows:
 
-1. The edge loads the address, the write strobe and the access request into ``edeon_front``.
+1. The edge loads the address, the write strobe and the access request into ``edeon_front``, and on a write the data and the mask too.
 2. The request turns the precharge off and, one gate after the predecoded address has settled, raises the selected wordline and the replica wordline ``rwl``.
 3. The selected cells pull one bitline of each pair down, and the four replica cells pull ``rbl`` down four times faster.
-4. When ``rbl`` crosses the trip inverter, the timer cuts the amplifier inputs off the bitlines (``isolate``), ends the wordline and, on a read, fires the sense amplifiers one gate later. The amplifiers then resolve the split held on their inputs, and their kick stays off the bitlines. On a write the write drivers act while the wordline is high instead.
+4. When ``rbl`` crosses the trip inverter, the timer cuts the amplifier inputs off the bitlines (``isolate``), ends the wordline and, on a read, fires the sense amplifiers one gate later. The amplifiers then resolve the split held on their inputs, and their kick stays off the bitlines. On a write the write drivers of each enabled byte act while the wordline is high instead (``we_en0`` for bits 0 to 7, ``we_en1`` for bits 8 to 15), and the cells of a masked byte see an ordinary read on precharged bitlines; ``sae`` stays low, so ``dout`` holds.
 5. The amplifiers set the output latches, and ``dout`` changes. The precharge restores the bitlines once the amplifiers have resolved, and the timer is ready for the next edge.
 
 ``rst_n`` low ends an access under way, drops the wordline, restores the precharge and clears ``dout``. A read aborted by reset disturbs no word, and ``dout`` stays 0 until the next read.

@@ -7,9 +7,9 @@ A replica column times every access. Four replica cells, each with its storage n
 ## Block diagram
 
 ```
- clk rst_n ce we addr[3:0] din[15:0]
+ clk rst_n ce we wmask[1:0] addr[3:0] din[15:0]
       |
- +-----------------+ acc_q, we_q            done
+ +-----------------+ acc_q, we_q, wmask_q[1:0]  done
  |   edeon_front   |---------------------------------------------+
  | registers, kit  | addr_q[3:0]           din_q[15:0]            |
  | clock gate      |------+                    |                  |
@@ -22,7 +22,8 @@ A replica column times every access. Four replica cells, each with its storage n
  +----------------+            +---------------------+----------+ |
         ^ wl_en                  bl, blb (16 pairs)      rbl |    |
         |                              |                     |    |
- +----------------+ sae, we_en, pre_b  v                     |    |
+ +----------------+ sae, we_en[1:0],   v                     |    |
+ |                |  pre_b             v                     |    |
  |  edeon_timer   |-----------> 16 x edeon_io                |    |
  | trip, latch,   |        write driver, sense amplifier,    |    |
  | enables        |<---------------- dout latch and driver   |    |
@@ -43,13 +44,13 @@ A replica column times every access. Four replica cells, each with its storage n
 | `edeon_predecoder3` | `cells/edeon_predecoder3.spice` | 3-to-8 NAND3 predecoder, for the model's paths of 32 and 64 rows |
 | `edeon_wordline_driver` | `cells/edeon_wordline_driver.spice` | NAND3 of two predecoded lines and `wl_en`, inverting driver |
 | `edeon_decoder` | `cells/edeon_decoder.spice` | two predecoders, 16 wordline drivers, the replica wordline driver |
-| `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `isolate`, `we_en`, `pre_b`, `done` |
-| `edeon_write_driver` | `cells/edeon_write_driver.spice` | NMOS pull-down on `we_en`, cross-coupled PMOS hold |
+| `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `isolate`, `write_go` (held low on reads), `we_en0` and `we_en1` (one a byte, each gated by its mask bit), `pre_b`, `done` |
+| `edeon_write_driver` | `cells/edeon_write_driver.spice` | NMOS pull-down on its byte's write enable, cross-coupled PMOS hold |
 | `edeon_sense_amp` | `cells/edeon_sense_amp.spice` | StrongARM latch with NMOS inputs behind PMOS isolation devices that turn off at the replica trip, no trim |
 | `edeon_dout` | `cells/edeon_dout.spice` | NAND set-reset latch cleared by `rst_n`, armed only by a rise of `sae` after reset, output driver |
 | `edeon_io` | `cells/edeon_io.spice` | write driver, sense amplifier and `edeon_dout` |
-| `edeon_core` | `cells/edeon_core.spice` | the array, decoder, timer and 16 `edeon_io` |
-| `edeon_front` | `logic/edeon_front.sv` | input registers, synthesised with the kit's clock gate on the `din` registers and routed by the stock OpenROAD flow (`doc/flow.rst`) to `cells/edeon_front.spice` |
+| `edeon_core` | `cells/edeon_core.spice` | the array, decoder, timer and 16 `edeon_io`; bits 0 to 7 on `we_en0`, bits 8 to 15 on `we_en1` |
+| `edeon_front` | `logic/edeon_front.sv` | input registers, synthesised with the kit's clock gate on the `din` and `wmask` registers and routed by the stock OpenROAD flow (`doc/flow.rst`) to `cells/edeon_front.spice` |
 | `edeon_sram16x16` | `cells/edeon_sram16x16.spice` | the macro |
 
 ## Ports
@@ -60,6 +61,7 @@ A replica column times every access. Four replica cells, each with its storage n
 | `rst_n` | input | active-low asynchronous reset; clears the registers and `dout` and ends an access under way |
 | `ce` | input | chip enable |
 | `we` | input | 1 writes, 0 reads |
+| `wmask[1:0]` | input | byte write mask, sampled with `we`: on a write, bit 0 writes `din[7:0]` and bit 1 writes `din[15:8]`; a masked byte keeps its data; a read ignores it |
 | `addr[3:0]` | input | word address |
 | `din[15:0]` | input | write data |
 | `dout[15:0]` | output | read data, held until the next read; 0 after reset; each bit drives 10 fF |
