@@ -193,6 +193,9 @@ Icarus 12 and join_none
 $isunknown in Icarus
    Icarus 12.0 and 13.0 return 1 from ``$isunknown`` on a concatenation of known values, such as ``{write, address}``, and a negated ``$isunknown`` came out 0 inside an automatic task. The model tests for unknown bits with a reduction XOR (``^value === 1'bx``), and the benches test bit by bit.
 
+No reset inside the wordline pulse
+   The logic bench resets a write at 0.5, 1.5, 2.2, 3.0, 4.0 and 6.0 ns after its edge, and its random resets fall on 0.1 ns steps. The model opens the wordline at 2.1 ns and trips at 2.2 ns with its default parameters, and at 2.2 ns the trip ran before the reset, so no write was ever cut inside the pulse and no word was left with unknown bits. A copy of the byte-write model that left the whole word unknown when a reset cut a masked write, instead of its enabled bytes only, passed the bench with 0 failures. Each masked write is now also reset at 2.15 ns, inside the pulse, and the same copy fails 4 checks.
+
 Benches
 -------
 

@@ -65,7 +65,7 @@ Constraints
    * - ``clk``
      - 10 ns, driven by ``clkbuf_4``
      - 100 MHz
-   * - ``rst_n``, ``ce``, ``we``, ``addr``, ``din``
+   * - ``rst_n``, ``ce``, ``we``, ``wmask``, ``addr``, ``din``
      - input delay at most 9.0 ns, at least 0.3 ns; driven by ``buf_2``
      - setup of 1 ns and hold of 0.3 ns to the rising edge
    * - ``done``
@@ -74,9 +74,9 @@ Constraints
    * - ``acc_q``, ``we_q``, ``addr_q``
      - output delay at most 8.9 ns, at least 0; 10 fF
      - 1.1 ns from ``clk`` at ss in the timing budget
-   * - ``din_q``
+   * - ``din_q``, ``wmask_q``
      - output delay at most 8.1 ns, at least 0; 10 fF
-     - needed at ``we_en``, which follows ``acc_q`` by the 0.8 ns ``wl_en`` chain
+     - needed at the write enables, which follow ``acc_q`` by the 0.8 ns ``wl_en`` chain
    * - all
      - fanout at most 6
      - splits ``rst_n`` into a buffer tree, since its removal time grows with its slew

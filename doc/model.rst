@@ -229,7 +229,7 @@ The bench runs two ngspice processes at a time, one thread each. In the clean-cl
    * - ``command.log``
      - the bench's progress and figures
 
-To simulate the model with the parameters of a corner, pass each parameter of ``model_parameters.json`` to Icarus, as ``icarus/compile.cmd`` does. ``ROWS`` and ``COLUMNS`` of ``edeon_model_access_tb`` set the size; at 16x16 it runs through ``edeon_sram16x16``, and at any other size it drives ``edeon_core_model`` through registers that behave as the front's do. Give ``ADDRESS_NS`` from the decoder deck at your row count.
+To simulate the model with the parameters of a corner, pass each parameter of ``model_parameters.json`` to Icarus, as ``icarus/compile.cmd`` does. ``ROWS`` and ``COLUMNS`` of ``edeon_model_access_tb`` set the size; at 16x16 it runs through ``edeon_sram16x16``, and at any other size it drives ``edeon_core_model`` through registers that behave as the front's do. ``edeon_core_model`` takes one write enable for each byte of the word (``wmask_q``, bit 0 for columns 0 to 7), and the bench writes with every byte enabled, through ``wmask`` of ``edeon_sram16x16`` at 16x16. Give ``ADDRESS_NS`` from the decoder deck at your row count.
 
 .. code-block:: sh
 

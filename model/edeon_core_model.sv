@@ -24,6 +24,7 @@ module edeon_core_model #(
     input  logic                       rst_n,
     input  logic                       acc_q,
     input  logic                       we_q,
+    input  logic [(COLUMNS+7)/8-1:0]   wmask_q,
     input  logic [$clog2(ROWS)-1:0]    addr_q,
     input  logic [COLUMNS-1:0]         din_q,
     output logic [COLUMNS-1:0]         dout,
@@ -31,6 +32,9 @@ module edeon_core_model #(
 );
 
     localparam int ADDRESS_BITS = $clog2(ROWS);
+
+    // One write enable for each byte of the word, bit 0 for columns 0 to 7
+    localparam int BYTES = (COLUMNS + 7) / 8;
 
     // Loads, counted from the circuit at ROWS x COLUMNS
     // The restore follows the rbl cells and the pre_b load of the columns; it is assigned the rows.
@@ -63,9 +67,10 @@ module edeon_core_model #(
     logic opening = 1'b0;
     logic disturbed = 1'b0;
 
-    // Word whose cells are open to a write
+    // Word and columns whose cells are open to a write
     logic writing = 1'b0;
     logic [ADDRESS_BITS-1:0] writing_row;
+    logic [COLUMNS-1:0] writing_columns;
 
     // Start from unknown cells
     // dout and done stay unknown too until a reset, as the transistor latches do.
@@ -82,7 +87,7 @@ module edeon_core_model #(
             access++;
             opening = 1'b0;
             if (writing)
-                memory[writing_row] = 'x;
+                memory[writing_row] = merge(memory[writing_row], 'x, writing_columns);
             writing = 1'b0;
             if (rst_n === 1'b0) begin
                 dout = '0;
@@ -105,22 +110,43 @@ module edeon_core_model #(
     end
 
     // Mark an access whose registers move before its trip
-    // acc_q, we_q, addr_q and din_q must hold until the wordline has closed.
-    always @(acc_q or we_q or addr_q or din_q) begin
+    // acc_q, we_q, wmask_q, addr_q and din_q must hold until the wordline has closed.
+    always @(acc_q or we_q or wmask_q or addr_q or din_q) begin
         if (opening)
             disturbed = 1'b1;
     end
 
+    // Columns that a mask may write: a byte whose enable is 1 or unknown
+    function automatic logic [COLUMNS-1:0] reach(input logic [BYTES-1:0] mask);
+        for (int column = 0; column < COLUMNS; column++)
+            reach[column] = (mask[column / 8] !== 1'b0);
+    endfunction
+
+    // Columns that a mask writes for certain
+    function automatic logic [COLUMNS-1:0] certain(input logic [BYTES-1:0] mask);
+        for (int column = 0; column < COLUMNS; column++)
+            certain[column] = (mask[column / 8] === 1'b1);
+    endfunction
+
+    // Word with the given columns taken from data
+    function automatic logic [COLUMNS-1:0] merge(input logic [COLUMNS-1:0] word,
+                                                 input logic [COLUMNS-1:0] data,
+                                                 input logic [COLUMNS-1:0] columns);
+        for (int column = 0; column < COLUMNS; column++)
+            merge[column] = columns[column] ? data[column] : word[column];
+    endfunction
+
     // Spoil what an unknown request may have touched
     // Reduction XOR stands in for $isunknown, which Icarus 12 and 13 return as 1 on a
     // known concatenation.
-    task automatic spoil(input logic write, input logic [ADDRESS_BITS-1:0] address);
+    task automatic spoil(input logic write, input logic [ADDRESS_BITS-1:0] address,
+                         input logic [COLUMNS-1:0] columns);
         if (write !== 1'b0) begin
             if (^address === 1'bx) begin
                 for (int row = 0; row < ROWS; row++)
-                    memory[row] = 'x;
+                    memory[row] = merge(memory[row], 'x, columns);
             end else begin
-                memory[address] = 'x;
+                memory[address] = merge(memory[address], 'x, columns);
             end
         end
         if (write !== 1'b1)
@@ -134,6 +160,7 @@ module edeon_core_model #(
         logic write;
         logic [ADDRESS_BITS-1:0] address;
         logic [COLUMNS-1:0] data;
+        logic [BYTES-1:0] mask;
         logic known;
 
         // Sample the registers after the rest of the same edge
@@ -143,6 +170,7 @@ module edeon_core_model #(
             write = we_q;
             address = addr_q;
             data = din_q;
+            mask = wmask_q;
             known = (request === 1'b1) && (^{write, address} !== 1'bx);
             opening = 1'b1;
             disturbed = 1'b0;
@@ -158,10 +186,11 @@ module edeon_core_model #(
             if (disturbed)
                 known = 1'b0;
             if (!known) begin
-                spoil(write, address);
+                spoil(write, address, disturbed ? '1 : reach(mask));
             end else if (write) begin
                 writing = 1'b1;
                 writing_row = address;
+                writing_columns = reach(mask);
             end
         end
 
@@ -172,10 +201,14 @@ module edeon_core_model #(
             writing = 1'b0;
             if (disturbed && known) begin
                 known = 1'b0;
-                spoil(write, address);
+                spoil(write, address, '1);
             end
-            if (known && write)
-                memory[address] = data;
+
+            // Write the enabled bytes; a byte whose enable is unknown is lost
+            if (known && write) begin
+                memory[address] = merge(memory[address], data, certain(mask));
+                memory[address] = merge(memory[address], 'x, reach(mask) & ~certain(mask));
+            end
             done = (request === 1'b1) ? 1'b1 : 1'bx;
 
             // Drive dout on a read, and release done once the bitlines are restored

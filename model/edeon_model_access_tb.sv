@@ -3,6 +3,7 @@
 `timescale 1ns/1ps
 
 // Two reads that change every output, timed from the clock edge
+// Both writes enable every byte.
 // At 16x16 the bench drives edeon_sram16x16, with the register RTL of the front.
 // At any other size it drives edeon_core_model through registers that behave as the front's.
 module edeon_model_access_tb #(
@@ -32,6 +33,7 @@ module edeon_model_access_tb #(
     logic                    rst_n = 1'b0;
     logic                    ce = 1'b0;
     logic                    we = 1'b0;
+    logic [1:0]              wmask = 2'b11;
     logic [ADDRESS_BITS-1:0] addr = '0;
     logic [COLUMNS-1:0]      din = '0;
     logic [COLUMNS-1:0]      dout;
@@ -58,6 +60,7 @@ module edeon_model_access_tb #(
                 .rst_n (rst_n),
                 .ce    (ce),
                 .we    (we),
+                .wmask (wmask),
                 .addr  (addr),
                 .din   (din),
                 .dout  (dout)
@@ -107,13 +110,14 @@ module edeon_model_access_tb #(
                 .RESTORE_NS             (RESTORE_NS),
                 .RESTORE_NS_PER_ROW     (RESTORE_NS_PER_ROW)
             ) dut (
-                .rst_n  (rst_n),
-                .acc_q  (acc_q),
-                .we_q   (we_q),
-                .addr_q (addr_q),
-                .din_q  (din_q),
-                .dout   (dout),
-                .done   (done)
+                .rst_n   (rst_n),
+                .acc_q   (acc_q),
+                .we_q    (we_q),
+                .wmask_q ('1),
+                .addr_q  (addr_q),
+                .din_q   (din_q),
+                .dout    (dout),
+                .done    (done)
             );
         end
     endgenerate

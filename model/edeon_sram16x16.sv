@@ -23,6 +23,7 @@ module edeon_sram16x16 #(
     input  logic        rst_n,
     input  logic        ce,
     input  logic        we,
+    input  logic [1:0]  wmask,
     input  logic [3:0]  addr,
     input  logic [15:0] din,
     output logic [15:0] dout
@@ -30,22 +31,25 @@ module edeon_sram16x16 #(
 
     logic        acc_q;
     logic        we_q;
+    logic [1:0]  wmask_q;
     logic [3:0]  addr_q;
     logic [15:0] din_q;
     logic        done;
 
     edeon_front front (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ce     (ce),
-        .we     (we),
-        .addr   (addr),
-        .din    (din),
-        .done   (done),
-        .acc_q  (acc_q),
-        .we_q   (we_q),
-        .addr_q (addr_q),
-        .din_q  (din_q)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .ce      (ce),
+        .we      (we),
+        .wmask   (wmask),
+        .addr    (addr),
+        .din     (din),
+        .done    (done),
+        .acc_q   (acc_q),
+        .we_q    (we_q),
+        .wmask_q (wmask_q),
+        .addr_q  (addr_q),
+        .din_q   (din_q)
     );
 
     edeon_core_model #(
@@ -65,13 +69,14 @@ module edeon_sram16x16 #(
         .RESTORE_NS             (RESTORE_NS),
         .RESTORE_NS_PER_ROW     (RESTORE_NS_PER_ROW)
     ) core (
-        .rst_n  (rst_n),
-        .acc_q  (acc_q),
-        .we_q   (we_q),
-        .addr_q (addr_q),
-        .din_q  (din_q),
-        .dout   (dout),
-        .done   (done)
+        .rst_n   (rst_n),
+        .acc_q   (acc_q),
+        .we_q    (we_q),
+        .wmask_q (wmask_q),
+        .addr_q  (addr_q),
+        .din_q   (din_q),
+        .dout    (dout),
+        .done    (done)
     );
 
 endmodule

@@ -15,6 +15,7 @@ BUILT = os.path.join(ROOT, "build", "front", "edeon_front.spice")
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PREFIX = "sky130_fd_sc_hd__"
 GATE = re.compile(r"^dlclkp_\d+$")
+GATED = {f"din_q{bit}" for bit in range(16)} | {"wmask_q0", "wmask_q1"}
 REGISTER = re.compile(r"^(dfrtp|dfrbp|dfstp|dfsbp|dfbbp|dfxtp|dfxbp|edfxtp|sdf\w*|df\w*)_\d+$")
 BUFFER = re.compile(r"^(clkbuf|buf|clkdlybuf\w*|dlygate\w*)_\d+$")
 
@@ -76,21 +77,21 @@ def check_gating(path):
 
     # Sort the registers by the net that clocks them
     registers = [entry for entry in instances if REGISTER.match(entry[1])]
-    assert len(registers) == 22, f"expected 22 registers, found {len(registers)}"
+    assert len(registers) == 24, f"expected 24 registers, found {len(registers)}"
     behind_gate = {entry[2]["Q"] for entry in registers if entry[2]["CLK"] in gated}
     ungated = {entry[2]["Q"] for entry in registers
                if entry[2]["CLK"] in clock_nets(instances, "clk")}
     print(f"  behind the gate: {sorted(behind_gate)}")
     print(f"  on clk: {sorted(ungated)}")
-    assert behind_gate == {f"din_q{bit}" for bit in range(16)}
+    assert behind_gate == GATED
     assert ungated == {"acc_q", "we_q", "addr_q0", "addr_q1", "addr_q2", "addr_q3"}
 
 
-def test_committed_netlist_gates_din():
+def test_committed_netlist_gates_din_and_wmask():
     check_gating(COMMITTED)
 
 
-def test_built_netlist_gates_din():
+def test_built_netlist_gates_din_and_wmask():
     if not os.path.isfile(BUILT):
         pytest.skip("no built netlist; make front builds it")
     check_gating(BUILT)
@@ -103,10 +104,13 @@ def write_case(tmp_path, lines):
     return path
 
 
-def flops(clock_of_bit, others="clk"):
+def flops(clock_of_bit, others="clk", clock_of_mask=lambda bit: "gclk"):
     lines = []
     for bit in range(16):
         lines.append(f"Xd{bit} {clock_of_bit(bit)} d{bit} rst_n vss vss vdd vdd din_q{bit}"
+                     " sky130_fd_sc_hd__dfrtp_1")
+    for bit in range(2):
+        lines.append(f"Xm{bit} {clock_of_mask(bit)} m{bit} rst_n vss vss vdd vdd wmask_q{bit}"
                      " sky130_fd_sc_hd__dfrtp_1")
     for output in ("acc_q", "we_q", "addr_q0", "addr_q1", "addr_q2", "addr_q3"):
         lines.append(f"X{output} {others} d_{output} rst_n vss vss vdd vdd {output}"
@@ -119,7 +123,8 @@ def test_case_with_buffered_gate_passes(tmp_path):
     lines = ["Xgate clk write vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1",
              "Xb0 gclk vss vss vdd vdd gclk0 sky130_fd_sc_hd__clkbuf_4",
              "Xb1 gclk vss vss vdd vdd gclk1 sky130_fd_sc_hd__clkbuf_4"]
-    check_gating(write_case(tmp_path, lines + flops(lambda bit: f"gclk{bit // 8}")))
+    check_gating(write_case(tmp_path, lines + flops(lambda bit: f"gclk{bit // 8}",
+                                                     clock_of_mask=lambda bit: f"gclk{bit}")))
 
 
 def test_case_with_din_register_on_clk_fails(tmp_path):
@@ -127,6 +132,24 @@ def test_case_with_din_register_on_clk_fails(tmp_path):
     lines = ["Xgate clk write vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1"]
     path = write_case(tmp_path, lines + flops(lambda bit: "clk" if bit == 5 else "gclk"))
     with pytest.raises(AssertionError):
+        check_gating(path)
+
+
+def test_case_with_wmask_register_on_clk_fails(tmp_path):
+    # wmask_q1 clocked on every read
+    lines = ["Xgate clk write vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1"]
+    path = write_case(tmp_path, lines + flops(lambda bit: "gclk",
+                                              clock_of_mask=lambda bit: "clk" if bit else "gclk"))
+    with pytest.raises(AssertionError):
+        check_gating(path)
+
+
+def test_case_without_wmask_registers_fails(tmp_path):
+    # The mask left out of the registers
+    lines = ["Xgate clk write vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1"]
+    path = write_case(tmp_path, lines + [line for line in flops(lambda bit: "gclk")
+                                         if "wmask_q" not in line])
+    with pytest.raises(AssertionError, match="expected 24 registers"):
         check_gating(path)
 
 

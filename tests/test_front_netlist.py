@@ -3,6 +3,7 @@
 import copy
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -184,3 +185,208 @@ def test_routed_missing_layout_fails(tmp_path):
     assert result.returncode != 0
     assert "layout DEF not found" in result.stdout
     assert not output.exists()
+
+
+# Front bench against the committed netlist and the register contract
+
+BENCH = os.path.join(ROOT, "benches", "front.sp")
+COMMITTED = os.path.join(ROOT, "cells", "edeon_front.spice")
+EDGES_NS = [10.0 * edge for edge in range(1, 8)]
+RESET_RELEASE_NS = 3.0
+
+
+def spice_lines(text):
+    """Return the lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit_ports(text, name):
+    for line in spice_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise ValueError(f"no subcircuit {name}")
+
+
+def bench_instance(text, name):
+    for line in spice_lines(text):
+        fields = line.split()
+        if fields[0] == name:
+            return fields[1:-1], fields[-1]
+    raise ValueError(f"no instance {name}")
+
+
+def stimuli(text):
+    """Return {port: [(time_ns, level)]} of the pwl sources, levels 0 or 1."""
+    sources = {}
+    for line in spice_lines(text):
+        match = re.match(r"^V(\w+) (\w+)_source 0 pwl\((.*)\)$", line)
+        if not match:
+            continue
+        values = match.group(3).split()
+        points = []
+        for time, level in zip(values[::2], values[1::2]):
+            assert level in ("0", "{vdd}"), f"{match.group(1)}: level {level}"
+            points.append((float(time.rstrip("n")), 0 if level == "0" else 1))
+        sources[match.group(2)] = points
+    return sources
+
+
+def level(points, time_ns):
+    value = 0
+    for time, point in points:
+        if time <= time_ns:
+            value = point
+    return value
+
+
+def expected_words(sources, time_ns):
+    """Register words at time_ns from the contract of edeon_front, apart from its RTL."""
+    word = {"din": 0, "wmask": 0, "addr": 0, "control": 0}
+    acc_q = we_q = 0
+    for edge in EDGES_NS:
+        if edge > time_ns or edge < RESET_RELEASE_NS:
+            continue
+        sample = {port: level(points, edge) for port, points in sources.items()}
+        write = sample["ce"] and sample["we"]
+        acc_q, we_q = sample["ce"], write
+        word["addr"] = sum(sample[f"addr{bit}"] << bit for bit in range(4))
+        if write:
+            word["din"] = sum(sample[f"din{bit}"] << bit for bit in range(16))
+            word["wmask"] = sum(sample[f"wmask{bit}"] << bit for bit in range(2))
+    # done clears acc_q once it has risen after the edge
+    last_edge = max([edge for edge in EDGES_NS if edge <= time_ns], default=0.0)
+    if any(time > last_edge and time <= time_ns and point for time, point in sources["done"]):
+        acc_q = 0
+    word["control"] = acc_q + 2 * we_q
+    return word
+
+
+def measured_words(text):
+    """Return {measure: (word, time_ns)} of the register words that the bench reads."""
+    words = {}
+    for line in spice_lines(text):
+        match = re.match(r"^\.meas tran (\w+) find v\((\w+)_word\) at=([\d.]+)n$", line)
+        if match:
+            words[match.group(1)] = (match.group(2), float(match.group(3)))
+    return words
+
+
+def error_terms(text):
+    """Return {measure: expected value} from the errors expression."""
+    for line in spice_lines(text):
+        if line.startswith(".meas tran errors param="):
+            terms = re.findall(r"\(abs\((\w+)(?:-(\d+))?\)>0\.5\)", line)
+            assert terms, "errors counts no word"
+            return {name: int(value or 0) for name, value in terms}
+    raise ValueError("no errors measure")
+
+
+def check_bench(text, netlist):
+    """Check the front bench's pins and expected words; raise AssertionError on a fault."""
+    pins, cell = bench_instance(text, "Xfront")
+    ports = subcircuit_ports(netlist, "edeon_front")
+    assert cell == "edeon_front"
+    assert pins == ports, f"Xfront pins {pins} differ from the ports {ports}"
+
+    # Each input through a kit buffer, each register output loaded
+    names = {line.split()[0] for line in spice_lines(text)}
+    outputs = [port for port in ports if "_q" in port]
+    inputs = [port for port in ports if port not in outputs and port not in ("vdd", "vss")]
+    for port in inputs:
+        assert f"Xbuffer_{port}" in names, f"{port} has no input buffer"
+    for port in outputs:
+        assert {f"C{port}", f"Cwire_{port}"} <= names, f"{port} has no load"
+
+    # Every word read has its expected value in errors, as the contract gives it
+    sources = stimuli(text)
+    terms = error_terms(text)
+    words = measured_words(text)
+    assert set(words) == set(terms), f"measures {sorted(set(words) ^ set(terms))} not in both"
+    for name, (word, time) in sorted(words.items(), key=lambda item: item[1][1]):
+        expected = expected_words(sources, time)[word]
+        print(f"  {name} at {time} ns: {word} word {terms[name]}, contract {expected}")
+        assert terms[name] == expected, f"{name}: errors expects {terms[name]}, the contract {expected}"
+
+
+def bench_texts():
+    with open(BENCH) as handle:
+        bench = handle.read()
+    with open(COMMITTED) as handle:
+        netlist = handle.read()
+    return bench, netlist
+
+
+def test_front_bench_follows_the_netlist_and_contract():
+    print("checking benches/front.sp against cells/edeon_front.spice")
+    check_bench(*bench_texts())
+
+
+def test_front_bench_reads_every_register():
+    # Each write and the read and idle cycles read din_q, wmask_q, addr_q and the controls
+    bench, _ = bench_texts()
+    words = measured_words(bench)
+    for cycle in ["reset", "write1", "write2", "write3", "write4", "read", "idle", "write5"]:
+        for word in ["din", "wmask", "addr", "control"]:
+            assert words[f"{word}_{cycle}"][0] == word
+
+
+def test_front_bench_bits_have_own_sequences():
+    # A pin of din or wmask swapped with another changes a word written
+    bench, _ = bench_texts()
+    sources = stimuli(bench)
+    writes = [edge for edge in EDGES_NS
+              if level(sources["ce"], edge) and level(sources["we"], edge)]
+    sequences = {port: tuple(level(sources[port], edge) for edge in writes)
+                 for port in [f"din{bit}" for bit in range(16)] + ["wmask0", "wmask1"]}
+    print(f"  {len(writes)} writes; sequences {sequences}")
+    assert len(set(sequences.values())) == len(sequences)
+
+
+def test_front_bench_mask_held_on_reads():
+    # The read and idle cycles drive a mask unlike the one held
+    bench, _ = bench_texts()
+    sources = stimuli(bench)
+    held = expected_words(sources, 42.0)["wmask"]
+    for edge in (50.0, 60.0):
+        driven = sum(level(sources[f"wmask{bit}"], edge) << bit for bit in range(2))
+        assert driven != held and (driven ^ held) == 3, f"the edge at {edge} ns drives {driven}"
+    assert expected_words(sources, 52.0)["wmask"] == held == 1
+
+
+@pytest.mark.parametrize("old, new, says", [
+    # Mask pins crossed at the instance
+    ("Xfront clk rst_n ce we wmask0 wmask1", "Xfront clk rst_n ce we wmask1 wmask0", "differ from the ports"),
+    # A write's mask expected as the other byte
+    ("(abs(wmask_write4-1)>0.5)", "(abs(wmask_write4-2)>0.5)", "wmask_write4"),
+    # The read taking the mask it is driven with
+    ("(abs(wmask_read-1)>0.5)", "(abs(wmask_read-2)>0.5)", "wmask_read"),
+    # The mask held at reset value instead of the last write
+    ("(abs(wmask_idle-1)>0.5)", "(abs(wmask_idle)>0.5)", "wmask_idle"),
+    # A word read but not counted
+    (" + (abs(wmask_write5-3)>0.5)", "", "not in both"),
+    # No load on a mask register
+    ("Cwire_wmask_q1 wmask_q1 vss {5f*wire_scale}\n", "", "wmask_q1 has no load"),
+    # No buffer on a mask input
+    ("Xbuffer_wmask0 wmask0_source vss vss vdd vdd wmask0 sky130_fd_sc_hd__buf_2\n", "",
+     "wmask0 has no input buffer"),
+])
+def test_front_bench_faults_fail(old, new, says):
+    bench, netlist = bench_texts()
+    assert old in bench
+    with pytest.raises(AssertionError, match=says):
+        check_bench(bench.replace(old, new, 1), netlist)
+
+
+def test_front_bench_without_errors_fails():
+    bench, netlist = bench_texts()
+    garbled = re.sub(r"\.meas tran errors param=.*?'\n(?!\+)", "", bench, flags=re.S)
+    assert ".meas tran errors" not in garbled
+    with pytest.raises(ValueError, match="no errors measure"):
+        check_bench(garbled, netlist)

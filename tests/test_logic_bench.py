@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 
@@ -121,12 +122,17 @@ def test_script_on_the_rtl(tmp_path):
     assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_script_counts_registers_without_reset(tmp_path):
+@pytest.mark.parametrize("old, new, unknown", [
     # din_q without reset: 16 bits at 6 check points in 2 macros, in the second run only
-    netlist = front_variant(tmp_path, "            din_q <= '0;", "            din_q <= din_q;")
+    ("            din_q   <= '0;", "            din_q   <= din_q;", 192),
+    # wmask_q without reset: 2 bits at the same 12 checks
+    ("            wmask_q <= '0;", "            wmask_q <= wmask_q;", 24),
+])
+def test_script_counts_registers_without_reset(tmp_path, old, new, unknown):
+    netlist = front_variant(tmp_path, old, new)
     result = run_script(tmp_path, netlist)
     assert result.returncode == 0
-    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": 192}
+    assert figures(result.stdout) == {"failures": 0, "unknown_outputs": unknown}
 
 
 @pytest.mark.parametrize("make, says", [
@@ -138,3 +144,46 @@ def test_script_fails_without_a_netlist(tmp_path, make, says):
     assert result.returncode != 0
     assert result.stdout == ""
     assert says in result.stderr
+
+
+# Whole script on copies of the design with the byte mask misused
+# The bench runs on the RTL of the copy, so each copy holds logic/ and model/.
+
+def design_variant(tmp_path, path, old, new):
+    """Copy logic/ and model/ with one change in path; return the folder of the copy."""
+    place = tmp_path / "design"
+    for folder in ("logic", "model"):
+        shutil.copytree(os.path.join(ROOT, folder), place / folder)
+    text = (place / path).read_text()
+    assert text.count(old) == 1, f"{old!r} in {path}"
+    (place / path).write_text(text.replace(old, new))
+    return place
+
+
+@pytest.mark.parametrize("path, old, new", [
+    # Mask bits crossed in the registers
+    ("logic/edeon_front.sv", "wmask_q <= wmask;", "wmask_q <= {wmask[0], wmask[1]};"),
+    # Mask ignored by the core: every write stores both bytes
+    ("model/edeon_core_model.sv", "mask = wmask_q;", "mask = '1;"),
+    # Mask bits crossed in the core
+    ("model/edeon_core_model.sv", "mask = wmask_q;", "mask = {wmask_q[0], wmask_q[1]};"),
+    # A reset inside the wordline pulse losing the masked byte too
+    ("model/edeon_core_model.sv", "memory[writing_row] = merge(memory[writing_row], 'x, writing_columns);",
+     "memory[writing_row] = 'x;"),
+    # A read that applies the mask held from the last write
+    ("model/edeon_core_model.sv", "dout = known ? memory[address] : 'x;",
+     "dout = known ? memory[address] & {{8{mask[1]}}, {8{mask[0]}}} : 'x;"),
+])
+def test_script_catches_a_misused_mask(tmp_path, path, old, new):
+    place = design_variant(tmp_path, path, old, new)
+    print(f"running the copied logic_bench with {new!r} in {path}")
+    result = subprocess.run([sys.executable, str(place / "logic" / "bench" / "logic_bench.py"),
+                             "--folder", str(tmp_path / "run"),
+                             "--netlist", str(place / "logic" / "edeon_front.sv")],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr[-3000:])
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    print(f"  {values}")
+    assert values["failures"] > 0
+    assert values["unknown_outputs"] == 0

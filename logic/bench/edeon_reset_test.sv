@@ -14,6 +14,7 @@ module edeon_reset_test;
     logic        rst_n;
     logic        ce;
     logic        we;
+    logic [1:0]  wmask;
     logic [3:0]  addr;
     logic [15:0] din;
     logic [15:0] dout_running;
@@ -24,6 +25,7 @@ module edeon_reset_test;
         .rst_n (rst_n),
         .ce    (ce),
         .we    (we),
+        .wmask (wmask),
         .addr  (addr),
         .din   (din),
         .dout  (dout_running)
@@ -34,6 +36,7 @@ module edeon_reset_test;
         .rst_n (rst_n),
         .ce    (ce),
         .we    (we),
+        .wmask (wmask),
         .addr  (addr),
         .din   (din),
         .dout  (dout_stopped)
@@ -80,12 +83,14 @@ module edeon_reset_test;
         count("running dout", running.dout, 16);
         count("running acc_q", running.acc_q, 1);
         count("running we_q", running.we_q, 1);
+        count("running wmask_q", running.wmask_q, 2);
         count("running addr_q", running.addr_q, 4);
         count("running din_q", running.din_q, 16);
         count("running done", running.done, 1);
         count("stopped dout", stopped.dout, 16);
         count("stopped acc_q", stopped.acc_q, 1);
         count("stopped we_q", stopped.we_q, 1);
+        count("stopped wmask_q", stopped.wmask_q, 2);
         count("stopped addr_q", stopped.addr_q, 4);
         count("stopped din_q", stopped.din_q, 16);
         count("stopped done", stopped.done, 1);
@@ -107,6 +112,7 @@ module edeon_reset_test;
         #(PERIOD / 2 - SETUP);
         ce = 1'b0;
         we = 1'b0;
+        wmask = 2'b00;
         addr = 4'd0;
         din = 16'h0000;
         @(posedge clk);
