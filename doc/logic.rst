@@ -31,20 +31,20 @@ The model keeps the 16 words as data and times each access from the rise of ``ac
    * - power-up
      - every word, ``dout`` and ``done`` are unknown until the first reset
    * - rise of ``acc_q``
-     - samples ``we_q``, ``addr_q`` and ``din_q`` 1 ps later; on a read ``dout`` turns unknown
+     - samples ``we_q``, ``wmask_q``, ``addr_q`` and ``din_q`` 1 ps later; on a read ``dout`` turns unknown
    * - wordline open (decode and wordline terms)
      - a request with an unknown ``acc_q``, ``we_q`` or ``addr_q`` spoils the word or words it may reach, and ``dout``
    * - replica trip (plus the replica term)
-     - a write stores ``din_q``; ``done`` rises and clears ``acc_q`` in ``edeon_front``
+     - a write stores the bytes of ``din_q`` that ``wmask_q`` enables (bit 0 for bits 0 to 7, bit 1 for bits 8 to 15) and keeps the others; ``done`` rises and clears ``acc_q`` in ``edeon_front``
    * - trip plus ``SENSE_NS + OUTPUT_NS``
      - a read drives the word on ``dout``
    * - trip plus the restore term
      - ``done`` falls
    * - ``rst_n`` low
-     - ends the access under way, clears ``dout`` and ``done``; a write cut between the wordline and the trip leaves its word unknown
+     - ends the access under way, clears ``dout`` and ``done``; a write cut between the wordline and the trip leaves its enabled bytes unknown and its masked bytes intact
    * - ``rst_n`` unknown
      - ends the access under way, and ``dout`` and ``done`` turn unknown
-   * - ``acc_q``, ``we_q``, ``addr_q`` or ``din_q`` moves before the trip
+   * - ``acc_q``, ``we_q``, ``wmask_q``, ``addr_q`` or ``din_q`` moves before the trip
      - the access under way is treated as unknown
 
 Logic bench
@@ -72,7 +72,13 @@ Logic bench
      - ``dout`` is 0 from the reset until the next read, through idle cycles and writes; a read of every word afterwards finds every word intact
    * - reset at the same offsets during a write
      - every other word is intact; the written word holds the old word, the new word or unknown bits
-   * - 2,000 random cycles (seed 1207) with a reset in about one cycle of 64
+   * - every word written under the masks 00, 01, 10 and 11, each read back at once
+     - a masked byte keeps its data and an enabled byte takes ``din``; the read ignores the mask, which the bench drives inverted on it
+   * - 13 back-to-back writes through all 12 changes of the mask, to one word and to different words
+     - each write takes its own mask, not the one before
+   * - reset 2.15 ns after the edge of writes under the masks 00, 01 and 10, inside the wordline pulse
+     - the masked bytes of the written word are intact
+   * - 2,000 random cycles (seed 1207), random masks, with a reset in about one cycle of 64
      - all of the above, on every cycle
    * - a read of every word at the end
      - the memory matches the reference
@@ -93,6 +99,8 @@ These checks run on every cycle:
      - equals ``addr`` of the edge, moves only at an edge or on reset
    * - ``din_q``
      - takes ``din`` only at the edge of a write (``ce`` and ``we`` high), 0 after reset
+   * - ``wmask_q``
+     - takes ``wmask`` only at the edge of a write, as ``din_q`` does, 0 after reset
    * - ``done``
      - rises exactly once in a cycle with ``ce`` high and never in one with ``ce`` low (cycles without a reset), and is 0 at the end of every cycle
    * - ``dout``
@@ -103,7 +111,7 @@ The bench prints each step as it starts, one line for each failed check, a count
 Reset test
 ----------
 
-``logic/bench/edeon_reset_test.sv`` holds two macro models on the same inputs: one with the clock running and one with the clock stopped low. It starts with every input unknown and takes ``rst_n`` low at 1 ns. At each check point it counts the unknown bits of ``dout``, ``acc_q``, ``we_q``, ``addr_q``, ``din_q`` and ``done`` of both macros, 39 bits each. No read is made.
+``logic/bench/edeon_reset_test.sv`` holds two macro models on the same inputs: one with the clock running and one with the clock stopped low. It starts with every input unknown and takes ``rst_n`` low at 1 ns. At each check point it counts the unknown bits of ``dout``, ``acc_q``, ``we_q``, ``addr_q``, ``wmask_q``, ``din_q`` and ``done`` of both macros, 41 bits each. No read is made.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +122,7 @@ Reset test
    * - in reset, after two edges of the running clock
      - unknown
    * - in reset, after a third edge
-     - idle (``ce``, ``we``, ``addr``, ``din`` at 0) from 1 ns before that edge
+     - idle (``ce``, ``we``, ``wmask``, ``addr``, ``din`` at 0) from 1 ns before that edge
    * - 1 ns after ``rst_n`` rises, between edges
      - idle
    * - after each of three idle cycles
@@ -149,7 +157,7 @@ The netlist must hold a module ``edeon_front`` with the ports of ``logic/edeon_f
 Results
 -------
 
-``python3 logic/bench/logic_bench.py --folder build/lead_logic``, with Icarus Verilog 13.0 and the routed netlist of ``make front``, gave the figures below on commit 1de1977. The same counts came from ``signoff sim signoff/edeon.toml logic -j 2`` with the synthesised netlist before the flow was built, and from Icarus Verilog 12.0.
+``python3 logic/bench/logic_bench.py`` with Icarus Verilog 13.0 and the routed netlist of ``make front`` gave the figures below on commit bb076b2, whose registers take the byte mask, and ``signoff sim signoff/edeon.toml logic`` on that commit gave ``failures = 0`` and ``unknown_outputs = 0``. The same counts came from Icarus Verilog 12.0.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +167,20 @@ Results
      - Checks
      - Result
    * - logic bench, RTL
-     - 2,384
-     - 36,741
+     - 2,970
+     - 53,453
      - 0 failed
    * - reset test, RTL
      - 6
-     - 72
+     - 84
      - 0 unknown bits
    * - reset test, gate level
      - 6
-     - 72
+     - 84
      - 0 unknown bits
 
-The planted fault ``tests/faults/front_we_without_ce.patch`` registers ``we_q`` from ``we`` alone. Applied to a copy of this tree, it gave ``failures = 490`` and ``unknown_outputs = 0``, every failure a ``we_q`` of 1 after a cycle with ``ce`` low and ``we`` high.
+The planted fault ``tests/faults/front_we_without_ce.patch`` registers ``we_q`` from ``we`` alone. Applied to a copy of the tree of commit bb076b2, it gave ``failures = 505`` and ``unknown_outputs = 0``, every failure a ``we_q`` of 1 after a cycle with ``ce`` low and ``we`` high.
+
+``tests/test_logic_bench.py`` also runs the script on copies of the design with the mask misused: crossed in the registers or in the core, ignored by the core, applied to a read, and a reset inside the wordline pulse that loses the masked byte. Each gives failures and no unknown outputs.
 
 The logic bench does not run on the gate-level netlist, and neither bench uses fitted model parameters or any corner.
