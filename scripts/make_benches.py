@@ -157,6 +157,24 @@ def transient_lines(vectors, step, stop, table):
     ]
 
 
+def byte_write_deck():
+    sequence = plan.byte_write()
+    lines = header("Edeon byte write bench", "byte_write")
+    macro = macro_lines()
+    lines += macro[:macro.index("* Power-up state")]
+    lines += ["* Power-up state", "* Start the two words of the test as each other's inverse, and every other cell at 0."]
+    lines += cell_state(plan.BYTE_WORDS)
+    inputs, stop_ns = input_lines(sequence)
+    lines += inputs
+    lines += [
+        "",
+        "* Analysis",
+        "* Cap the step at 0.1 ns and save only the measured nodes, as the pattern bench does.",
+    ]
+    lines += transient_lines(plan.probes(), "0.1n", f"{stop_ns:.1f}n", "byte_write.txt")
+    return lines
+
+
 # Reset during a read
 # Each case aborts a read of RESET_WORD with a reset pulse, given in ns after the
 # clock edge. The case of 0.8 to 3.0 ns once left dout set at ss_1v62_m40c.
@@ -522,13 +540,13 @@ def sum_lines(name, terms, per_line=16):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["pattern", "standby", "reset_read", "energy"])
+    parser.add_argument("bench", choices=["pattern", "byte_write", "standby", "reset_read", "energy"])
     parser.add_argument("--sequence", default="full", choices=sorted(plan.SEQUENCES))
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args()
 
-    decks = {"pattern": lambda: pattern_deck(args.sequence), "standby": standby_deck, "reset_read": reset_read_deck,
-             "energy": energy_deck}
+    decks = {"pattern": lambda: pattern_deck(args.sequence), "byte_write": byte_write_deck, "standby": standby_deck,
+             "reset_read": reset_read_deck, "energy": energy_deck}
     lines = decks[args.bench]()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(lines) + "\n")

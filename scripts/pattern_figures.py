@@ -115,7 +115,8 @@ def access_times(time, columns, sequence, edges, vdd):
     """Per read: clock edge to the last changing output within 10% of vdd of its final level."""
     expected = plan.expected_outputs(sequence)
     times = []
-    for index, (kind, _, data) in enumerate(sequence):
+    for index, operation in enumerate(sequence):
+        kind, _, data = operation[:3]
         if kind != "read":
             continue
         before = expected[index - 1] if index else 0
@@ -148,8 +149,8 @@ def wordline_pulse(time, columns, vdd, address, edge, index):
 def isolation_times(time, columns, sequence, edges, vdd):
     """Per read: when isolate rises through vdd/2, cutting the amplifiers off the bitlines; None where it never does."""
     found = []
-    for index, (kind, _, _) in enumerate(sequence):
-        if kind != "read":
+    for index, operation in enumerate(sequence):
+        if operation[0] != "read":
             continue
         edge = edges[index]
         found.append(first_crossing(time, columns["isolate"], vdd / 2, True, edge, edge + plan.PERIOD_NS * 1e-9))
@@ -169,7 +170,7 @@ def splits(time, columns, sequence, edges, vdd):
 
 def kicks(time, columns, sequence, edges, vdd):
     """Per read: drop of column 15's high bitline from the isolation cut to its lowest before the precharge."""
-    reads = [index for index, (kind, _, _) in enumerate(sequence) if kind == "read"]
+    reads = [index for index, operation in enumerate(sequence) if operation[0] == "read"]
     found = []
     for index, cut in zip(reads, isolation_times(time, columns, sequence, edges, vdd)):
         if cut is None:
@@ -187,7 +188,8 @@ def kicks(time, columns, sequence, edges, vdd):
 def swings(time, columns, sequence, edges, vdd):
     """Per read: largest drop of column 15's bitlines from vdd when the selected wordline falls."""
     found = []
-    for index, (kind, address, _) in enumerate(sequence):
+    for index, operation in enumerate(sequence):
+        kind, address = operation[:2]
         if kind != "read":
             continue
         _, fall = wordline_pulse(time, columns, vdd, address, edges[index], index)
@@ -197,10 +199,14 @@ def swings(time, columns, sequence, edges, vdd):
 
 
 def flip_ratios(time, columns, sequence, edges, vdd):
-    """Per write that must flip the column 15 cell: flip time over wordline pulse, from the wordline's 50% points."""
+    """Per write that must flip the column 15 cell: flip time over wordline pulse, from the wordline's 50% points.
+
+    A write whose mask leaves out bit 15's byte must not flip the cell, and is skipped.
+    """
     found = []
-    for index, (kind, address, data) in enumerate(sequence):
-        if kind != "write":
+    for index, operation in enumerate(sequence):
+        kind, address, data = operation[:3]
+        if kind != "write" or not plan.byte_bits(plan.write_mask(operation)) >> 15 & 1:
             continue
         edge = edges[index]
         difference = columns[f"q{address}"] - columns[f"qb{address}"]

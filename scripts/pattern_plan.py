@@ -45,6 +45,34 @@ def short():
 
 SEQUENCES = {"full": full, "short": short}
 
+# Byte write
+# The two words start as each other's inverse, set by the power-up state.
+BYTE_WORDS = {5: 0x0000, 10: 0xFFFF}
+
+
+def byte_write():
+    """Write each byte alone, then both, over two words; each write flips every cell it enables.
+
+    The masked byte's din is the inverse of what it holds, and a write of the
+    other byte stands between each single-byte write and its read. A write that
+    reaches the masked byte is therefore seen on the read wherever it is the
+    second of the pair, so the pairs run in both orders. Over the two words each
+    byte is written 0 and 1 under each of its masks. Each read moves all 16 outputs.
+    """
+    first, second = BYTE_WORDS
+    return [
+        ("write", first, 0xFFFF, 0b01),
+        ("write", second, 0x0000, 0b10),
+        ("write", first, 0xFF00, 0b10),
+        ("write", second, 0xFF00, 0b01),
+        ("read", first, 0xFFFF),
+        ("read", second, 0x0000),
+        ("write", first, 0x0000, 0b11),
+        ("write", second, 0xFFFF, 0b11),
+        ("read", second, 0xFFFF),
+        ("read", first, 0x0000),
+    ]
+
 
 def operations(name):
     """The operations of a named sequence."""
@@ -59,6 +87,21 @@ def write_mask(operation):
     if not 0 <= mask <= FULL_MASK:
         raise ValueError(f"write mask {mask!r} is not {BYTES} bits")
     return mask
+
+
+def byte_bits(mask):
+    """The data bits that a write mask enables."""
+    bits = 0
+    for byte in range(BYTES):
+        if mask >> byte & 1:
+            bits |= 0xFF << 8 * byte
+    return bits
+
+
+def masked_write(word, data, mask):
+    """A stored word after a write of data under a byte mask."""
+    bits = byte_bits(mask)
+    return (word & ~bits | data & bits) & (1 << BITS) - 1
 
 
 def edge_ns(index):

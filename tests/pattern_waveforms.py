@@ -31,6 +31,7 @@ class Timing:
     supply_current: float = 2e-4
     clock_current: float = 1e-5
     stuck_bits: dict = field(default_factory=dict)
+    read_back: dict = field(default_factory=dict)
 
 
 class Signal:
@@ -51,16 +52,22 @@ class Signal:
         return np.interp(grid, times, levels)
 
 
-def build(timing, stop=None):
-    """Waveforms of the short sequence with the given timing, by short probe name."""
-    sequence = plan.short()
+def build(timing, stop=None, sequence=None, initial=None):
+    """Waveforms of a sequence (the short one by default) with the given timing, by short probe name.
+
+    initial gives the words held at power-up, of which column 15 is drawn; read_back
+    gives the word that a read puts on dout in place of its data.
+    """
+    sequence = sequence or plan.short()
     stop = stop or plan.edge_ns(len(sequence)) * 1e-9
     signals = {name: Signal() for name in plan.probes() if not name.endswith("_current")}
     signals["pre_b"] = Signal(0.0)
     signals["bl15"] = Signal(VDD)
     signals["blb15"] = Signal(VDD)
     for word in range(plan.WORDS):
-        signals[f"qb{word}"] = Signal(VDD)
+        one = bool((initial or {}).get(word, 0) >> 15 & 1)
+        signals[f"q{word}"] = Signal(VDD if one else 0.0)
+        signals[f"qb{word}"] = Signal(0.0 if one else VDD)
 
     for cycle in range(len(sequence) + 1):
         edge = plan.edge_ns(cycle) * 1e-9 - plan.PERIOD_NS * 1e-9
@@ -68,11 +75,13 @@ def build(timing, stop=None):
         signals["clk"].move(edge + plan.PERIOD_NS * 0.5e-9, 0.0)
 
     output = 0
-    for index, (kind, address, data) in enumerate(sequence):
+    for index, operation in enumerate(sequence):
+        kind, address, data = operation[:3]
         edge = plan.edge_ns(index) * 1e-9
         rise = edge + WORDLINE_DELAY
         fall = rise + timing.pulse[index]
-        for name in (f"wl{address}", "rwl") + (("we_en0", "we_en1") if kind == "write" else ()):
+        enables = [f"we_en{byte}" for byte in range(plan.BYTES) if plan.write_mask(operation) >> byte & 1]
+        for name in [f"wl{address}", "rwl"] + (enables if kind == "write" else []):
             signals[name].move(rise, VDD)
             signals[name].move(fall, 0.0)
         signals["pre_b"].move(edge + 0.3e-9, VDD)
@@ -99,6 +108,7 @@ def build(timing, stop=None):
         signals[falling].points += [(rise, VDD), (fall, VDD - timing.bitline_slope * (fall - rise))]
         signals[falling].move(fall + 1e-9, VDD, ramp=0.4e-9)
 
+        data = timing.read_back.get(index, data)
         changed = output ^ data
         for bit in range(plan.BITS):
             if not changed >> bit & 1:
@@ -120,9 +130,9 @@ def build(timing, stop=None):
     return grid, columns
 
 
-def write(path, timing, stop=None):
+def write(path, timing, stop=None, sequence=None, initial=None):
     """Write the waveforms as ngspice's wrdata does with wr_singlescale and wr_vecnames."""
-    grid, columns = build(timing, stop)
+    grid, columns = build(timing, stop, sequence, initial)
     vectors = plan.probes()
     names = ["time"] + [vectors[name] for name in vectors]
     data = np.column_stack([grid] + [columns[name] for name in vectors])

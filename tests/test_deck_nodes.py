@@ -76,7 +76,8 @@ def test_pattern_nodes_exist(sequence):
     assert spice_nodes.missing_nodes(deck, netlists()) == []
 
 
-@pytest.mark.parametrize("writer", [make_benches.standby_deck, make_benches.reset_read_deck, make_benches.energy_deck])
+@pytest.mark.parametrize("writer", [make_benches.byte_write_deck, make_benches.standby_deck, make_benches.reset_read_deck,
+                                    make_benches.energy_deck])
 def test_other_macro_nodes_exist(writer):
     deck = "\n".join(writer())
     print(f"checking {len(spice_nodes.probed_nodes(deck))} nodes of {writer.__name__}")
