@@ -73,7 +73,7 @@ Xwen0n2 wen0_mid wmask_q0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 Xwen0p1 we_en0_b write_go vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops we_en0 as write_go falls at the trip
 Xwen0p2 we_en0_b wmask_q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds we_en0 low when byte 0 is masked
 Xwe0dn we_en0 we_en0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 write drivers and 4.4 fF of wire, about 85 fF
-Xwe0dp we_en0 we_en0_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ rises in 185 ps at fs_1v62_125c, ahead of the wordline
+Xwe0dp we_en0 we_en0_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 10-90% rise of 183 ps at fs_1v62_125c, ahead of the wordline
 * we_en1 = write_go & wmask_q1, for bits 8 to 15
 Xwen1n1 we_en1_b write_go wen1_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
 Xwen1n2 wen1_mid wmask_q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as we_en0
