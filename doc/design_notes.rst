@@ -220,3 +220,106 @@ Amplifier slow at slow and hot
 Offset search undecided at slow corners
    After the amplifier was cut to the offset's area, the 30-sample ``offset`` runs of ``make mismatch`` on commit f9a319e printed no figure for any sample at ``ss_1v62_m40c`` and ``fs_1v62_125c``: every search stopped at its first step, a split of 0, with neither output down. At ``ss_1v62_m40c`` the bench's ``sae`` takes about 0.8 ns to rise into its 112 fF stand-in load, and with 10 mV on the inputs the smaller latch fell about 0.75 ns after ``sae`` crossed vdd/2, at 2.2 ns, past the end of the 2 ns step. Each step now runs to 3 ns. With no mismatch the search then ends at -0.5 mV at ``ss_1v62_m40c`` and -1.3 mV at ``fs_1v62_125c``. In the macro the split at the cut is at least 646 mV (``pattern``), so the slow regeneration near zero input costs no access time.
 
+
+Byte write
+----------
+
+Read energy after the byte mask
+   The byte mask adds a second write enable and gates ``write_go`` with ``we_b``, so that ``write_go`` stays low on reads. You can compare the ``energy`` bench at ``tt_1v80_27c`` before the mask (commit d8eb8da, built from a clean checkout with ``make all``) and with it (commit 1e4b1f0). Both runs went through ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` with column 15 extracted.
+
+   .. list-table:: Energy a read at ``tt_1v80_27c`` by block (pJ)
+      :header-rows: 1
+
+      * - Commit
+        - Array
+        - Amplifiers
+        - Output
+        - Timer
+        - Decoder
+        - Registers
+        - Clock
+        - Write
+        - Total
+      * - d8eb8da, before the mask
+        - 0.863
+        - 0.405
+        - 0.487
+        - 0.988
+        - 0.297
+        - 0.270
+        - 0.069
+        - 0.003
+        - 3.382
+      * - 1e4b1f0, with the mask
+        - 0.862
+        - 0.400
+        - 0.485
+        - 0.955
+        - 0.296
+        - 0.268
+        - 0.069
+        - 0.005
+        - 3.341
+
+   The mask registers sit behind the write clock gate with ``din``, so the registers take no more on a read (0.268 against 0.270 pJ). In the timer's split by net, ``write_go`` fell from 0.046 pJ to under 0.001 pJ and the enable's inner net (``we_en_b``, now ``we_en0_b`` and ``we_en1_b``) from 0.009 to 0.001 pJ. The other nets moved by 0.004 pJ or less: ``sae`` 0.191, ``pre_b`` 0.190, ``wl_en`` 0.165, ``isolate`` 0.151 and ``trip`` 0.077 pJ with the mask.
+
+   Each enable drives eight write drivers and 4.4 fF of wire, about 85 fF in all, half the load of the single enable before it, so its NAND2 (1/1 um) and driver (3/7.5 um) are half the earlier stage. In a block test outside CI (the enable stage into eight ``edeon_write_driver`` blocks, fed through a kit buffer) the enable rose 13 ps later than the earlier stage into 16 drivers at both ``fs_1v62_125c`` and ``ss_1v62_m40c``, with 10 to 90% edges of 183 and 217 ps against 179 and 216 ps. In ``byte_write`` at the five corners (commit 1e4b1f0), each enable rose at least 195 ps after ``pre_b`` and at least 105 ps ahead of the wordline (both at ``ff_1v98_125c``), the masked enable stayed below 10 mV, and neither enable rose above 20 mV on a read, including the two reads that follow a write while ``we_b`` rises into the 3 um pfet that it drives in the ``write_go`` stack.
+
+   The write path's devices have not changed since commit 1586e79. ``pattern_short`` on 1586e79 gave 0 wrong bits at ``tt_1v80_27c`` and ``fs_1v62_125c``, with an access of 1.93 and 2.44 ns, a split of 917 and 651 mV, a write flip of 0.309 and 0.365, and no overlap. ``pattern`` at ``fs_1v62_125c`` on commit fcc0677 gave 0 wrong bits, an access of 2.46 ns, a split of 654 mV, a kick of 99 mV, a swing of 1310 mV, a write flip of 0.37, no overlap and 2.90 pJ a read, in 16 minutes 43 seconds. At ``ss_1v62_m40c``, ``reset_read`` on commit 1e4b1f0 gave 0 errors and ``sense_race`` on commit fcc0677 a margin of 865 ps from the last amplifier to the precharge.
+
+Byte write bench too long
+   The first ``byte_write`` sequence wrote each byte of both words alone in both polarities, in 16 cycles. It took 10 minutes 45 seconds at ``tt_1v80_27c`` and 8 minutes 19 seconds at ``ss_1v62_m40c`` (on the working tree after commit 1586e79, which no commit holds), twice the time planned for it. With its step capped at 0.1 ns, a macro deck takes about 130 points in every 10 ns cycle whatever it does, so its time follows the simulated time, not the activity. The sequence now has 10 cycles. Each word gets one write under each mask, and each byte is written 0 in one word and 1 in the other under each of its masks. Every write flips each cell that it enables, and the masked byte's ``din`` is the inverse of what it holds.
+
+   A first 10-cycle sequence ran both single-byte pairs as mask 01 then mask 10. A write that also reached the masked byte was then written over by the second write of the pair before the read, so a mask 01 that wrote both bytes read back right (``tests/test_byte_write.py``, on a model memory). The pairs now run in both orders, so a leak of either mask is read.
+
+   ``byte_write`` on commit 1e4b1f0, each corner with ``signoff sim signoff/edeon.toml byte_write --corner``, two runs side by side on the shared machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wrong bits
+        - Access (ns)
+        - Write flip
+        - Overlap (ps)
+        - Time points
+        - Run time
+      * - ``tt_1v80_27c``
+        - 0
+        - 2.00
+        - 0.32
+        - 0
+        - 1,681
+        - 5 min 27 s
+      * - ``ss_1v62_m40c``
+        - 0
+        - 2.95
+        - 0.28
+        - 0
+        - 1,591
+        - 5 min 15 s
+      * - ``ff_1v98_125c``
+        - 0
+        - 1.58
+        - 0.34
+        - 0
+        - 1,695
+        - 3 min 49 s
+      * - ``sf_1v62_125c``
+        - 0
+        - 2.42
+        - 0.27
+        - 0
+        - 1,573
+        - 4 min 50 s
+      * - ``fs_1v62_125c``
+        - 0
+        - 2.51
+        - 0.38
+        - 0
+        - 1,575
+        - 3 min 40 s
+
+   The access is the slowest of the four reads and the write flip that of the column 15 cell over the writes that enable its byte. At ``ss_1v62_m40c`` the access is 0.08 ns longer than that of ``pattern`` (2.87 ns on commit f9a319e). The slowest read is the first after reset, which takes every output of word 5 from 0 to 1. Bits 1 to 15 settled at 2.87 ns against 2.76 ns for the same change in the third read, likely because this read's ``sae`` must first arm the output latches, and bit 0, at the far end of ``sae``, settled last in every read, 65 to 87 ps after the others. The first read of ``pattern`` (word 0, 0xAAAA) leaves bit 0 low, so ``pattern`` does not time this case. The arming was not isolated by a run.
+
+   The planted fault ``core_write_enables_crossed`` puts bits 0 to 7 on ``we_en1`` and bits 8 to 15 on ``we_en0``. In a copy of commit 1e4b1f0 with its patch applied, ``byte_write`` at ``tt_1v80_27c`` read 16 wrong bits, one byte in each of the two reads that follow single-byte writes, as the sequence's test on a model memory predicts.

@@ -32,6 +32,7 @@ def wrong_bits(write):
 
 
 def swap(mask):
+    """The mask with its two bytes exchanged, as crossed enables see it."""
     return (mask & 1) << 1 | mask >> 1
 
 
@@ -133,6 +134,7 @@ def test_each_read_moves_every_output():
     ("byte 0 never written", lambda word, data, mask: plan.masked_write(word, data, mask & 0b10)),
     ("byte 1 never written", lambda word, data, mask: plan.masked_write(word, data, mask & 0b01)),
     ("byte 1 written with byte 0", lambda word, data, mask: plan.masked_write(word, data, mask | (mask & 1) << 1)),
+    ("byte 0 written with byte 1", lambda word, data, mask: plan.masked_write(word, data, mask | mask >> 1)),
 ])
 def test_faulty_memories_read_wrong(name, write):
     wrong = wrong_bits(write)
