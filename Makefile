@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= pattern
 CORNER ?= tt_1v80_27c
 DECKS := build/benches/pattern.sp build/benches/pattern_short.sp build/benches/standby.sp build/benches/reset_read.sp \
-	build/benches/energy.sp
+	build/benches/energy.sp build/benches/byte_write.sp
 
 .PHONY: all front benches layout layout-plot datasheet-plots extracted update test signoff check sim names crossings mismatch model-large clean
 
@@ -72,6 +72,9 @@ build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py
 
 build/benches/reset_read.sp: scripts/make_benches.py scripts/pattern_plan.py
 	$(PYTHON) scripts/make_benches.py reset_read --output $@
+
+build/benches/byte_write.sp: scripts/make_benches.py scripts/pattern_plan.py
+	$(PYTHON) scripts/make_benches.py byte_write --output $@
 
 build/benches/energy.sp: scripts/make_benches.py scripts/pattern_plan.py cells/edeon_core.spice cells/edeon_timer.spice
 	$(PYTHON) scripts/make_benches.py energy --output $@
