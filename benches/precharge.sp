@@ -23,7 +23,8 @@ Cio_blb blb vss 10f
 * stand-in write driver, discharges bl to 0 V
 Xwrite bl we vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rest of the pre_b row: 16 more precharges and the row wire
+* rest of the pre_b row: 15 more data precharges, the replica column's precharge
+* and the row wire
 Xrow1 row_bl1 row_blb1 pre_b vdd vss edeon_precharge
 Xrow2 row_bl2 row_blb2 pre_b vdd vss edeon_precharge
 Xrow3 row_bl3 row_blb3 pre_b vdd vss edeon_precharge
@@ -39,16 +40,19 @@ Xrow12 row_bl12 row_blb12 pre_b vdd vss edeon_precharge
 Xrow13 row_bl13 row_blb13 pre_b vdd vss edeon_precharge
 Xrow14 row_bl14 row_blb14 pre_b vdd vss edeon_precharge
 Xrow15 row_bl15 row_blb15 pre_b vdd vss edeon_precharge
-Xrow16 row_bl16 row_blb16 pre_b vdd vss edeon_precharge
+Xrow16 row_rbl pre_b vdd vss edeon_replica_precharge
 * estimated wire load, a row of 17 drawn cells of 5.53 um at 0.1 fF/um
 Cwire_pre pre_b vss {9.4f*wire_scale}
 
 .tran 5p 6n
 
 * restore time, pre_b falling to the last bitline within 10 mV of vdd
+* With no equaliser the write leaves blb at vdd, so the last bitline back is
+* taken from the lower of the two, which also counts a blb that never fell.
 .meas tran pre_fall when v(pre_b)='vdd/2' fall=1
 .meas tran bl_low min v(bl) from=2.5n to=3.5n
+.meas tran blb_low min v(blb) from=2.5n to=6n
 .meas tran bl_back when v(bl)='vdd-0.01' rise=last
-.meas tran blb_back when v(blb)='vdd-0.01' rise=last
-.meas tran restore_ns param='(max(bl_back, blb_back) - pre_fall)*1e9'
+.meas tran both_back when par('min(v(bl), v(blb))')='vdd-0.01' rise=last
+.meas tran restore_ns param='(both_back - pre_fall)*1e9'
 .end

@@ -9,15 +9,15 @@
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* column stand-in: 16 fF for 16 access drains, 4.3 fF of wire, and a precharge, held off here
+* column stand-in: 16 fF for 16 access drains, 4.3 fF of wire, and a precharge, held off here,
+* with the devices of cells/edeon_precharge.spice
 .subckt column_standin bl blb pre_b vdd vss
 Cbl bl vss 16f
 Cblb blb vss 16f
 Cwire_bl bl vss {4.3f*wire_scale}
 Cwire_blb blb vss {4.3f*wire_scale}
-Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xequalise bl pre_b blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xprecharge_bl bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends column_standin
 
 * bitlines at a 100 mV split below the precharge level

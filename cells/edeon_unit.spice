@@ -21,7 +21,8 @@ Xdata15 bl blb wl15 vdd vss edeon_bitcell
 Xdata_precharge bl blb pre_b vdd vss edeon_precharge
 
 * replica column, k = 4 cells on rwl
-* The partner bitline rblb is precharged with rbl and used by nothing else.
+* The partner bitline rblb is used by nothing and has no precharge device; the
+* replica column's precharge restores rbl alone.
 Xreplica0 rbl rblb rwl vdd vss edeon_replica_cell
 Xreplica1 rbl rblb rwl vdd vss edeon_replica_cell
 Xreplica2 rbl rblb rwl vdd vss edeon_replica_cell
@@ -38,6 +39,6 @@ Xreplica12 rbl rblb vss vdd vss edeon_replica_cell
 Xreplica13 rbl rblb vss vdd vss edeon_replica_cell
 Xreplica14 rbl rblb vss vdd vss edeon_replica_cell
 Xreplica15 rbl rblb vss vdd vss edeon_replica_cell
-Xreplica_precharge rbl rblb pre_b vdd vss edeon_precharge
+Xreplica_precharge rbl pre_b vdd vss edeon_replica_precharge
 
 .ends edeon_unit

@@ -6,13 +6,13 @@ import pathlib
 import klayout.db as db
 
 # Device sizes, W and L in um, as in cells/edeon_bitcell.spice,
-# cells/edeon_replica_cell.spice and cells/edeon_precharge.spice
+# cells/edeon_replica_cell.spice, cells/edeon_precharge.spice and
+# cells/edeon_replica_precharge.spice
 SIZES = {
     "access": (0.42, 0.15),
     "down": (0.84, 0.15),
     "up": (0.42, 0.30),
-    "charge": (0.84, 0.15),
-    "equalise": (0.42, 0.15),
+    "charge": (0.42, 0.15),
 }
 
 ROWS = 16
@@ -94,7 +94,6 @@ class Geometry:
         self.down_w, self.down_l = map(nm, sizes["down"])
         self.up_w, self.up_l = map(nm, sizes["up"])
         self.charge_w, self.charge_l = map(nm, sizes["charge"])
-        self.equalise_w, self.equalise_l = map(nm, sizes["equalise"])
 
         # columns of the left half, from the cell edge
         self.tap_half = HALF + DIFF_ENCLOSURE
@@ -137,7 +136,7 @@ class Geometry:
 
         # precharge, from the top bitline edge
         # Clear the top wordline in poly and the top bitline pad in met1.
-        pad_below_contact = (self.equalise_w - VIA) // 2 - VIA_ENCLOSURE
+        pad_below_contact = (self.charge_w - VIA) // 2 - VIA_ENCLOSURE
         self.precharge_diff = on_grid(max(POLY_SPACE + ENDCAP - self.wordline_bottom,
                                           PAD_SHORT // 2 + 5 + MET_SPACE - pad_below_contact))
 
@@ -250,19 +249,29 @@ class Unit:
             self.draw(cell, "li", g.bitline_x - HALF, g.q_contact, g.bitline_x + HALF, g.height)
         return cell
 
-    def precharge(self):
+    def precharge(self, name, sides):
+        """Charge devices on the bitlines of the given sides of the centre, -1 left and 1 right.
+
+        Each device is its own diffusion island, drain towards the centre, and
+        the two islands of a data column mirror each other about it. There is
+        no equaliser between them.
+        """
         g = self.g
         c = g.center
-        cell = self.layout.create_cell("precharge")
+        cell = self.layout.create_cell(name)
         bottom = g.precharge_diff
         charge_top = bottom + g.charge_w
-        tall_inner = g.equalise_l // 2 + POLY_TO_DIFF
-        gate_inner = tall_inner + SOURCE_DRAIN
+        inner = DIFF_SPACE // 2
+        bitline_contact = inner + DIFF_ENCLOSURE
+        gate_inner = bitline_contact + CONTACT + CONTACT_TO_GATE
         gate_outer = gate_inner + g.charge_l
-        bitline_contact = gate_inner - CONTACT_TO_GATE - CONTACT
         supply_contact = gate_outer + CONTACT_TO_GATE
         outer = supply_contact + CONTACT + DIFF_ENCLOSURE
-        contact_y = bottom + (g.equalise_w - CONTACT) // 2
+        contact_y = bottom + (g.charge_w - CONTACT) // 2
+        # supply contacts, as many as the device's width holds, centred on it
+        supply_count = max(1, (g.charge_w - 2 * DIFF_ENCLOSURE + CONTACT) // (2 * CONTACT))
+        first_supply = bottom + (g.charge_w - (2 * supply_count - 1) * CONTACT) // 2
+        supply_ys = [first_supply + 2 * CONTACT * index for index in range(supply_count)]
         bar_bottom = charge_top + ENDCAP
         bar_top = bar_bottom + 150
         pre_contact = charge_top + POLY_CONTACT_TO_PDIFF
@@ -270,12 +279,12 @@ class Unit:
         self.supply_met1 = (self.pre_met1[1] + MET_SPACE, self.pre_met1[1] + MET_SPACE + PAD_SHORT)
         rail_mcon = self.supply_met1[0] + VIA_ENCLOSURE - 10
 
-        for side in (-1, 1):
+        for side in sides:
             def rect(name, x0, y0, x1, y1):
                 self.draw(cell, name, c + side * x0, y0, c + side * x1, y1)
 
-            # precharge device, drain towards the equaliser
-            rect("diff", tall_inner, bottom, outer, charge_top)
+            # precharge device, drain towards the centre
+            rect("diff", inner, bottom, outer, charge_top)
             rect("poly", gate_inner, bottom - ENDCAP, gate_outer, bar_top)
 
             # bitline contact, in met1 out to the bitline
@@ -288,16 +297,14 @@ class Unit:
             rect("via", bitline - VIA // 2, pad[0] + VIA_ENCLOSURE, bitline + VIA // 2, pad[1] - VIA_ENCLOSURE)
 
             # supply contacts, in li up to the rail
-            quarter = (g.charge_w // 2 - CONTACT) // 2
-            for y in (bottom + quarter, bottom + g.charge_w // 2 + quarter):
+            for y in supply_ys:
                 rect("licon", supply_contact, y, supply_contact + CONTACT, y + CONTACT)
-            rect("li", supply_contact, bottom + quarter - LI_END, supply_contact + CONTACT, rail_mcon + CONTACT)
+            rect("li", supply_contact, supply_ys[0] - LI_END, supply_contact + CONTACT, rail_mcon + CONTACT)
             rect("mcon", supply_contact, rail_mcon, supply_contact + CONTACT, rail_mcon + CONTACT)
 
-        # equaliser and the gate bar
-        self.draw(cell, "diff", c - outer, bottom, c + outer, bottom + g.equalise_w)
-        self.draw(cell, "poly", c - g.equalise_l // 2, bottom - ENDCAP, c + g.equalise_l // 2, bar_top)
-        self.draw(cell, "poly", c - gate_outer, bar_bottom, c + gate_outer, bar_top)
+        # gate bar from each gate to the pre_b contact in the centre
+        self.draw(cell, "poly", c + min(sides) * gate_outer if min(sides) < 0 else c, bar_bottom,
+                  c + max(sides) * gate_outer if max(sides) > 0 else c, bar_top)
 
         # pre_b contact on the bar
         self.draw(cell, "poly", c - HALF - POLY_ENCLOSURE_END, bar_bottom, c + HALF + POLY_ENCLOSURE_END,
@@ -331,7 +338,9 @@ class Unit:
         columns = (0, width)
         data = self.bitcell("bitcell", replica=False)
         replica = self.bitcell("replica_cell", replica=True)
-        precharge = self.precharge()
+        # The data column's precharge charges bl and blb; the replica column's
+        # charges rbl alone, on the left, and leaves rblb without a device.
+        precharges = (self.precharge("precharge", (-1, 1)), self.precharge("replica_precharge", (-1,)))
         print(f"edeon_unit: cell {width / 1000:.3f} um wide, {height / 1000:.3f} um high")
 
         # Place the rows, every other one mirrored, so neighbours share their edges.
@@ -342,9 +351,10 @@ class Unit:
                 placement = db.Trans(0, True, 0, (row + 1) * height)
             for left, cell in zip(columns, (data, replica)):
                 top.insert(db.CellInstArray(cell.cell_index(), db.Trans(left, 0) * placement))
-        for left in columns:
+        for left, precharge in zip(columns, precharges):
             top.insert(db.CellInstArray(precharge.cell_index(), db.Trans(left, ceiling)))
         print(f"edeon_unit: {ROWS} rows of a data and a replica cell, {REPLICA_ON_RWL} replica cells on rwl")
+        print(f"edeon_unit: precharge of {g.charge_w / 1000:.2f} um devices on bl, blb and rbl, none on rblb")
 
         # bitline contacts on the shared edges
         bitlines = {"bl": g.bitline_x, "blb": width - g.bitline_x, "rbl": width + g.bitline_x, "rblb": 2 * width - g.bitline_x}
@@ -354,9 +364,11 @@ class Unit:
         print(f"edeon_unit: {self.contacts} bitline contacts")
 
         # bitlines and vdd lines in met2
-        bitline_top = ceiling + g.precharge_diff + g.equalise_w
-        for x in bitlines.values():
-            self.draw(top, "met2", x - LINE, -VIA // 2 - VIA_END, x + LINE, bitline_top)
+        # rblb has no precharge device, so its line ends at the top row's contact.
+        bitline_top = ceiling + g.precharge_diff + g.charge_w
+        for name, x in bitlines.items():
+            end = ceiling + VIA // 2 + VIA_END if name == "rblb" else bitline_top
+            self.draw(top, "met2", x - LINE, -VIA // 2 - VIA_END, x + LINE, end)
         for left in columns:
             x = left + g.center
             self.draw(top, "met2", x - LINE, g.source_contact + VIA_ENCLOSURE - VIA_END, x + LINE,

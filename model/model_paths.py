@@ -256,7 +256,8 @@ def array_lines(rows, columns, selected, loads):
     for word in range(rows):
         gate = "rwl" if word < REPLICA_ON_RWL else "0"
         lines.append(f"xreplica{word} rbl rblb {gate} vdd 0 edeon_replica_cell")
-    lines += ["xreplica_precharge rbl rblb pre_b vdd 0 edeon_precharge",
+    lines += ["* rblb has no precharge device, as in cells/edeon_unit.spice.",
+              "xreplica_precharge rbl pre_b vdd 0 edeon_replica_precharge",
               capacitor("crbl", "rbl", loads["bitline"]), capacitor("crblb", "rblb", loads["bitline"])]
     return lines
 
