@@ -43,8 +43,8 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 Csae sae vss 103f
 Cwire_sae sae vss {8.8f*wire_scale}
 
-* isolate load of the other amplifiers, two 0.84 um gates each, and its wire
-Cisolate isolate vss 45f
+* isolate load of the other amplifiers, two 0.64 um gates each, and its wire
+Cisolate isolate vss 34f
 Cwire_isolate isolate vss {8.8f*wire_scale}
 
 * device under test

@@ -5,8 +5,8 @@
 * isolate rises at the replica trip, ahead of sae, so the input gates hold the
 * split of that moment and the kick of the latch stays off the bitlines.
 * Gate on isolate, source on the bitline: swapped, isolate itself fed the inputs.
-Xisolate_one input_one isolate bl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; passes a bitline near vdd; 0.5 um slowed the resolution at ss_1v62_m40c to 500 ps
-Xisolate_zero input_zero isolate blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matched to isolate_one
+Xisolate_one input_one isolate bl vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; passes a bitline near vdd; resolves 100 mV in 455 ps at ss_1v62_m40c, where 0.5 um took 500 ps
+Xisolate_zero input_zero isolate blb vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; matched to isolate_one
 
 * tail
 Xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; sets the speed; sae drives 16 of these
