@@ -36,8 +36,8 @@ Xdriver13 pa1 pb3 wl_en wl13 vdd vss edeon_wordline_driver
 Xdriver14 pa2 pb3 wl_en wl14 vdd vss edeon_wordline_driver
 Xdriver15 pa3 pb3 wl_en wl15 vdd vss edeon_wordline_driver
 
-* Replica wordline driver, always selected
-Xdriver_replica vdd vdd wl_en rwl vdd vss edeon_wordline_driver
+* Replica wordline driver, always selected, at half size for the lighter rwl
+Xdriver_replica wl_en rwl vdd vss edeon_replica_driver
 
 * Estimated wire load, a full row of 17 drawn cells of 5.53 um at 0.1 fF/um
 Cwl0 wl0 vss {9.4f*wire_scale}

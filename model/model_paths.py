@@ -230,7 +230,7 @@ def decoder_lines(rows, columns, loads, replica=True):
     for word, (select_low, select_high) in enumerate(word_selects(rows)):
         lines.append(f"xdriver{word} {select_low} {select_high} wl_en wl{word} vdd 0 edeon_wordline_driver")
     if replica:
-        lines.append("xdriver_replica vdd vdd wl_en rwl vdd 0 edeon_wordline_driver")
+        lines.append("xdriver_replica wl_en rwl vdd 0 edeon_replica_driver")
     lines.append(f"* Wordlines across {columns} columns" + (" and the replica column" if replica else ""))
     lines += [capacitor(f"cwl{word}", f"wl{word}", loads["wordline"]) for word in range(rows)]
     if replica:

@@ -102,7 +102,7 @@ def test_path_holds_the_array_of_its_size(rows, columns):
     assert count(r"^xreplica\d+ rbl rblb rwl vdd 0 edeon_replica_cell$") == model_paths.REPLICA_ON_RWL
     assert count(r"^xreplica\d+ rbl rblb 0 vdd 0 edeon_replica_cell$") == rows - model_paths.REPLICA_ON_RWL
     assert count(r"^xdriver\d+ .* edeon_wordline_driver$") == rows
-    assert count(r"^xdriver_replica vdd vdd wl_en rwl vdd 0 edeon_wordline_driver$") == 1
+    assert count(r"^xdriver_replica wl_en rwl vdd 0 edeon_replica_driver$") == 1
     assert count(r"^x\w+ .* edeon_precharge$") == columns
     assert count(r"^xreplica_precharge rbl pre_b vdd 0 edeon_replica_precharge$") == 1
     assert count(r"^xio\d+ .* edeon_io$") == columns
