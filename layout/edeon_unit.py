@@ -249,7 +249,7 @@ class Unit:
             self.draw(cell, "li", g.bitline_x - HALF, g.q_contact, g.bitline_x + HALF, g.height)
         return cell
 
-    def precharge(self, name, sides):
+    def precharge(self, cell_name, sides):
         """Charge devices on the bitlines of the given sides of the centre, -1 left and 1 right.
 
         Each device is its own diffusion island, drain towards the centre, and
@@ -258,7 +258,7 @@ class Unit:
         """
         g = self.g
         c = g.center
-        cell = self.layout.create_cell(name)
+        cell = self.layout.create_cell(cell_name)
         bottom = g.precharge_diff
         charge_top = bottom + g.charge_w
         inner = DIFF_SPACE // 2
@@ -268,7 +268,8 @@ class Unit:
         supply_contact = gate_outer + CONTACT_TO_GATE
         outer = supply_contact + CONTACT + DIFF_ENCLOSURE
         contact_y = bottom + (g.charge_w - CONTACT) // 2
-        # supply contacts, as many as the device's width holds, centred on it
+        # supply contacts, as many as the device's width holds at a pitch of two
+        # contacts, centred on it: one at 0.42 um, two at 0.84 um
         supply_count = max(1, (g.charge_w - 2 * DIFF_ENCLOSURE + CONTACT) // (2 * CONTACT))
         first_supply = bottom + (g.charge_w - (2 * supply_count - 1) * CONTACT) // 2
         supply_ys = [first_supply + 2 * CONTACT * index for index in range(supply_count)]
@@ -303,8 +304,9 @@ class Unit:
             rect("mcon", supply_contact, rail_mcon, supply_contact + CONTACT, rail_mcon + CONTACT)
 
         # gate bar from each gate to the pre_b contact in the centre
-        self.draw(cell, "poly", c + min(sides) * gate_outer if min(sides) < 0 else c, bar_bottom,
-                  c + max(sides) * gate_outer if max(sides) > 0 else c, bar_top)
+        bar_left = c - gate_outer if -1 in sides else c
+        bar_right = c + gate_outer if 1 in sides else c
+        self.draw(cell, "poly", bar_left, bar_bottom, bar_right, bar_top)
 
         # pre_b contact on the bar
         self.draw(cell, "poly", c - HALF - POLY_ENCLOSURE_END, bar_bottom, c + HALF + POLY_ENCLOSURE_END,
