@@ -220,3 +220,523 @@ Amplifier slow at slow and hot
 Offset search undecided at slow corners
    After the amplifier was cut to the offset's area, the 30-sample ``offset`` runs of ``make mismatch`` on commit f9a319e printed no figure for any sample at ``ss_1v62_m40c`` and ``fs_1v62_125c``: every search stopped at its first step, a split of 0, with neither output down. At ``ss_1v62_m40c`` the bench's ``sae`` takes about 0.8 ns to rise into its 112 fF stand-in load, and with 10 mV on the inputs the smaller latch fell about 0.75 ns after ``sae`` crossed vdd/2, at 2.2 ns, past the end of the 2 ns step. Each step now runs to 3 ns. With no mismatch the search then ends at -0.5 mV at ``ss_1v62_m40c`` and -1.3 mV at ``fs_1v62_125c``. In the macro the split at the cut is at least 646 mV (``pattern``), so the slow regeneration near zero input costs no access time.
 
+
+Read energy trims
+-----------------
+
+Energy trims of the read path
+   A reading of the netlists after the second design found four trims worth about 0.27 pJ a read (README, read energy). The three in the column, the amplifier and the decoder were taken here; the fourth, ``write_go`` held low on reads, lies in the timer's write path and comes with byte write. Each trim was measured with the ``energy`` bench at ``tt_1v80_27c`` (``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c``, column 15 and the replica column extracted) on the commit before and the commit after it, and checked on the row that it puts at risk. Commit d8eb8da has the circuits of f9a319e, and its ``energy`` run gave 3.38 pJ again. All three are kept, and the ``energy`` bench went from 3.382 to 3.310 pJ. ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, which holds all three, gives 3.34 pJ a read (3.336 pJ) against 3.44 pJ on f9a319e, so the row stays open (last paragraph).
+
+   The bench saves a point every 0.1 ns at most, and at that step its split moves by up to 0.04 pJ between circuits that differ in one block: the replica-driver trim raised the output stages, the registers and the clock, which it does not reach, by 0.026, 0.005 and 0.004 pJ. Each ``energy`` deck of the tables below was therefore also run as a copy with a 20 ps step (``.tran 0.02n``), in which every block that a trim does not touch stays within 0.002 pJ. The copies give 3.412 pJ for d8eb8da and 3.225 pJ for 0e6f320, 0.187 pJ saved against the 0.22 pJ expected of these three trims. Figures are in pJ a read; the timer's nets are charge through the pull-ups that drive each net, times vdd.
+
+   1. Precharge (commit bfc8179, after d8eb8da). Charge devices of 0.42 um instead of 0.84 um and no equaliser in ``edeon_precharge``; the replica column on a precharge cell of its own, ``edeon_replica_precharge``, with one 0.42 um device on ``rbl`` and none on ``rblb``, which nothing reads; the ``pre_b`` driver of ``edeon_timer`` halved to 0.75/2 um and the NOR pull-ups before it to 0.5 um, since ``pre_b`` now carries 13.9 um of gate instead of 35.7 um.
+
+      .. list-table:: Precharge trim at ``tt_1v80_27c`` (pJ)
+         :header-rows: 1
+
+         * - Block or net
+           - d8eb8da
+           - bfc8179
+           - Change
+           - d8eb8da, 20 ps
+           - bfc8179, 20 ps
+           - Change, 20 ps
+         * - array
+           - 0.863
+           - 0.863
+           - +0.001
+           - 0.871
+           - 0.851
+           - -0.020
+         * - timer
+           - 0.988
+           - 0.894
+           - -0.095
+           - 0.987
+           - 0.879
+           - -0.108
+         * - output stages
+           - 0.487
+           - 0.488
+           - +0.001
+           - 0.493
+           - 0.493
+           - 0.000
+         * - amplifiers
+           - 0.405
+           - 0.401
+           - -0.003
+           - 0.408
+           - 0.405
+           - -0.003
+         * - decoder
+           - 0.297
+           - 0.307
+           - +0.011
+           - 0.314
+           - 0.314
+           - 0.000
+         * - registers
+           - 0.270
+           - 0.265
+           - -0.006
+           - 0.267
+           - 0.265
+           - -0.002
+         * - clock
+           - 0.069
+           - 0.069
+           - 0.000
+           - 0.071
+           - 0.071
+           - 0.000
+         * - write drivers
+           - 0.003
+           - 0.002
+           - -0.001
+           - 0.001
+           - 0.001
+           - 0.000
+         * - **read**
+           - **3.382**
+           - **3.290**
+           - **-0.091**
+           - **3.412**
+           - **3.279**
+           - **-0.133**
+         * - timer: ``sae``
+           - 0.192
+           - 0.191
+           - -0.001
+           - 0.190
+           - 0.191
+           - +0.001
+         * - timer: ``pre_b``
+           - 0.190
+           - 0.110
+           - -0.080
+           - 0.190
+           - 0.098
+           - -0.092
+         * - timer: ``wl_en``
+           - 0.164
+           - 0.169
+           - +0.005
+           - 0.163
+           - 0.163
+           - 0.000
+         * - timer: ``isolate``
+           - 0.151
+           - 0.149
+           - -0.002
+           - 0.150
+           - 0.149
+           - -0.001
+         * - timer: ``trip``
+           - 0.081
+           - 0.079
+           - -0.002
+           - 0.075
+           - 0.077
+           - +0.002
+         * - timer: ``write_go``
+           - 0.046
+           - 0.048
+           - +0.002
+           - 0.041
+           - 0.041
+           - 0.000
+         * - timer: ``precharge``
+           - 0.043
+           - 0.023
+           - -0.020
+           - 0.035
+           - 0.019
+           - -0.016
+         * - timer: latches and gates
+           - 0.121
+           - 0.124
+           - +0.003
+           - 0.143
+           - 0.142
+           - -0.001
+
+      The saving is the gate on ``pre_b`` and the driver before it. The array saves 0.020 pJ at the 20 ps step and nothing at 0.1 ns, since a read's bitline charge is the cell current times the wordline's time, and a lighter bitline mostly swings further. The restore is the row at risk. The ``precharge`` bench at ``ss_1v62_m40c`` took 1.84 ns to bring ``bl`` back within 10 mV of vdd after a write from 0 V, against 0.785 ns before and the 2 ns allowed, so the trim is kept with 8% to spare. Without the equaliser the write no longer disturbs ``blb`` (its lowest is 1.619 V at 1.62 V), so the bench's crossing of vdd - 10 mV on ``blb`` found nothing and voided the figure. The bench now takes the last crossing of the lower of the two bitlines, which gives 0.785 ns on d8eb8da as before; the rest of its ``pre_b`` row is now 15 data precharges and the replica precharge.
+
+      ``layout/edeon_unit.py`` draws the new precharge from its size table. Each charge device of the data column is its own diffusion island, with one supply contact, mirrored about the column's centre with no equaliser between them, and the replica column's cell draws only the island on ``rbl``; the met2 line of ``rblb`` ends at the top row's contact. The unit is 14.06 by 26.88 um (377.9 um2, from 383.8 um2), DRC is clean in KLayout and Magic, LVS matches 195 devices and 23 ports, and the extracted wiring is 90.7 fF, with 4.2 to 4.3 fF on each bitline as before. ``signoff run signoff/edeon_unit.toml`` ends SIGNOFF PASS: ``unit_split`` gives 175 to 220 mV over the five corners (187 to 235 mV before; ``rbl`` carries less drain and trips 1.5 to 2 ps sooner), and LVS still catches the planted missing bitline contact.
+
+   2. Isolation (commit fba6407, after bfc8179). The two isolation PMOS of each amplifier are 0.64 um instead of 0.84 um. The ``sense`` and ``offset`` benches follow the cells in their stand-ins: 34 fF instead of 45 fF of ``isolate`` load for the other amplifiers, and the column stand-in's precharge devices of trim 1.
+
+      .. list-table:: Isolation trim at ``tt_1v80_27c`` (pJ)
+         :header-rows: 1
+
+         * - Block or net
+           - bfc8179
+           - fba6407
+           - Change
+           - bfc8179, 20 ps
+           - fba6407, 20 ps
+           - Change, 20 ps
+         * - array
+           - 0.863
+           - 0.857
+           - -0.006
+           - 0.851
+           - 0.844
+           - -0.007
+         * - timer
+           - 0.894
+           - 0.869
+           - -0.025
+           - 0.879
+           - 0.856
+           - -0.023
+         * - output stages
+           - 0.488
+           - 0.493
+           - +0.005
+           - 0.493
+           - 0.491
+           - -0.002
+         * - amplifiers
+           - 0.401
+           - 0.399
+           - -0.002
+           - 0.405
+           - 0.400
+           - -0.005
+         * - decoder
+           - 0.307
+           - 0.308
+           - 0.000
+           - 0.314
+           - 0.314
+           - 0.000
+         * - registers
+           - 0.265
+           - 0.266
+           - +0.001
+           - 0.265
+           - 0.266
+           - +0.001
+         * - clock
+           - 0.069
+           - 0.071
+           - +0.002
+           - 0.071
+           - 0.071
+           - 0.000
+         * - write drivers
+           - 0.002
+           - 0.003
+           - +0.001
+           - 0.001
+           - 0.001
+           - 0.000
+         * - **read**
+           - **3.290**
+           - **3.266**
+           - **-0.024**
+           - **3.279**
+           - **3.244**
+           - **-0.035**
+         * - timer: ``sae``
+           - 0.191
+           - 0.191
+           - 0.000
+           - 0.191
+           - 0.191
+           - 0.000
+         * - timer: ``pre_b``
+           - 0.110
+           - 0.110
+           - 0.000
+           - 0.098
+           - 0.099
+           - +0.001
+         * - timer: ``wl_en``
+           - 0.169
+           - 0.169
+           - 0.000
+           - 0.163
+           - 0.163
+           - 0.000
+         * - timer: ``isolate``
+           - 0.149
+           - 0.125
+           - -0.025
+           - 0.149
+           - 0.124
+           - -0.025
+         * - timer: ``trip``
+           - 0.079
+           - 0.079
+           - 0.000
+           - 0.077
+           - 0.077
+           - 0.000
+         * - timer: ``write_go``
+           - 0.048
+           - 0.048
+           - 0.000
+           - 0.041
+           - 0.041
+           - 0.000
+         * - timer: ``precharge``
+           - 0.023
+           - 0.023
+           - 0.000
+           - 0.019
+           - 0.019
+           - 0.000
+         * - timer: latches and gates
+           - 0.124
+           - 0.124
+           - 0.000
+           - 0.142
+           - 0.143
+           - +0.001
+
+      The saving is mostly the 6.4 um of gate taken off ``isolate``, about half the 0.06 pJ expected. In the ``sense`` bench at ``ss_1v62_m40c`` the amplifier resolved 100 mV in 454.9 ps against 420.6 ps before and the 500 ps budget. ``offset`` with 50 samples at ``tt_1v80_27c`` gave a sigma of 9.00 mV against 9.35 mV before, and every sample decided at each of its ten steps, so the trim is kept. At the crossing corner ``ss_1v62_125c``, outside CI, the amplifier took 559.2 ps against 511.5 ps, so that recorded miss of the 500 ps budget grows by 48 ps (note "Amplifier slow at slow and hot"). ``isolate`` rises sooner on its lighter load, and the lighter ``rbl`` of trim 1 trips sooner, so the split at the cut is smaller after the trims (``pattern_short`` below: 829 against 935 mV at ``tt_1v80_27c``, 619 against 645 mV at ``fs_1v62_125c``).
+
+   3. Replica wordline driver (commit 1c10cc3, after fba6407; dropped by 4fc01fe and taken again by 0e6f320, which hold the circuits of fba6407 and of 1c10cc3). ``rwl`` now has a cell of its own, ``edeon_replica_driver``: the wordline driver's NAND3 and driver, with both select inputs tied to vdd, the driver at half size (0.75/2.6 um) and the NAND3's pull-ups at half size. At half size throughout, the stack of three 0.42 um nfets pulled ``select_b`` down 23 ps later, and in the ``decoder`` bench at ``ss_1v62_m40c`` ``rwl`` crossed vdd/2 39 ps after the data wordline instead of 27 ps ahead of it, which fails the check. The stack is 0.64 um instead. ``rwl`` then leads the data wordline by 28 ps at ``ss_1v62_m40c`` and by 21 to 35 ps at the other four corners, against 18 to 27 ps with the full-size driver, and falls from 6 ps before to 25 ps after it over the corners, against 25 to 35 ps before it with the full-size driver, so the precharge, which waits for ``rwl`` to fall, starts no sooner.
+
+      .. list-table:: Replica driver trim at ``tt_1v80_27c`` (pJ)
+         :header-rows: 1
+
+         * - Block or net
+           - fba6407
+           - 1c10cc3
+           - Change
+           - fba6407, 20 ps
+           - 1c10cc3, 20 ps
+           - Change, 20 ps
+         * - array
+           - 0.857
+           - 0.883
+           - +0.026
+           - 0.844
+           - 0.853
+           - +0.009
+         * - timer
+           - 0.869
+           - 0.872
+           - +0.003
+           - 0.856
+           - 0.853
+           - -0.002
+         * - output stages
+           - 0.493
+           - 0.520
+           - +0.026
+           - 0.491
+           - 0.491
+           - 0.000
+         * - amplifiers
+           - 0.399
+           - 0.396
+           - -0.004
+           - 0.400
+           - 0.399
+           - -0.001
+         * - decoder
+           - 0.308
+           - 0.290
+           - -0.017
+           - 0.314
+           - 0.290
+           - -0.024
+         * - registers
+           - 0.266
+           - 0.271
+           - +0.005
+           - 0.266
+           - 0.266
+           - 0.000
+         * - clock
+           - 0.071
+           - 0.075
+           - +0.004
+           - 0.071
+           - 0.071
+           - 0.000
+         * - write drivers
+           - 0.003
+           - 0.003
+           - 0.000
+           - 0.001
+           - 0.001
+           - 0.000
+         * - **read**
+           - **3.266**
+           - **3.310**
+           - **+0.043**
+           - **3.244**
+           - **3.225**
+           - **-0.019**
+         * - timer: ``sae``
+           - 0.191
+           - 0.191
+           - 0.000
+           - 0.191
+           - 0.191
+           - 0.000
+         * - timer: ``pre_b``
+           - 0.110
+           - 0.110
+           - 0.000
+           - 0.099
+           - 0.099
+           - 0.000
+         * - timer: ``wl_en``
+           - 0.169
+           - 0.169
+           - +0.001
+           - 0.163
+           - 0.160
+           - -0.003
+         * - timer: ``isolate``
+           - 0.125
+           - 0.125
+           - 0.000
+           - 0.124
+           - 0.124
+           - 0.000
+         * - timer: ``trip``
+           - 0.079
+           - 0.081
+           - +0.002
+           - 0.077
+           - 0.077
+           - 0.000
+         * - timer: ``write_go``
+           - 0.048
+           - 0.049
+           - +0.001
+           - 0.041
+           - 0.041
+           - 0.000
+         * - timer: ``precharge``
+           - 0.023
+           - 0.024
+           - +0.001
+           - 0.019
+           - 0.019
+           - 0.000
+         * - timer: latches and gates
+           - 0.124
+           - 0.122
+           - -0.002
+           - 0.143
+           - 0.143
+           - 0.000
+
+      The bench's 0.1 ns step made the trim look like a loss of 0.043 pJ, and the trim was first dropped on that figure (4fc01fe). In copies of the bench, three more sizings (NAND3 pull-up 1.26 um with a 2.6 or 3.9 um driver pull-up, or 0.84 um with 2.6 um) gave 3.306 to 3.315 pJ at the same step, with a like rise of the output stages, registers and clock, which the replica driver does not reach. At 20 ps the decoder saves 0.024 pJ and ``wl_en`` 0.003 pJ, and the array takes 0.009 pJ more, for 0.019 pJ saved against about 0.03 pJ expected. In the 20 ps copy ``rwl`` rises 10 ps sooner, the trip comes 0.6 ps sooner and the data wordline falls 1 ps sooner. ``pattern_short`` on 1c10cc3 met every row at the five corners (below), so the trim is kept.
+
+   The rows at risk on the trimmed design, each run on the commit named:
+
+   .. list-table:: Rows at risk after the trims
+      :header-rows: 1
+
+      * - Check
+        - Bound
+        - Before (d8eb8da)
+        - After
+        - Commit
+      * - ``precharge.restore_ns`` at ``ss_1v62_m40c``
+        - at most 2 ns
+        - 0.785 ns
+        - 1.84 ns
+        - bfc8179
+      * - ``sense.resolve_ps`` at ``ss_1v62_m40c``
+        - at most 500 ps
+        - 420.6 ps
+        - 454.9 ps
+        - fba6407
+      * - ``offset``, 50 samples at ``tt_1v80_27c``
+        - sigma at most 12 mV, every sample decided
+        - 9.35 mV, 50 decided
+        - 9.00 mV, 50 decided
+        - fba6407
+      * - ``decoder.rwl_lead_ps`` at ``ss_1v62_m40c``
+        - ``rwl`` with the data wordline
+        - 26.7 ps
+        - 27.7 ps
+        - 1c10cc3
+      * - ``unit_split`` (``signoff/edeon_unit.toml``), five corners
+        - at least 100 mV
+        - 187 to 235 mV
+        - 175 to 220 mV
+        - 1c10cc3
+      * - ``reset_read.errors`` at ``ss_1v62_m40c``
+        - 0
+        - 0 (f9a319e)
+        - 0
+        - 0e6f320
+      * - ``sense_race.margin_ps`` at ``ss_1v62_m40c`` and ``ff_1v98_125c``
+        - at least 0 ps
+        - 865 and 370 ps
+        - 961 and 382 ps
+        - 1c10cc3
+
+   .. list-table:: ``pattern_short`` at the five corners, before (a copy of d8eb8da) and after (1c10cc3, whose circuits are those of 0e6f320)
+      :header-rows: 1
+
+      * - Corner
+        - Wrong bits
+        - Access (ns)
+        - Split (mV)
+        - Swing (mV)
+        - Kick (mV)
+        - Write flip
+        - Overlap (ps)
+        - Energy (pJ)
+      * - ``tt_1v80_27c``
+        - 0, 0
+        - 1.935, 1.946
+        - 935, 829
+        - 1682, 1730
+        - 89, 69
+        - 0.281, 0.281
+        - 0, 0
+        - 3.391, 3.264
+      * - ``ss_1v62_m40c``
+        - 0, 0
+        - 2.869, 2.938
+        - 967, 956
+        - 1578, 1607
+        - 67, 55
+        - 0.273, 0.278
+        - 0, 0
+        - 2.707, 2.609
+      * - ``ff_1v98_125c``
+        - 0, 0
+        - 1.522, 1.563
+        - 919, 766
+        - 1813, 1877
+        - 115, 89
+        - 0.296, 0.280
+        - 0, 0
+        - 4.839, 4.641
+      * - ``sf_1v62_125c``
+        - 0, 0
+        - 2.319, 2.320
+        - 884, 714
+        - 1573, 1551
+        - 69, 69
+        - 0.263, 0.283
+        - 0, 0
+        - 2.844, 2.679
+      * - ``fs_1v62_125c``
+        - 0, 0
+        - 2.428, 2.506
+        - 645, 619
+        - 1324, 1368
+        - 98, 64
+        - 0.339, 0.361
+        - 0, 0
+        - 2.857, 2.700
+
+   Every row holds: no wrong bits, access at most 2.94 ns against 5 ns, a split of at least 619 mV against 100 mV, a write flip of at most 0.361 against 0.5, and no precharge overlap. Over the trims the high bitline's kick after the cut fell (89 to 69 mV at ``tt_1v80_27c``), and the lighter bitlines swing further before the wordline falls (1682 to 1730 mV), while the read takes up to 78 ps longer (``fs_1v62_125c``), from the slower amplifier and the smaller split. The stand-in of the replica column's precharge in ``sense_race`` is still an ``edeon_precharge``, two 0.42 um devices where the macro has one, so its ``pre_b`` carries 0.4 um of gate more than the macro's.
+
+   ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, with all three trims, read every word right and gave a read energy of 3.336 pJ, an access of 1.95 ns, a split of 821 mV, a swing of 1732 mV, a write flip of 0.30 and no precharge overlap. On 4fc01fe, with the first two trims alone, it gave 3.309 pJ. The bench's 0.1 ns step cannot tell the two apart: copies of ``pattern_short`` at ``tt_1v80_27c`` with a 20 ps step gave 3.229 pJ on 4fc01fe and 3.214 pJ on 1c10cc3 (3.267 and 3.264 pJ at 0.1 ns), so the replica trim saves about 0.015 pJ, and the step moves the figure by up to 0.05 pJ on its own. The trims do not reach the 3 pJ limit, as the floor of the second design said: the array, 0.85 pJ at 20 ps, is the cell current times the wordline's time, and ``sae``, ``wl_en`` and ``isolate`` (0.19, 0.16 and 0.12 pJ) are gate loads of 16 or 17 blocks. With the trims ``standby`` at ``ff_1v98_125c`` gives 22.7 uA (23.2 uA on f9a319e), and the ``model`` bench at ``tt_1v80_27c`` reads the macro 0.33% late, with a model access of 1.915 ns and 0.183 ns from the trip to ``sae`` (0e6f320).
