@@ -227,7 +227,7 @@ Read energy trims
 Energy trims of the read path
    A reading of the netlists after the second design found four trims worth about 0.27 pJ a read (README, read energy). The three in the column, the amplifier and the decoder were taken here; the fourth, ``write_go`` held low on reads, lies in the timer's write path and comes with byte write. Each trim was measured with the ``energy`` bench at ``tt_1v80_27c`` (``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c``, column 15 and the replica column extracted) on the commit before and the commit after it, and checked on the row that it puts at risk. Commit d8eb8da has the circuits of f9a319e, and its ``energy`` run gave 3.38 pJ again. All three are kept, and the ``energy`` bench went from 3.382 to 3.310 pJ. ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, which holds all three, gives 3.34 pJ a read (3.336 pJ) against 3.44 pJ on f9a319e, so the row stays open (last paragraph).
 
-   The bench saves a point every 0.1 ns at most, and at that step its split moves by up to 0.04 pJ between circuits that differ in one block: the replica-driver trim raised the output stages, the registers and the clock, which it does not reach, by 0.026, 0.005 and 0.004 pJ. Each ``energy`` deck of the tables below was therefore also run as a copy with a 20 ps step (``.tran 0.02n``), in which every block that a trim does not touch stays within 0.002 pJ. The copies give 3.412 pJ for d8eb8da and 3.225 pJ for 0e6f320, 0.187 pJ saved against the 0.22 pJ expected of these three trims. Figures are in pJ a read; the timer's nets are charge through the pull-ups that drive each net, times vdd.
+   The bench saves a point every 0.1 ns at most, and at that step its split moves by up to 0.04 pJ between circuits that differ in one block: the replica-driver trim raised the output stages, the registers and the clock, which it does not reach, by 0.026, 0.005 and 0.004 pJ. Each ``energy`` deck of the tables below was therefore also run as a copy with a 20 ps step (``.tran 0.02n``), in which every block that a trim does not touch stays within 0.002 pJ. The copies give 3.412 pJ for d8eb8da and 3.225 pJ for 1c10cc3, whose circuits 0e6f320 holds, 0.187 pJ saved against the 0.22 pJ expected of these three trims. Figures are in pJ a read; the timer's nets are charge through the pull-ups that drive each net, times vdd.
 
    1. Precharge (commit bfc8179, after d8eb8da). Charge devices of 0.42 um instead of 0.84 um and no equaliser in ``edeon_precharge``; the replica column on a precharge cell of its own, ``edeon_replica_precharge``, with one 0.42 um device on ``rbl`` and none on ``rblb``, which nothing reads; the ``pre_b`` driver of ``edeon_timer`` halved to 0.75/2 um and the NOR pull-ups before it to 0.5 um, since ``pre_b`` now carries 13.9 um of gate instead of 35.7 um.
 
