@@ -147,9 +147,7 @@ Xpren1 precharge acc_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 Xpren2 precharge waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the pre_b inverter
 Xprep1 pre_mid waiting vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair, drives 2.75 um of gate
 Xprep2 precharge acc_q pre_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair, drives 2.75 um of gate
-* driver for 16 precharge blocks and the replica precharge
-* Halved with its load: 33 charge devices of 0.42 um instead of 32 of 0.84 um and
-* 17 equalisers, 13.9 um of gate instead of 35.7 um, and the wire.
-Xpredn pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ 17 precharge blocks and wire
-Xpredp pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the bitlines fast
+* driver for 17 precharge blocks
+Xpredn pre_b precharge vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ 17 precharge blocks and wire; halved with its load, 33 charge devices of 0.42 um, 13.9 um of gate instead of 35.7 um
+Xpredp pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the bitlines fast; halved with its load
 .ends edeon_timer
