@@ -234,7 +234,7 @@ def decoder_lines(rows, columns, loads, replica=True):
     for word, (select_low, select_high) in enumerate(word_selects(rows)):
         lines.append(f"xdriver{word} {select_low} {select_high} wl_en wl{word} vdd 0 edeon_wordline_driver")
     if replica:
-        lines.append("xdriver_replica vdd vdd wl_en rwl vdd 0 edeon_wordline_driver")
+        lines.append("xdriver_replica wl_en rwl vdd 0 edeon_replica_driver")
     lines.append(f"* Wordlines across {columns} columns" + (" and the replica column" if replica else ""))
     lines += [capacitor(f"cwl{word}", f"wl{word}", loads["wordline"]) for word in range(rows)]
     if replica:
@@ -260,7 +260,8 @@ def array_lines(rows, columns, selected, loads):
     for word in range(rows):
         gate = "rwl" if word < REPLICA_ON_RWL else "0"
         lines.append(f"xreplica{word} rbl rblb {gate} vdd 0 edeon_replica_cell")
-    lines += ["xreplica_precharge rbl rblb pre_b vdd 0 edeon_precharge",
+    lines += ["* rblb has no precharge device, as in cells/edeon_unit.spice.",
+              "xreplica_precharge rbl pre_b vdd 0 edeon_replica_precharge",
               capacitor("crbl", "rbl", loads["bitline"]), capacitor("crblb", "rblb", loads["bitline"])]
     return lines
 
