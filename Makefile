@@ -88,7 +88,7 @@ update: all
 extracted: build/extracted/edeon_unit.spice
 
 build/extracted/edeon_unit.spice: build/layout/edeon_unit.gds signoff/edeon.toml \
-		cells/edeon_unit.spice cells/edeon_bitcell.spice cells/edeon_replica_cell.spice cells/edeon_precharge.spice
+		cells/edeon_unit.spice cells/edeon_bitcell.spice cells/edeon_replica_cell.spice cells/edeon_precharge.spice cells/edeon_replica_precharge.spice
 	@echo "make: extracting edeon_unit"
 	signoff extract signoff/edeon.toml edeon_unit
 

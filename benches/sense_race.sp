@@ -59,9 +59,8 @@ Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_isolate isolate vss {8.8f*wire_scale} $ across 16 amplifiers
 Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
 Cwire_done done vss {3f*wire_scale} $ to the register
-Xprecharge_replica rbl_dummy rblb_dummy pre_b vdd vss edeon_precharge
+Xprecharge_replica rbl_dummy pre_b vdd vss edeon_replica_precharge
 Crbl_dummy rbl_dummy vss 25f
-Crblb_dummy rblb_dummy vss 25f
 
 * amplifier 0, reading one at the split plus the offset
 Rbl0 bl0 high 20k
