@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, a review of the read-energy plan added cases 23 to 27, and a review of the plan for the model per load, byte write and the drawn bit slice added cases 28 to 30 on the model (its findings on byte write and on the order of the energy trims are taken with byte write). The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, a review of the read-energy plan added cases 23 to 27, and a review of the plan for the model per load, byte write and the drawn bit slice added cases 28 to 30 on the model and cases 31 and 32 on the order of the energy trims and on byte write, which were taken with byte write. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,13 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - medium
      - Each part follows the one load that its circuit drives, the replica part is timed from ``rwl`` at 50%, and the wordline part ends at ``rwl``. A figure for a shape that is not square is printed and tabulated as an estimate.
      - the fitted slopes at each corner in ``doc/model.rst``; the ``model`` bench's ``estimate_`` figures
+   * - 31
+     - The isolation devices (inside ``edeon_io``) and the precharge (inside the drawn ``edeon_unit``) were to be trimmed after ``edeon_io`` was drawn, so both layouts would fail LVS until redrawn, and the offset and the slice's own row would need proving twice. Dropping the charge device on ``rblb`` needs a precharge cell of its own for the replica column.
+     - medium
+     - The trims come with byte write, before ``edeon_io`` is drawn. The replica column has its own precharge cell, ``edeon_replica_precharge``, and the unit is redrawn by its script in the same step.
+     - LVS of ``edeon_unit`` in ``signoff/edeon_unit.toml`` after the redraw; ``offset`` in CI (50 samples at ``tt_1v80_27c``) and the 300-sample run of ``make mismatch`` (``doc/mismatch.rst``) with the 0.64 um isolation devices; ``precharge.restore_ns`` and ``sense.resolve_ps`` at ``ss_1v62_m40c`` and in ``make crossings`` (``doc/crossings.rst``); the row of the drawn ``edeon_io`` comes with its drawing and is not built yet
+   * - 32
+     - The trims add to 0.27 pJ, not 0.24 pJ, so ``pattern`` reaches about 3.17 pJ, not 3.1 pJ. Two mask registers clocked on every edge and a second clock gate would add about 0.06 to 0.1 pJ to each read.
+     - medium
+     - The mask is registered with ``din`` behind the existing write clock gate, so a read clocks no more registers, and one gate is kept. The target is about 3.2 pJ.
+     - ``read_energy`` in ``pattern`` at ``tt_1v80_27c``, open in ``signoff/pending`` with its best figure; the ``energy`` split by block before and after the mask in the design notes (registers 0.270 and 0.268 pJ a read, note "Read energy after the byte mask"); ``tests/test_front_gating.py``, which checks that every ``din`` and ``wmask`` register, and no other, is clocked through the one gate
