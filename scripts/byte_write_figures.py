@@ -72,17 +72,7 @@ def main():
     except MeasurementError as error:
         print(f"byte_write_figures: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    points, seconds = pattern.run_statistics(args.folder / "run.log")
-    if points is not None:
-        print(f"timesteps = {points}")
-    if seconds is not None:
-        print(f"analysis_s = {seconds:.6g}")
-    for name, reason in failures.items():
-        print(f"byte_write_figures: {name} not taken: {reason}", file=sys.stderr)
-    if failures:
-        sys.exit(1)
+    pattern.print_figures(found, failures, args.folder / "run.log", "byte_write_figures")
 
 
 if __name__ == "__main__":

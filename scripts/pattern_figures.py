@@ -285,6 +285,21 @@ def figures(path, sequence_name, vdd):
     return found, failures
 
 
+def print_figures(found, failures, run_log, script):
+    """Print each figure taken and the run's statistics, then fail on any figure not taken."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    points, seconds = run_statistics(run_log)
+    if points is not None:
+        print(f"timesteps = {points}")
+    if seconds is not None:
+        print(f"analysis_s = {seconds:.6g}")
+    for name, reason in failures.items():
+        print(f"{script}: {name} not taken: {reason}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sequence", default="full", choices=sorted(plan.SEQUENCES))
@@ -299,17 +314,7 @@ def main():
     except MeasurementError as error:
         print(f"pattern_figures: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    points, seconds = run_statistics(args.folder / "run.log")
-    if points is not None:
-        print(f"timesteps = {points}")
-    if seconds is not None:
-        print(f"analysis_s = {seconds:.6g}")
-    for name, reason in failures.items():
-        print(f"pattern_figures: {name} not taken: {reason}", file=sys.stderr)
-    if failures:
-        sys.exit(1)
+    print_figures(found, failures, args.folder / "run.log", "pattern_figures")
 
 
 if __name__ == "__main__":
