@@ -4,5 +4,8 @@ Misses of earlier runs, since mended
    * ``pattern_short`` at ``ff_1v98_m40c`` failed with 8 wrong bits, because the timer held itself with the precharge off and ``rbl`` low after the operating point, and reset could not clear it (note "Timer locked at power-up"). The abort latch that reset now sets in ``edeon_timer`` ends the access and restores the precharge.
    * ``write`` at ``ss_1v62_125c`` took 153.5 ps and then 151.7 ps against 150 ps (note "Write driver slow at slow and hot"). The write driver's enable device is now 6 um and the ``we_en`` driver in ``edeon_timer`` 6/15 um.
 
-Benches not run at the crossing corners
-   The own rows ``reset_read`` and ``sense_before_precharge`` came with the repairs of the timer and output latch and were not run at the crossing corners. The timer, the output latch and the amplifiers that they exercise ran there inside ``pattern_short``, but a reset during a read and the race of the amplifiers against the precharge were not.
+Misses that stand
+   These misses of a block's budget are recorded and not mended. Every row of the specification and every own row holds at all seven corners.
+
+   * ``sense`` at ``ss_1v62_125c`` resolved 100 mV in 559.2 ps against the 500 ps that the second design budgets at ``ss_1v62_m40c`` (453 ps there at the wire-load crossing, and 454.9 ps at ``ss_1v62_m40c`` itself). It took 511.5 ps on commit 20716b0, and the 0.64 um isolation devices of the energy trims added 48 ps (notes "Amplifier slow at slow and hot" and "Energy trims of the read path"). In the macro at that corner ``pattern_short`` read every word right in 2.92 ns with a split of 681 mV, and ``byte_write`` in 3.03 ns.
+   * ``dout`` edges, 10 to 90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the second design cut the output driver to 1/0.42 um for the read energy. The output still settles within 0.8 ns of the sense output at every corner (``set_settle_ps`` and ``clear_settle_ps``), which is the second design's budget.
