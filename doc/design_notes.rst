@@ -843,6 +843,6 @@ Energy trims of the read path
         - 0, 0
         - 2.857, 2.700
 
-   Every row holds: no wrong bits, access at most 2.94 ns against 5 ns, a split of at least 619 mV against 100 mV, a write flip of at most 0.361 against 0.5, and no precharge overlap. Over the trims the high bitline's kick after the cut fell (89 to 69 mV at ``tt_1v80_27c``), and the lighter bitlines swing further before the wordline falls (1682 to 1730 mV), while the read takes up to 78 ps longer (``fs_1v62_125c``), from the slower amplifier and the smaller split. The stand-in of the replica column's precharge in ``sense_race`` is still an ``edeon_precharge``, two 0.42 um devices where the macro has one, so its ``pre_b`` carries 0.4 um of gate more than the macro's.
+   Every row holds: no wrong bits, access at most 2.94 ns against 5 ns, a split of at least 619 mV against 100 mV, a write flip of at most 0.361 against 0.5, and no precharge overlap. Over the trims the high bitline's kick after the cut fell (89 to 69 mV at ``tt_1v80_27c``), and the lighter bitlines swing further before the wordline falls (1682 to 1730 mV), while the read takes up to 78 ps longer (``fs_1v62_125c``), from the slower amplifier and the smaller split. The stand-in of the replica column's precharge in ``sense_race`` was then still an ``edeon_precharge``, two 0.42 um devices where the macro has one; it is an ``edeon_replica_precharge`` since commit 5f9d711, and ``make crossings`` on that commit gave a margin of 365 to 957 ps over the seven crossing corners (``doc/crossings.rst``).
 
    ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, with all three trims, read every word right and gave a read energy of 3.336 pJ, an access of 1.95 ns, a split of 821 mV, a swing of 1732 mV, a write flip of 0.30 and no precharge overlap. On 4fc01fe, with the first two trims alone, it gave 3.309 pJ. The bench's 0.1 ns step cannot tell the two apart: copies of ``pattern_short`` at ``tt_1v80_27c`` with a 20 ps step gave 3.229 pJ on 4fc01fe and 3.214 pJ on 1c10cc3 (3.267 and 3.264 pJ at 0.1 ns), so the replica trim saves about 0.015 pJ, and the step moves the figure by up to 0.05 pJ on its own. The trims do not reach the 3 pJ limit, as the floor of the second design said: the array, 0.85 pJ at 20 ps, is the cell current times the wordline's time, and ``sae``, ``wl_en`` and ``isolate`` (0.19, 0.16 and 0.12 pJ) are gate loads of 16 or 17 blocks. With the trims ``standby`` at ``ff_1v98_125c`` gives 22.7 uA (23.2 uA on f9a319e), and the ``model`` bench at ``tt_1v80_27c`` reads the macro 0.33% late, with a model access of 1.915 ns and 0.183 ns from the trip to ``sae`` (0e6f320).
