@@ -124,7 +124,9 @@ signoff: all
 	done; \
 	exit $$failed
 
-check: all test signoff
+# Run the tests beside the sign-off, which takes most of the time
+check: all extracted
+	@$(MAKE) --no-print-directory -j 2 test signoff
 
 # One bench at one corner, while designing
 sim: all
