@@ -99,9 +99,9 @@ test: extracted
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
 # Jobs of each signoff run
-# ngspice takes about 2.8 GB for a macro deck, so give each job 3.5 GB of the memory,
-# and no more jobs than cores.
-MEMORY_JOBS := $(shell awk '/^MemTotal:/ {jobs = int($$2 / 3670016); print (jobs > 0 ? jobs : 1)}' /proc/meminfo)
+# ngspice takes 2.7 to 3.1 GiB for a macro deck, so give each job 3.2 GiB of the
+# memory, and no more jobs than cores.
+MEMORY_JOBS := $(shell awk '/^MemTotal:/ {jobs = int($$2 / 3355443); print (jobs > 0 ? jobs : 1)}' /proc/meminfo)
 CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 

@@ -156,7 +156,7 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` synthesises and routes the input registers, builds the drawn unit's GDS and the generated benches from source, extracts the unit, and then runs the project's own tests beside `signoff run` on every configuration in `signoff/`, the configurations side by side (`signoff/edeon.toml` for the macro and `signoff/edeon_unit.toml` for the drawn unit). Rows that are not met yet are listed in `signoff/pending`, so the run ends `SIGNOFF OPEN` until they are. `make names` lists the benches and corners that `make sim` accepts. Each ngspice run of a macro deck takes about 2.8 GB, so `make signoff` gives each signoff run as many jobs as the memory holds at 3.5 GB a job, and no more than the cores (`SIGNOFF_JOBS`, 6 on a machine with 24 GB and 8 cores).
+`make check` synthesises and routes the input registers, builds the drawn unit's GDS and the generated benches from source, extracts the unit, and then runs the project's own tests beside `signoff run` on every configuration in `signoff/`, the configurations side by side (`signoff/edeon.toml` for the macro and `signoff/edeon_unit.toml` for the drawn unit). Rows that are not met yet are listed in `signoff/pending`, so the run ends `SIGNOFF OPEN` until they are. `make names` lists the benches and corners that `make sim` accepts. Each ngspice run of a macro deck takes 2.7 to 3.1 GiB, so `make signoff` gives each signoff run as many jobs as the memory holds at 3.2 GiB a job, and no more than the cores (`SIGNOFF_JOBS`, 7 on a machine with 24 GB and 8 cores).
 
 Five more targets are run by hand, outside CI:
 
