@@ -82,7 +82,7 @@ Results
 Sign-off
 ~~~~~~~~
 
-The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at the five corners on commit f9a319e, the second design of the read path, on the transistors with the extracted column and the routed input registers. The rows marked 56e715f come from the clean-clone run of ``.ci/run`` on that commit (``signoff run signoff/edeon.toml`` and ``signoff/edeon_unit.toml``), whose cell, registers, logic and layout this work did not change.
+Every figure of this section comes from the clean-clone run of ``.ci/run`` on commit 0d41ac8 (``signoff run signoff/edeon.toml`` and ``signoff/edeon_unit.toml``): the second design of the read path with its last energy trims and the byte write mask, on the transistors with the extracted column and the routed input registers.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -99,69 +99,74 @@ The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at 
      - extracted column
    * - Read access
      - at most 5 ns
-     - 2.87 ns
+     - 2.94 ns
      - ``ss_1v62_m40c``
      - extracted column
    * - Bitline split when the isolation turns off
      - at least 100 mV
-     - 646 mV
+     - 632 mV
      - ``fs_1v62_125c``
      - extracted column
    * - Read energy
      - at most 3 pJ
-     - 3.44 pJ, **missed**, out of reach
+     - 3.28 pJ, **missed**, out of reach
      - ``tt_1v80_27c``
      - extracted column
    * - Sense offset sigma, 50 samples
      - at most 15 mV
-     - 9.35 mV
+     - 9.00 mV
      - ``tt_1v80_27c``
      - schematic
    * - Read noise margin, mean - 3 sigma, 30 samples a corner
      - at least 80 mV
      - 194 mV
      - ``sf_1v62_125c``
-     - schematic, 56e715f
+     - schematic
    * - Standby current (stretch)
      - at most 10 uA
-     - 23.2 uA, missed
+     - 22.7 uA, missed
      - ``ff_1v98_125c``
      - extracted column
    * - Model access against the transistors
      - at most 10%
-     - 0.71% (1.869 against 1.856 ns), 0985d5e
+     - 0.27% (1.911 against 1.906 ns)
      - ``tt_1v80_27c``
      - model and extracted column
    * - Logic bench, failed checks
      - 0
-     - 0 of 36,741
+     - 0
      - no corner
-     - model and RTL, 56e715f
+     - model and RTL
    * - Reset test, unknown outputs
      - 0
      - 0
      - no corner
-     - model, RTL and routed gates, 56e715f
+     - model, RTL and routed gates
    * - Routing violations of ``edeon_front``
      - 0
      - 0
      - no corner
-     - routed layout, 56e715f
+     - routed layout
    * - Setup and recovery slack of ``edeon_front``, 5% derate
      - at least 0 ns
-     - 0.092 ns
+     - 0.093 ns
      - slow
-     - routed layout, 56e715f
+     - routed layout
    * - Hold and removal slack of ``edeon_front``, 5% derate
      - at least 0 ns
-     - 0.060 ns
+     - 0.027 ns
      - slow
-     - routed layout, 56e715f
+     - routed layout
+   * - Byte write, wrong bits (own row)
+     - 0
+     - 0
+     - every corner
+     - extracted column
 
 .. image:: access_corners.png
    :alt: Read access and bitline split at each corner
 
-.. list-table:: The ``pattern`` bench at each corner on commit f9a319e, extracted column
+.. list-table:: The ``pattern`` bench at each corner, extracted column
    :header-rows: 1
 
    * - Corner
@@ -172,42 +177,72 @@ The macro rows come from ``signoff sim signoff/edeon.toml`` of their benches at 
      - Write flip
      - Energy (pJ)
    * - ``tt_1v80_27c``
-     - 1.95
-     - 950
-     - 89
-     - 1683
-     - 0.31
-     - 3.44
+     - 1.96
+     - 831
+     - 76
+     - 1730
+     - 0.32
+     - 3.28
    * - ``ss_1v62_m40c``
-     - 2.87
-     - 973
-     - 68
-     - 1578
+     - 2.94
+     - 972
+     - 60
+     - 1605
      - 0.29
-     - 2.75
+     - 2.60
    * - ``ff_1v98_125c``
-     - 1.53
-     - 929
-     - 114
-     - 1816
-     - 0.31
-     - 4.95
+     - 1.57
+     - 785
+     - 86
+     - 1868
+     - 0.29
+     - 4.66
    * - ``sf_1v62_125c``
-     - 2.35
-     - 892
-     - 71
-     - 1574
-     - 0.28
-     - 2.87
+     - 2.39
+     - 728
+     - 73
+     - 1548
+     - 0.29
+     - 2.66
    * - ``fs_1v62_125c``
-     - 2.46
-     - 646
-     - 99
-     - 1323
+     - 2.52
+     - 632
+     - 65
+     - 1360
      - 0.37
-     - 2.92
+     - 2.74
 
-Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 370 ps, ``ff_1v98_125c``, schematic), the model's access under 5 ns (2.84 ns at worst, ``ss_1v62_m40c``), and the model within 10% of the 16x16 path (1.50% at worst, ``sf_1v62_125c``), both from the ``model`` bench on commit 0985d5e. The model's stage from the replica trip to ``sae`` at 16x16 is 0.183 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
+.. list-table:: The ``byte_write`` bench at each corner, extracted column
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits
+     - Access (ns)
+     - Write flip
+   * - ``tt_1v80_27c``
+     - 0
+     - 2.00
+     - 0.28
+   * - ``ss_1v62_m40c``
+     - 0
+     - 3.02
+     - 0.28
+   * - ``ff_1v98_125c``
+     - 0
+     - 1.60
+     - 0.30
+   * - ``sf_1v62_125c``
+     - 0
+     - 2.42
+     - 0.29
+   * - ``fs_1v62_125c``
+     - 0
+     - 2.60
+     - 0.38
+
+Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write enable (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 382 ps, ``ff_1v98_125c``, schematic), no wrong bit in ``byte_write``, the model's access under 5 ns (2.92 ns at worst, ``ss_1v62_m40c``), and the model within 10% of the 16x16 path (1.38% at worst, ``sf_1v62_125c``). The model's stage from the replica trip to ``sae`` at 16x16 is 0.183 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
+
+``byte_write`` writes words 5 and 10 a byte at a time under the masks 01 and 10, with the masked byte's ``din`` the inverse of what it holds and a write of the other byte between each write and its read, then both bytes under the mask 11, and reads each word back: ten cycles. Its access is that of its four reads, of which the first after reset, with every output rising, is the slowest; at ``ss_1v62_m40c`` it is 0.08 ns longer than the slowest read of ``pattern``, whose first read leaves bit 0 low. The write flip counts the writes that enable the byte of bit 15.
 
 One read
 ~~~~~~~~
@@ -215,12 +250,12 @@ One read
 .. image:: read_waveform.png
    :alt: One read at the typical corner
 
-The plot is read 48 of the ``pattern`` run at ``tt_1v80_27c`` (word 15, 0xAAAA, extracted column), from ``signoff sim signoff/edeon.toml pattern --corner tt_1v80_27c`` on commit 0684a72, whose circuits are those of f9a319e. ``rwl`` rises 0.86 ns after the clock edge and the wordline of word 15 at 0.87 ns. ``isolate`` rises at 1.03 ns, the wordline falls at 1.16 ns, ``sae`` rises at 1.17 ns, and ``dout15`` crosses vdd/2 at 1.71 ns. The waveforms are saved every 0.1 ns, so fast edges look coarse.
+The plot is read 48 of the ``pattern`` run at ``tt_1v80_27c`` (word 15, 0xAAAA, extracted column) in the clean-clone CI run on commit 0d41ac8. ``rwl`` rises 0.85 ns after the clock edge and the wordline of word 15 at 0.86 ns. ``isolate`` rises at 1.02 ns, the wordline falls and ``sae`` rises at 1.16 ns, and ``dout15`` crosses vdd/2 at 1.74 ns. The waveforms are saved every 0.1 ns, so fast edges look coarse.
 
 Read energy by block
 ~~~~~~~~~~~~~~~~~~~~
 
-The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit f9a319e, extracted column, with the routed input registers. The budget is that of the second design.
+The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit 0d41ac8, extracted column, with the routed input registers. The sign-off does not run this bench, since no row reads it. The budget is that of the second design.
 
 .. list-table:: Energy a read at ``tt_1v80_27c``
    :header-rows: 1
@@ -232,36 +267,36 @@ The ``energy`` bench types out the macro with a supply for each block and reads 
      - 0.27
      - 0.27
    * - Array: 15 columns and the drawn unit, with their precharge
-     - 0.86
+     - 0.88
      - 0.55
    * - Decoder and wordlines
-     - 0.30
+     - 0.29
      - 0.25
    * - 16 sense amplifiers
-     - 0.40
+     - 0.39
      - 0.48
    * - 16 output latches and drivers, with their 10 fF loads
-     - 0.49
+     - 0.50
      - 0.42
    * - 16 write drivers
-     - 0.003
-     - 
-   * - Timer: trip latch, ``wl_en``, ``sae``, ``isolate``, ``we_en``, ``pre_b`` drivers
-     - 0.99
+     - 0.001
+     -
+   * - Timer: trip latch, ``wl_en``, ``sae``, ``isolate``, ``write_go``, ``we_en0``, ``we_en1``, ``pre_b`` drivers
+     - 0.84
      - 0.75
    * - Clock driver
      - 0.07
      - 0.07
    * - **Total**
-     - **3.38**
+     - **3.24**
      - **2.79**
 
-In the timer, ``sae`` takes 0.19 pJ, ``pre_b`` 0.19 pJ, ``wl_en`` 0.16 pJ, ``isolate`` 0.15 pJ and ``trip`` 0.08 pJ. The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ. The read energy row is missed and out of reach in this architecture after three recorded attempts. It stays open in ``signoff/pending`` with its best figure, 3.44 pJ in ``pattern``. The floor is about 3.2 pJ and lies in the array, whose charge a read is the cell current times the time the wordline is open, and in the timer, whose four global nets are the gate loads of 16 or 17 blocks. The levers that were not tried add up to about 0.27 pJ. The attempts and the floor of this architecture are in the design notes (note "Read energy, second design").
+In the timer, ``sae`` takes 0.19 pJ, ``wl_en`` 0.17 pJ, ``isolate`` 0.12 pJ, ``pre_b`` 0.11 pJ and ``trip`` 0.08 pJ; ``write_go`` and the two write enables take under 0.001 pJ on a read. The byte mask's registers sit behind the write clock gate with ``din``, so the registers take no more on a read than before the mask (0.27 pJ). The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ, and the bench's 0.1 ns step moves a block's figure by up to 0.03 pJ between runs of circuits that differ elsewhere (design notes, "Energy trims of the read path"). The read energy row is missed and out of reach in this architecture after three recorded attempts and the last four trims found in the netlists. It stays open in ``signoff/pending`` with its best figure, 3.28 pJ in ``pattern`` (3.44 pJ before the trims). The floor lies in the array, whose charge a read is the cell current times the time the wordline is open, and in the timer, whose global nets are the gate loads of 16 or 17 blocks. The attempts, the trims and the floor are in the design notes (notes "Read energy, second design", "Read energy after the byte mask" and "Energy trims of the read path").
 
 Standby current by block
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``standby`` bench holds the macro idle after a reset, with the clock stopped, ``ce`` low and a supply for each block, and averages each supply's current from 30 to 40 ns. The figures come from ``signoff sim signoff/edeon.toml standby --corner ff_1v98_125c`` on commit f9a319e, where leakage is largest.
+The ``standby`` bench holds the macro idle after a reset, with the clock stopped, ``ce`` low and a supply for each block, and averages each supply's current from 30 to 40 ns. The figures come from the same clean-clone run (commit 0d41ac8) at ``ff_1v98_125c``, where leakage is largest.
 
 .. list-table:: Standby current at ``ff_1v98_125c``
    :header-rows: 1
@@ -269,33 +304,33 @@ The ``standby`` bench holds the macro idle after a reset, with the clock stopped
    * - Block
      - Current (uA)
    * - Decoder: 17 wordline drivers and two predecoders
-     - 13.50
+     - 13.24
    * - Timer
-     - 5.57
+     - 5.33
    * - 16 output latches and drivers
      - 3.85
    * - Input registers (``edeon_front``)
-     - 0.13
+     - 0.15
    * - Array: 272 cells with their precharge
      - 0.11
    * - 16 sense amplifiers and 16 write drivers
      - 0.01
    * - **Total**
-     - **23.2**
+     - **22.7**
 
-The row is a stretch row (10 uA) and gates nothing. The off pull-ups of the 17 wordline drivers, 5.2 um each for the 150 ps wordline rise, leak most.
+The row is a stretch row (10 uA) and gates nothing. The off pull-ups of the 16 data wordline drivers, 5.2 um each for the 150 ps wordline rise, leak most; the replica driver is half that size.
 Mismatch
 ~~~~~~~~
 
 .. image:: mismatch_histograms.png
    :alt: Offset and read noise margin histograms
 
-The histograms come from ``make mismatch`` on commit 20716b0: 300 samples at the corner where each row is worst (seeds 10001 to 10300), on the schematic. The offset sigma there is 8.94 mV at ``ss_1v62_m40c`` (worst sample -26.9 mV) against 15 mV, and the read noise margin's mean - 3 sigma 201.5 mV at ``sf_1v62_125c`` against 80 mV. ``doc/mismatch.rst`` has the whole record.
+The histograms come from ``make mismatch`` on commit 5f9d711, with the 0.64 um isolation devices: 300 samples at the corner where each row is worst (seeds 10001 to 10300), on the schematic. The offset sigma there is 8.65 mV at ``ss_1v62_m40c`` (worst sample -25.7 mV) against 15 mV, and the read noise margin's mean - 3 sigma 201.5 mV at ``sf_1v62_125c`` against 80 mV. ``doc/mismatch.rst`` has the whole record.
 
 Corners outside sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was also run at seven crossing corners (``make crossings`` on commit 20716b0): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every figure met its bound except two. The amplifier resolved 100 mV in 511.5 ps at ``ss_1v62_125c`` against its 500 ps budget (design notes, "Amplifier slow at slow and hot"). The output edges, 10-90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the output driver was cut to 1/0.42 um; the output still settles within 0.61 ns of the sense output, inside the second design's 0.8 ns (design notes, "Read energy, second design"). The slowest read there took 2.87 ns (``ss_1v62_m40c`` with light wires) and the smallest split was 693 mV (``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
+Each block's shortest bench, ``byte_write`` among them, was also run at seven crossing corners (``make crossings`` on commit 5f9d711, with the byte write and the energy trims): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every row of the specification and every own row held there, with no wrong bit in ``byte_write``; two budget figures missed. The amplifier resolved 100 mV in 559.2 ps at ``ss_1v62_125c`` against its 500 ps budget, 48 ps more than before the 0.64 um isolation devices (design notes, "Amplifier slow at slow and hot" and "Energy trims of the read path"). The output edges, 10-90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the output driver was cut to 1/0.42 um; the output still settles within 0.61 ns of the sense output, inside the second design's 0.8 ns (design notes, "Read energy, second design"). The slowest read there took 3.03 ns (``byte_write`` at ``ss_1v62_125c``) and the smallest split was 681 mV (``pattern_short`` at ``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
 
 Drawn unit
 ~~~~~~~~~~
@@ -303,14 +338,14 @@ Drawn unit
 .. image:: edeon_unit_layout.png
    :alt: The drawn unit
 
-Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the kit's ordinary logic rules: 16 data cells beside 16 replica cells in mirrored rows, with their precharge at the top. The unit is 14.06 by 27.30 um, with cells of 5.53 by 1.55 um. In the same clean-clone run, ``signoff/edeon_unit.toml`` found no DRC violation in KLayout or Magic, matched 198 devices and 23 ports in LVS, extracted 91.4 fF of wiring, and gave a bit 15 split of 187 to 235 mV over the five corners when ``rbl`` crosses vdd/2 (at least 100 mV).
+Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the kit's ordinary logic rules: 16 data cells beside 16 replica cells in mirrored rows, with their precharge at the top: two 0.42 um devices on ``bl`` and ``blb``, and one on ``rbl``. The unit is 14.06 by 26.88 um, with cells of 5.53 by 1.55 um. In the same clean-clone run, ``signoff/edeon_unit.toml`` found no DRC violation in KLayout or Magic, matched 195 devices and 23 ports in LVS, extracted 90.7 fF of wiring, and gave a bit 15 split of 175 to 220 mV over the five corners when ``rbl`` crosses vdd/2 (at least 100 mV).
 
 Timing model
 ------------
 
 ``model/edeon_sram16x16.sv`` is a real-number SystemVerilog model with the macro's ports, for your logic simulation. It holds the RTL of the input registers and a behavioural array, drives ``dout`` unknown from the start of a read until its access time and the word after it, and follows the cycle rules above: a read or write on each rising edge with ``ce``, nothing with ``ce`` low, and ``rst_n`` clearing ``dout`` and ending an access. Its access time is the sum of one equation a part of the read path, each an intrinsic delay plus a slope times the load that the part drives, counted from ``ROWS`` and ``COLUMNS``. The equations are fitted on 4x4 and 8x8 paths simulated from the macro's own blocks at each corner (``doc/model.rst``). ``model/edeon_core_model.sv`` takes ``ROWS`` and ``COLUMNS`` apart, so you can ask it for another shape.
 
-.. list-table:: Model at 16x16 against the transistors (``model`` bench on commit 0985d5e)
+.. list-table:: Model at 16x16 against the transistors (``model`` bench in the clean-clone run on commit 0d41ac8)
    :header-rows: 1
 
    * - Corner
@@ -320,39 +355,39 @@ Timing model
      - Model cycle (ns)
      - Trip to ``sae`` (ns)
    * - ``tt_1v80_27c``
-     - 1.869
-     - 1.842
-     - +1.48%
-     - 2.458
+     - 1.911
+     - 1.885
+     - +1.37%
+     - 2.749
      - 0.183
    * - ``ss_1v62_m40c``
-     - 2.841
-     - 2.810
-     - +1.11%
-     - 3.801
-     - 0.262
+     - 2.922
+     - 2.891
+     - +1.08%
+     - 4.378
+     - 0.261
    * - ``ff_1v98_125c``
-     - 1.478
-     - 1.459
-     - +1.31%
-     - 1.892
+     - 1.502
+     - 1.483
+     - +1.27%
+     - 2.055
      - 0.157
    * - ``sf_1v62_125c``
-     - 2.291
-     - 2.257
-     - +1.50%
-     - 2.976
-     - 0.227
+     - 2.341
+     - 2.309
+     - +1.38%
+     - 3.357
+     - 0.226
    * - ``fs_1v62_125c``
-     - 2.401
-     - 2.373
-     - +1.19%
-     - 3.119
-     - 0.217
+     - 2.465
+     - 2.435
+     - +1.24%
+     - 3.436
+     - 0.215
 
-At ``tt_1v80_27c`` the model's 1.869 ns is 0.71% longer than the 1.856 ns of the bench's own read of the whole macro with the extracted column (limit 10%).
+At ``tt_1v80_27c`` the model's 1.911 ns is 0.27% longer than the 1.906 ns of the bench's own read of the whole macro with the extracted column (limit 10%). The cycle is longer than before the energy trims (2.749 against 2.458 ns at ``tt_1v80_27c``), since the 0.42 um precharge devices restore the bitlines more slowly; it stays well inside the 10 ns clock period.
 
-The same equations at larger sizes were held against transistor paths of that size, which keep the 16x16 timer and drivers, at two corners:
+The same equations at larger sizes were held against transistor paths of that size, which keep the 16x16 timer and drivers, at two corners. These runs are of the circuits before the byte write step and its energy trims, and were not repeated:
 
 .. list-table:: Model against paths of each size (16x16: ``model`` bench on commit 0985d5e; 32x32 and 64x64: ``make model-large`` on commit 0e4d8d2)
    :header-rows: 1
@@ -400,12 +435,12 @@ The same equations at larger sizes were held against transistor paths of that si
      - +10.4%
      - 6.875
 
-Above 16x16 the model reads late, so use it there as a pessimistic estimate. The output stage grows more slowly with the columns than its equation, and the decode and the restore more slowly with the rows. Both larger paths read the right word at both corners, so the present timer, with its 16x16 sizes, serves arrays up to 64x64 at those corners. The other three corners were not run at 32x32 and 64x64. A shape that is not square is an estimate, since square paths cannot tell a row slope from a column slope: at ``ss_1v62_m40c`` the model gives 4.000 ns for 64 rows by 16 columns and 3.943 ns for 16 rows by 64 columns (``model`` bench on commit 0985d5e).
+Above 16x16 the model reads late, so use it there as a pessimistic estimate. The output stage grows more slowly with the columns than its equation, and the decode and the restore more slowly with the rows. Both larger paths read the right word at both corners, so the present timer, with its 16x16 sizes, serves arrays up to 64x64 at those corners. The other three corners were not run at 32x32 and 64x64. A shape that is not square is an estimate, since square paths cannot tell a row slope from a column slope: at ``ss_1v62_m40c`` the model gives 4.110 ns for 64 rows by 16 columns and 4.022 ns for 16 rows by 64 columns (``model`` bench in the clean-clone run on commit 0d41ac8).
 
 Input registers
 ---------------
 
-``edeon_front`` is synthesised by Yosys with the kit's clock gate on the ``din`` registers, so they are clocked only on writes, and placed and routed by the kit's stock OpenROAD flow. The routed netlist is the one simulated inside the macro, without its wiring parasitics. The flow times it at the kit's slow (``ss_n40C_1v60``) and fast (``ff_100C_1v95``) Liberty corners with a 5% derate, with the inputs given a setup of 1 ns and a hold of 0.3 ns at the ``clk`` pin (``doc/flow.rst``).
+``edeon_front`` is synthesised by Yosys with the kit's clock gate on the ``din`` and ``wmask`` registers, so they are clocked only on writes, and placed and routed by the kit's stock OpenROAD flow. The routed netlist is the one simulated inside the macro, without its wiring parasitics. The flow times it at the kit's slow (``ss_n40C_1v60``) and fast (``ff_100C_1v95``) Liberty corners with a 5% derate, with the inputs given a setup of 1 ns and a hold of 0.3 ns at the ``clk`` pin (``doc/flow.rst``).
 
 .. list-table:: Routed input registers (``flow`` bench, same clean-clone run)
    :header-rows: 1
@@ -417,13 +452,13 @@ Input registers
      - 0
      -
    * - Worst setup and recovery slack (ns)
-     - 0.092
-     - 0.710
+     - 0.093
+     - 0.689
    * - Worst hold and removal slack (ns)
-     - 0.060
-     - 0.211
+     - 0.027
+     - 0.200
 
-The flow starts from the project's gated netlist, so the 16 ``din`` registers are clocked only on writes, and its hold repair pads the ``din`` inputs so that the 0.3 ns hold at the pins holds behind the clock gate.
+The flow starts from the project's gated netlist, so the 16 ``din`` and 2 ``wmask`` registers are clocked only on writes, and its hold repair pads the ``din`` and ``wmask`` inputs so that the 0.3 ns hold at the pins holds behind the clock gate.
 
 What applies and what was not run
 ---------------------------------
@@ -432,8 +467,9 @@ What applies and what was not run
 - No noise figure is given. ngspice has no periodic noise analysis, and its devices are silent in a transient.
 - Only the unit of column 15 and the replica column is drawn. The other 15 columns, the decoder, the timer and the column periphery are schematics with estimated wire loads, and the extraction is of capacitance only.
 - The ``pattern`` bench runs on nominal devices only, not under mismatch. Mismatch is held by the offset and read noise margin rows.
-- The model's comparison with the whole macro runs at ``tt_1v80_27c`` only; at the other corners it is compared with the 16x16 path. The 32x32 and 64x64 paths run at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only, outside CI.
+- The model's comparison with the whole macro runs at ``tt_1v80_27c`` only; at the other corners it is compared with the 16x16 path. The 32x32 and 64x64 paths run at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only, outside CI, and were last run before the byte write step's energy trims.
 - The steps and variants of the second design's read energy before commit f9a319e were run on a working tree that no commit holds (design notes).
 - The routed input registers are simulated in the macro without their wiring parasitics, their timing uses the flow's one RC extraction, and their GDS was not checked by DRC or LVS. The 1 ns minimum delay given to ``done`` in their constraints was read from ``pattern_short`` at ``tt_1v80_27c`` and ``ss_1v62_m40c`` only.
 - The logic bench and the reset test use the model's default timing (the plan's budget at ``ss_1v62_m40c``), not a fitted corner; the logic bench runs on the RTL of ``edeon_front``, and the reset test on the RTL and the routed gates.
+- ``byte_write`` writes two words, each byte 0 in one word and 1 in the other under each single-byte mask; it does not write every byte of each word in both polarities, which took twice the time (design notes, "Byte write bench too long"). A write with both mask bits clear is covered by the logic bench only.
 - Standby current misses its stretch limit, and read energy misses its limit (see above).

@@ -330,7 +330,7 @@ Byte write bench too long
 Fault run one corner after another
    The clean-clone run of ``.ci/run`` on commit 3bb9906 finished its specification check in 25.5 minutes (started 1.5 minutes in), with every row but ``read_energy`` met, but its fault check ran for more than 8 minutes and was stopped at 35 minutes, past the 30 minutes allowed. The planted fault ``core_write_enables_crossed`` then failed the row ``byte_write``, which holds at every corner, and signoff simulates a fault's row one corner after another: 4 minutes at ``tt_1v80_27c``, where it read 16 wrong bits, then ``ss_1v62_m40c``, ``ff_1v98_125c`` and the rest. In that run ``signoff`` started the benches in the order of the rows that read them, and did not start ``pattern_short`` or ``energy``, as no row reads them.
 
-   The fault was then given a row of its own, the same figure at ``sf_1v62_125c`` alone, the byte write rows came first among the own rows, and ``make check`` ran the tests beside the sign-off. The clean-clone run on commit 6c9f02c was green, and the fault was caught in 246 s, but the run took 33 minutes 9 seconds: its specification check took 28.3 minutes, as the runs of six jobs added up to about 170 minutes of one core, and the ``pattern`` runs alone to 105. Each macro run took 2.7 to 3.1 GiB, so the sign-off now runs seven jobs (3.2 GiB a job on 24 GB), the fault's row ``byte_write_one_corner`` is at ``ff_1v98_125c``, where the bench runs fastest, and ``reset_read`` follows the byte write rows, so that both benches' longer runs start beside the ``pattern`` runs.
+   The fault was then given a row of its own, the same figure at ``sf_1v62_125c`` alone, the byte write rows came first among the own rows, and ``make check`` ran the tests beside the sign-off. The clean-clone run on commit 6c9f02c was green, and the fault was caught in 246 s, but the run took 33 minutes 9 seconds: its specification check took 28.3 minutes, as the runs of six jobs added up to about 170 minutes of one core, and the ``pattern`` runs alone to 105. Each macro run took 2.7 to 3.1 GiB, so the sign-off now runs seven jobs (3.2 GiB a job on 24 GB), the fault's row ``byte_write_one_corner`` is at ``ff_1v98_125c``, where the bench runs fastest, and ``reset_read`` follows the byte write rows, so that both benches' longer runs start beside the ``pattern`` runs. The clean-clone run on commit 0d41ac8 then took 26 minutes 54 seconds: 22.9 minutes of specification check, with seven macro runs of 2.7 GiB each at once, and 3.1 minutes of fault check, in which the crossed enables gave 16 wrong bits at ``ff_1v98_125c``.
 
 Read energy trims
 -----------------

@@ -71,55 +71,56 @@ A replica column times every access. Four replica cells, each with its storage n
 
 ## Results
 
-The macro rows below were run on commit f9a319e, the second design of the read path, with `signoff sim signoff/edeon.toml BENCH --corner` at the five corners of the sign-off (benches `pattern`, `energy`, `standby`, `reset_read` and `sense_race`), the offset on commit 20716b0, which changes only the offset bench's search window, and the model rows on commit 0985d5e, whose model has its equations per load (`signoff sim signoff/edeon.toml model --corner`, one corner at a time). They are simulated on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. The rows of the input registers, the logic and the drawn unit come from the clean-clone run of `.ci/run` on commit 56e715f, whose registers, logic, cell and layout this work did not change. Clean-clone runs of `.ci/run` on commits 8b889a7 and c17db47 took 27 minutes 45 seconds and 29 minutes 10 seconds on 8 cores and gave every row's worst figure of the table again, with `read_energy` the only open row. Their `model` bench took 173 and 125 s at `tt_1v80_27c`, where it also reads the macro, and 80 to 106 s at each other corner. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
+Every row below comes from the clean-clone run of `.ci/run` on commit 0d41ac8 (`signoff run` on both configurations), on the transistors with the extracted column: column 15 and the replica column are the drawn `edeon_unit`, extracted with its wiring capacitance, and the other blocks are schematics with estimated wire loads, with the input registers as routed by the stock OpenROAD flow. The mismatch rows are on the schematic. That run took 26 minutes 54 seconds on 8 cores, with the specification check 22.9 minutes and the fault check 3.1 minutes, and `read_energy` is the only open row. The datasheet, `doc/datasheet.rst`, gives the results over every corner with the model, the read energy and the standby current by block.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Checkerboard and inverse, wrong bits | 0 | 0 | every corner |
-| Read access, extracted column | at most 5 ns | 2.87 ns | `ss_1v62_m40c` |
-| Bitline split when the isolation turns off, extracted column | at least 100 mV | 646 mV | `fs_1v62_125c` |
-| Read energy, extracted column | at most 3 pJ | 3.44 pJ (missed, out of reach) | `tt_1v80_27c` |
-| Sense offset sigma, 50 samples | at most 15 mV | 9.35 mV | `tt_1v80_27c` |
-| Read noise margin, mean - 3 sigma, 30 samples a corner (56e715f) | at least 80 mV | 194 mV | `sf_1v62_125c` |
-| Standby current (stretch) | at most 10 uA | 23.2 uA (missed) | `ff_1v98_125c` |
-| Model access against the transistors, 16x16 (0985d5e) | at most 10% | 0.71% (1.869 against 1.856 ns) | `tt_1v80_27c` |
-| Logic bench around `edeon_front` and the model, failed checks (56e715f) | 0 | 0 of 36,741 | no corner |
-| Reset test, unknown outputs, RTL and routed gates (56e715f) | 0 | 0 | no corner |
-| Routing violations of `edeon_front` (56e715f) | 0 | 0 | stock flow |
-| Setup and recovery slack, 5% derate (56e715f) | at least 0 ns | 0.092 ns | slow Liberty |
-| Hold and removal slack, 5% derate (56e715f) | at least 0 ns | 0.060 ns | slow Liberty |
+| Read access, extracted column | at most 5 ns | 2.94 ns | `ss_1v62_m40c` |
+| Bitline split when the isolation turns off, extracted column | at least 100 mV | 632 mV | `fs_1v62_125c` |
+| Read energy, extracted column | at most 3 pJ | 3.28 pJ (missed, out of reach) | `tt_1v80_27c` |
+| Sense offset sigma, 50 samples | at most 15 mV | 9.00 mV | `tt_1v80_27c` |
+| Read noise margin, mean - 3 sigma, 30 samples a corner | at least 80 mV | 194 mV | `sf_1v62_125c` |
+| Standby current (stretch) | at most 10 uA | 22.7 uA (missed) | `ff_1v98_125c` |
+| Model access against the transistors, 16x16 | at most 10% | 0.27% (1.911 against 1.906 ns) | `tt_1v80_27c` |
+| Logic bench around `edeon_front` and the model, failed checks | 0 | 0 | no corner |
+| Reset test, unknown outputs, RTL and routed gates | 0 | 0 | no corner |
+| Routing violations of `edeon_front` | 0 | 0 | stock flow |
+| Setup and recovery slack, 5% derate | at least 0 ns | 0.093 ns | slow Liberty |
+| Hold and removal slack, 5% derate | at least 0 ns | 0.027 ns | slow Liberty |
+| Byte write, wrong bits (own row) | 0 | 0 | every corner |
 | Precharge overlap (own row) | at most 0 ps | 0 ps | every corner |
 | Write flip, share of the wordline pulse (own row) | at most 0.5 | 0.37 | `fs_1v62_125c` |
 | Outputs set after a reset that aborts a read (own row) | 0 | 0 | every corner |
-| Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 370 ps | `ff_1v98_125c` |
-| Model access against the 16x16 transistor path (own row, 0985d5e) | at most 10% | 1.50% (2.291 against 2.257 ns) | `sf_1v62_125c` |
-| Model access (own row, 0985d5e) | at most 5 ns | 2.84 ns | `ss_1v62_m40c` |
-| Replica trip to `sae`, the model's part at 16x16 (own row, 0985d5e) | at most 0.4 ns | 0.183 ns | `tt_1v80_27c` |
-| Unit alone: bit 15 split when `rbl` crosses vdd/2, `edeon_unit` (56e715f) | at least 100 mV | 187 mV | `fs_1v62_125c` |
+| Last amplifier resolved before the precharge, schematic (own row) | at least 0 ps | 382 ps | `ff_1v98_125c` |
+| Model access against the 16x16 transistor path (own row) | at most 10% | 1.38% (2.341 against 2.309 ns) | `sf_1v62_125c` |
+| Model access (own row) | at most 5 ns | 2.92 ns | `ss_1v62_m40c` |
+| Replica trip to `sae`, the model's part at 16x16 (own row) | at most 0.4 ns | 0.183 ns | `tt_1v80_27c` |
+| Unit alone: bit 15 split when `rbl` crosses vdd/2, `edeon_unit` | at least 100 mV | 175 mV | `fs_1v62_125c` |
 
-The `pattern` bench at each corner, from the same runs on commit f9a319e:
+The `pattern` and `byte_write` benches at each corner, from the same run:
 
-| Corner | Wrong bits | Access (ns) | Split (mV) | Kick (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| `tt_1v80_27c` | 0 | 1.95 | 950 | 89 | 1683 | 0.31 | 3.44 | 9,490 | 1,417 |
-| `ss_1v62_m40c` | 0 | 2.87 | 973 | 68 | 1578 | 0.29 | 2.75 | 8,844 | 1,424 |
-| `ff_1v98_125c` | 0 | 1.53 | 929 | 114 | 1816 | 0.31 | 4.95 | 9,631 | 1,373 |
-| `sf_1v62_125c` | 0 | 2.35 | 892 | 71 | 1574 | 0.28 | 2.87 | 8,774 | 1,282 |
-| `fs_1v62_125c` | 0 | 2.46 | 646 | 99 | 1323 | 0.37 | 2.92 | 8,636 | 1,258 |
+| Corner | Wrong bits | Access (ns) | Split (mV) | Kick (mV) | Swing (mV) | Write flip | Energy (pJ) | Time points | Analysis (s) | `byte_write` wrong bits | `byte_write` access (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `tt_1v80_27c` | 0 | 1.96 | 831 | 76 | 1730 | 0.32 | 3.28 | 9,066 | 1,124 | 0 | 2.00 |
+| `ss_1v62_m40c` | 0 | 2.94 | 972 | 60 | 1605 | 0.29 | 2.60 | 8,711 | 1,202 | 0 | 3.02 |
+| `ff_1v98_125c` | 0 | 1.57 | 785 | 86 | 1868 | 0.29 | 4.66 | 9,332 | 1,128 | 0 | 1.60 |
+| `sf_1v62_125c` | 0 | 2.39 | 728 | 73 | 1548 | 0.29 | 2.66 | 8,721 | 1,118 | 0 | 2.42 |
+| `fs_1v62_125c` | 0 | 2.52 | 632 | 65 | 1360 | 0.37 | 2.74 | 8,682 | 1,103 | 0 | 2.60 |
 
-Split is the smallest difference of the column 15 bitlines when `isolate` crosses vdd/2 and the amplifier inputs are cut off, and kick the largest drop of the high column 15 bitline from that moment until the precharge starts. The amplifiers no longer reach the bitlines, and the cause of the remaining drop was not traced. Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The limit on read energy applies at `tt_1v80_27c` only. The five corners ran side by side on one thread each and took about 24 minutes.
+Split is the smallest difference of the column 15 bitlines when `isolate` crosses vdd/2 and the amplifier inputs are cut off, and kick the largest drop of the high column 15 bitline from that moment until the precharge starts. The amplifiers no longer reach the bitlines, and the cause of the remaining drop was not traced. Swing is the largest drop of a column 15 bitline from vdd when the wordline falls. The limit on read energy applies at `tt_1v80_27c` only. The five `pattern` runs ran side by side on one thread each and took 18 to 20 minutes; `byte_write` took 3.5 to 5.5 minutes a corner. `byte_write` writes words 5 and 10 a byte at a time under the masks 01 and 10, with the masked byte's `din` the inverse of what it holds and a write of the other byte between each write and its read, then both bytes under the mask 11, and reads each word back. Its slowest read is the first after reset, with every output rising, which `pattern` does not make.
 
-The sign-off plants four faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), and the write strobe registered without chip enable (the logic bench). In the clean-clone runs of `.ci/run` on commits 8b889a7 and c17db47 each was caught: the logic bench counted 490 failures, the read noise margin fell to 14.0 mV at `sf_1v62_125c`, the model's trip-to-`sae` part rose to 2.13 ns, and LVS of the unit failed.
+The sign-off plants five faults, each in a copy of the project, and expects its row to fail: the bitcell pull-down drawn no wider than its access device (`read_noise_margin`), the unit drawn without one bitline contact (LVS of `edeon_unit`), the sense-enable driver drawn ten times too long (`sense_delay`), the write strobe registered without chip enable (the logic bench), and the two byte write enables crossed in the core (`byte_write` at `ff_1v98_125c`, the row `byte_write_one_corner`). In the same run each was caught: the logic bench counted 505 failures, the read noise margin fell to 14.0 mV at `sf_1v62_125c`, the model's trip-to-`sae` part rose to 2.13 ns, LVS of the unit failed, and `byte_write` read 16 wrong bits at `ff_1v98_125c`.
 
-The read energy row is out of reach in this architecture after three recorded attempts, and the locked limits carry it as such. It is still run, printed as missed, and kept in `signoff/pending` with its best figure, 3.44 pJ in `pattern` at `tt_1v80_27c` on commit f9a319e. Its floor is about 3.2 pJ and lies in the array and the timer. A bitline of 16 cells is light, so the charge of a read is the cell current times the time the wordline is open (about 120 ps from `rwl` to the trip and 175 ps from the trip to the fall of the wordline), and a lighter bitline or a weaker cell barely lowers it. The timer's four global nets are the gate loads of 16 or 17 blocks, set by the offset, the restore and the end of the wordline. The untried levers found in the netlists add up to about 0.27 pJ, which does not reach 3 pJ. The second design took the `energy` bench from 4.87 to 3.38 pJ at `tt_1v80_27c` against a budget of 2.79 pJ, and `doc/design_notes.rst` records its three attempts, the split by block and the floor. Access at `ss_1v62_m40c` went from 2.14 to 2.87 ns, inside the 4.0 ns of the second design's timing budget.
+The read energy row is out of reach in this architecture after three recorded attempts, and the locked limits carry it as such. It is still run, printed as missed, and kept in `signoff/pending` with its best figure, 3.28 pJ in `pattern` at `tt_1v80_27c` on commit 0d41ac8. The last four energy trims found in the netlists took it from 3.44 pJ: precharge devices of 0.42 um with no equaliser and a precharge cell of its own on the replica bitline, isolation devices of 0.64 um, `write_go` held low on reads, and the replica wordline driver at half size (design notes, "Energy trims of the read path" and "Read energy after the byte mask"). Its floor lies in the array and the timer. A bitline of 16 cells is light, so the charge of a read is the cell current times the time the wordline is open, and a lighter bitline or a weaker cell barely lowers it. The timer's global nets `sae`, `wl_en` and `isolate` are the gate loads of 16 or 17 blocks, set by the offset and the end of the wordline. The byte mask's registers sit behind the write clock gate with `din`, so a read clocks no more registers than before.
 
-The timing model's equations follow the load that each part of the read path drives, counted from the array's rows and columns, so you can ask it for another shape. It reads the 16x16 macro 0.71% late at `tt_1v80_27c` and the 16x16 transistor path 1.1 to 1.5% late at every corner (`model` bench on commit 0985d5e). Outside CI, `make model-large` held it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (commit 0e4d8d2, and again with the same figures on commit 9d00960, the last change to the model's code). Both read the right word, so the present timer serves a 64x64 array at those corners, and the model read them 4 to 6% and 10 to 14% late, so above 16x16 it is a pessimistic estimate (`doc/model.rst`).
+The timing model's equations follow the load that each part of the read path drives, counted from the array's rows and columns, so you can ask it for another shape. It reads the 16x16 macro 0.27% late at `tt_1v80_27c` and the 16x16 transistor path 1.1 to 1.4% late at every corner, and takes the byte mask. Outside CI, `make model-large` held it against 32x32 and 64x64 transistor paths at `tt_1v80_27c` and `ss_1v62_m40c` (commit 0e4d8d2, and again with the same figures on commit 9d00960), before the energy trims changed the precharge, the isolation and the replica driver; those paths were not run again. Both read the right word, so the timer then served a 64x64 array at those corners, and the model read them 4 to 6% and 10 to 14% late, so above 16x16 it is a pessimistic estimate (`doc/model.rst`).
 
-The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst`, both run on commit 20716b0, whose circuits are those of f9a319e. Two budget figures missed at crossing corners: the amplifier resolved 100 mV in 511.5 ps at `ss_1v62_125c` against 500 ps, and the output edges took up to 219 ps against the first design's 150 ps at five of the seven corners, though the output settles within the second design's 0.8 ns.
+The corners outside CI are recorded in `doc/crossings.rst` (seven crossings of process, supply, temperature and wire load, every block's shortest bench with `byte_write`), and 300 mismatch samples of the offset and the read noise margin at their worst corners in `doc/mismatch.rst` (offset sigma 8.65 mV at `ss_1v62_m40c`), both run on commit 5f9d711, whose circuits are those of the table above. Every row held at the crossings. Two budget figures missed: the amplifier resolved 100 mV in 559.2 ps at `ss_1v62_125c` against 500 ps, and the output edges took up to 219 ps against the first design's 150 ps at five of the seven corners, though the output settles within the second design's 0.8 ns.
 
 ![One read at the typical corner](doc/read_waveform.png)
 
-The plot is of the second design, read 48 of the `pattern` run at `tt_1v80_27c` (word 15, 0xAAAA), from `signoff sim signoff/edeon.toml pattern --corner tt_1v80_27c` on commit 0684a72, whose circuits are those of f9a319e and whose figures equal that run's. Column 15 is extracted, and `scripts/plot_read.py` drew it from the run's waveforms, which are saved every 0.1 ns. Read off those waveforms at vdd/2, `rwl` rises 0.86 ns after the clock edge and the wordline of word 15 at 0.87 ns, while the replica bitline `rbl` falls (0.91 ns). `isolate` rises at 1.03 ns and cuts the amplifier inputs off the bitlines, the wordline falls at 1.16 ns, `sae` rises at 1.17 ns, and `dout15` crosses vdd/2 at 1.71 ns. The low bitline bottoms out near 0.45 V and no longer dips when `sae` fires, since the isolation keeps the amplifier's kick off the bitlines. `rbl` dips below ground as `rwl` falls; with a 1 ps step the dip is -27 mV, and the deeper dip of the plot comes from the bench's 0.1 ns step (design notes, "Replica bitline below ground").
+The plot is read 48 of the `pattern` run at `tt_1v80_27c` (word 15, 0xAAAA) in the clean-clone CI run on commit 0d41ac8, with column 15 extracted, drawn by `scripts/plot_read.py` from the run's waveforms, which are saved every 0.1 ns. Read off those waveforms at vdd/2, `rwl` rises 0.85 ns after the clock edge and the wordline of word 15 at 0.86 ns, while the replica bitline `rbl` falls (0.90 ns). `isolate` rises at 1.02 ns and cuts the amplifier inputs off the bitlines, the wordline falls and `sae` rises at 1.16 ns, and `dout15` crosses vdd/2 at 1.74 ns. The low bitline bottoms out near 0.36 V and no longer dips when `sae` fires, since the isolation keeps the amplifier's kick off the bitlines. `rbl` dips below ground as `rwl` falls; with a 1 ps step the dip was -27 mV on the circuits before the energy trims, and the deeper dip of the plot comes from the bench's 0.1 ns step (design notes, "Replica bitline below ground").
 
 ## Drawn unit
 
@@ -130,13 +131,13 @@ The plot is of the second design, read 48 of the `pattern` run at `tt_1v80_27c` 
 | Figure | Value |
 |---|---|
 | Cell | 5.53 um wide, 1.55 um high |
-| Unit | 14.06 um by 27.30 um, 383.8 um2 |
+| Unit | 14.06 um by 26.88 um, 377.9 um2 |
 | DRC, KLayout and Magic | no violation |
-| LVS | 198 devices and 23 ports match |
-| Wiring capacitance, extracted | 91.4 fF |
-| Bit 15 split when `rbl` crosses vdd/2 | 187 to 235 mV over the five corners (at least 100 mV) |
+| LVS | 195 devices and 23 ports match |
+| Wiring capacitance, extracted | 90.7 fF |
+| Bit 15 split when `rbl` crosses vdd/2 | 175 to 220 mV over the five corners (at least 100 mV) |
 
-The figures come from `signoff run signoff/edeon_unit.toml` in the same clean-clone run as the results above (commit 56e715f). `signoff/edeon.toml` simulates the unit as extracted, with capacitance only, inside the otherwise schematic macro.
+The figures come from `signoff run signoff/edeon_unit.toml` in the same clean-clone run as the results above (commit 0d41ac8). The precharge at the top has two 0.42 um devices on `bl` and `blb` and one on `rbl`, and none on `rblb`, which nothing reads. `signoff/edeon.toml` simulates the unit as extracted, with capacitance only, inside the otherwise schematic macro.
 
 ## Running it
 
@@ -148,7 +149,7 @@ Run the main job, the `pattern` bench at the typical corner:
 make sim BENCH=pattern CORNER=tt_1v80_27c
 ```
 
-It takes about 22 minutes on one thread and prints each figure and each row at that corner. `signoff sim` ends with exit status 1 when a row is missed, so while `read_energy` is open this command ends with an error from `make` after printing `read_energy, missed` (3.44 pJ against 3 pJ on commit f9a319e, where every other row at that corner was met).
+It takes about 20 minutes on one thread and prints each figure and each row at that corner. `signoff sim` ends with exit status 1 when a row is missed, so while `read_energy` is open this command ends with an error from `make` after printing `read_energy, missed` (3.28 pJ against 3 pJ on commit 0d41ac8, where every other row at that corner was met).
 
 Run the tests and the whole sign-off, as CI does:
 
