@@ -38,11 +38,14 @@ build/front/edeon_front.spice: build/front/edeon_front_routed.json build/front/e
 		--port-order build/front/edeon_front.json \
 		--layout build/front/flow/results/sky130hd/edeon_front/base/6_final.def
 
-# Drawn array unit
-layout: build/layout/edeon_unit.gds
+# Drawn array unit and column periphery
+layout: build/layout/edeon_unit.gds build/layout/edeon_io.gds
 
 build/layout/edeon_unit.gds: layout/edeon_unit.py
 	$(PYTHON) layout/edeon_unit.py --output $@
+
+build/layout/edeon_io.gds: layout/edeon_io.py layout/edeon_unit.py
+	$(PYTHON) layout/edeon_io.py --output $@
 
 # Picture of the drawn unit, for the documents; not part of all
 layout-plot: build/layout/edeon_unit.gds layout/plot_unit.py
