@@ -47,9 +47,10 @@ build/layout/edeon_unit.gds: layout/edeon_unit.py
 build/layout/edeon_io.gds: layout/edeon_io.py layout/edeon_unit.py
 	$(PYTHON) layout/edeon_io.py --output $@
 
-# Picture of the drawn unit, for the documents; not part of all
-layout-plot: build/layout/edeon_unit.gds layout/plot_unit.py
+# Pictures of the drawn unit and periphery, for the documents; not part of all
+layout-plot: build/layout/edeon_unit.gds build/layout/edeon_io.gds layout/plot_unit.py
 	$(PYTHON) layout/plot_unit.py --gds build/layout/edeon_unit.gds --output doc/edeon_unit_layout.png
+	$(PYTHON) layout/plot_unit.py --gds build/layout/edeon_io.gds --output doc/edeon_io_layout.png --width 300
 
 # Plots of the datasheet, from the last sign-off run and make mismatch; not part of all
 # RUN names the runs, and is printed under each plot.

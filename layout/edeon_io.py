@@ -622,6 +622,9 @@ class Periphery:
         self.pad(x2[0], levels[1], to=q_x)
         self.via(q_x, levels[1])
         self.vwire("met2", q_x, levels[1], set_levels[3], WIRE)
+        # Run the sense_one_b spine on down beside the clear row, as far as sense_zero_b
+        # comes, so that both outputs of the amplifier carry the same wire.
+        self.vwire("met2", self.s1_x, levels[0] - VIA_PAD[1] // 2, set_levels[0], WIRE)
         self.rst_n_y = levels[2]
         self.pad(x2[1], levels[2])
         self.line("rst_n", levels[2])

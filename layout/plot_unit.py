@@ -11,7 +11,7 @@ SHOWN = ["64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20",
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the edeon_unit layout")
+    parser = argparse.ArgumentParser(description="Plot a drawn layout, edeon_unit by default")
     parser.add_argument("--gds", default="build/layout/edeon_unit.gds")
     parser.add_argument("--output", default="doc/edeon_unit_layout.png")
     parser.add_argument("--width", type=int, default=700)
