@@ -18,6 +18,15 @@ First DRC findings of the drawn cell
 Bitline load below the estimate
    The extracted bitlines of the drawn unit carry 4.2 to 4.3 fF of wiring, against the 5 fF estimated for a column of 2.9 um cells, because the drawn cell is 1.55 um high. The lighter column-15 bitline swings further before the wordline ends: ``pattern_short`` at ``tt_1v80_27c`` gave a swing of 1585 mV with the extracted unit against 1412 mV on the schematic, with the access, split and energy nearly unchanged.
 
+Drawn periphery
+---------------
+
+First DRC and LVS findings of the drawn periphery
+   The first draw of ``edeon_io`` broke ten rules, all mended in ``layout/edeon_io.py``. The tap rails had an mcon on every contact, 0.17 um apart (ct.2, 0.19 um), so only every other contact now carries one. Gate pad levels 0.40 um apart left 0.12 um of met1 between a via pad and the wire of the next level (m1.2), so the levels are now 0.44 um apart, and the output latch's vertical tracks moved from a 0.34 um to a 0.40 um pitch (m2.2). The ``we_en`` contacts and the isolation dummies' gate contacts sat 0.145 and 0.18 um from the taps below them (licon.9, licon.14), and now sit 0.255 um away. The latch nfets' gate contacts sat 0.14 um from the wide part of the input pair's diffusion (licon.14, poly.4), and now sit under the input gate contacts, clear of it. The contacts of the hold gates and of ``isolate`` had their own npc boxes 0.11 um apart (npc.2), and now share one. The inner contacts of the amplifier's dummies fell on a 2.5 nm offset (x.1b), and now snap to the grid. The li of each tap rail stopped 95 nm short of a dummy's li (li.1), and now runs the length of the tap. The pads of the hold gates sat 0.15 um from the li of the hold devices (li.3), so gate pads now sit 0.36 um beyond a diffusion edge. LVS then found the four ``pull_enable`` fingers in two pairs of their own: the li from their two ``pull`` contacts to the strap between the rows stopped 15 nm short of the contacts' stripes. The strap now starts on the stripes.
+
+Unequal wire on the sense outputs
+   The first extraction of ``edeon_io`` gave ``sense_zero_b`` 3.08 fF of wiring against 2.54 fF on ``sense_one_b``, because the clear row, which ``sense_zero_b`` feeds, sits below the set row, which ``sense_one_b`` feeds. The output latch was built to load both amplifier outputs alike, since an unequal gate load had once given the amplifier 28 mV of offset. The ``sense_one_b`` wire now runs on beside the clear row as far as ``sense_zero_b`` does, and the two carry 3.07 and 3.09 fF (``signoff extract signoff/edeon_io.toml edeon_io`` on commit 3b1b0d9).
+
 Timer and read energy
 ---------------------
 

@@ -6,7 +6,7 @@ import pathlib
 import klayout.db as db
 
 from edeon_unit import (CONTACT, HALF, VIA, DIFF_SPACE, POLY_SPACE, ENDCAP, CONTACT_TO_GATE, DIFF_ENCLOSURE,
-                        TAP_ENCLOSURE, POLY_CONTACT_TO_PDIFF, POLY_ENCLOSURE, POLY_ENCLOSURE_END, LI_SPACE,
+                        TAP_ENCLOSURE, POLY_CONTACT_TO_PDIFF, POLY_ENCLOSURE, POLY_ENCLOSURE_END,
                         MET_SPACE, NWELL_TO_NDIFF, NWELL_OVER_PDIFF, IMPLANT_OVER_DIFF, NPC_OVER_CONTACT,
                         LAYERS, SIZES, Geometry)
 
@@ -41,6 +41,16 @@ WIDTH = Geometry(SIZES).width
 AXIS = WIDTH // 2
 BITLINE = Geometry(SIZES).bitline_x
 
+# Matching
+# The amplifier's matched pairs stand as mirror images about the axis, with their
+# gates across the width so that the current runs down in both halves: the
+# isolation pfets, the input pair and the latch nfets. Each row of them has a dummy
+# at both ends, its gates on the row's rail and both its sides tied to it. bl and
+# blb come down in met2 under the unit's bitlines and turn in to the isolation
+# sources by mirrored met1 straps. The cross-coupling of the latch and the sense
+# outputs' wires down to the output latch are the only parts that are not mirrored;
+# their two nets carry the same length of wire.
+
 
 def nm(um):
     return int(round(um * 1000))
@@ -59,8 +69,6 @@ class Periphery:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
-        for name, pair in (("met3", (70, 20)),):
-            self.layer[name] = self.layout.layer(*pair)
         self.top = self.layout.create_cell("edeon_io")
         self.diffusion = {"n": db.Region(), "p": db.Region(), "ptap": db.Region(), "ntap": db.Region()}
         self.devices = 0
@@ -174,10 +182,9 @@ class Periphery:
         top = self.gate_y - HALF - POLY_CONTACT_TO_PDIFF - 40
         width = nm(PULL[0]) // 2
         bottom = top - width
-        self.pull_bottom = bottom
         pulls = []
         # Fold each bitline device into two 2 um fingers about its bitline contact.
-        for bitline, gate_net in ((BITLINE, "din_b"), (mirror(BITLINE), "din")):
+        for bitline in (BITLINE, mirror(BITLINE)):
             gates = [bitline - FOLD_PITCH // 2, bitline + FOLD_PITCH // 2]
             xs, stripes = self.strip("n", bottom, width, gates, ["pull", "bl", "pull"])
             pulls += [xs[0], xs[2]]
@@ -384,8 +391,8 @@ class Periphery:
 
         Matched: isolate_one and isolate_zero. Each has its gate across the current, which
         runs down from the bitline at the top to the input at the bottom in both, so the
-        mirror about the axis keeps the current direction. A dummy of the same gate stands
-        outside each, 0.47 um away, as the other device stands beyond the axis.
+        mirror about the axis keeps the current direction. A dummy with the same gate
+        stands outside each, 0.47 um from it.
         """
         self.isolate_y = self.hold_bottom - LINE // 2 - MET_SPACE - 300
         self.line("isolate", self.isolate_y)
@@ -570,7 +577,6 @@ class Periphery:
         self.tap_rail("ntap", self.vdd_latch, "vdd")
         for x in (xs[0], xs[2], xs[4]):
             self.box("li", x - HALF, self.vdd_latch, x + HALF, stripes[x][1])
-        self.devices += 0
         print(f"edeon_io: latch pfets and reset pfets")
 
     def output(self):
