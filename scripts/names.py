@@ -13,8 +13,9 @@ def load(path):
         raise SystemExit(f"names: no configuration {path}")
     config = tomllib.loads(path.read_text())
     include = config.pop("include", None)
-    if include:
-        for key, value in load(include).items():
+    # Take one included file or a list of them, each with its own includes
+    for name in [include] if isinstance(include, str) else include or []:
+        for key, value in load(name).items():
             if isinstance(value, list):
                 config[key] = value + config.get(key, [])
             else:

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 CONFIG = "tests/cases/crossings_test.toml"
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossings
+import names
 import sim_runs
 
 
@@ -33,10 +34,10 @@ def write_runs(folder, case=CASES / "crossings_runs.json"):
     return data["corners"]
 
 
-def collect_table(folder, output):
+def collect_table(folder, output, *options):
     """Run the table step on a folder and return its result."""
-    command = [sys.executable, str(ROOT / "scripts" / "crossings.py"), "table", "--config", CONFIG,
-               "--folder", str(folder), "--output", str(output)]
+    command = [sys.executable, str(ROOT / "scripts" / "crossings.py"), "table", "--corners", CONFIG,
+               "--folder", str(folder), "--output", str(output), *options]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -71,7 +72,8 @@ def test_collect_known_case(tmp_path):
     assert row(rows, "sense_race", "margin_ps")["cells"] == [("miss", -20), ("pass", 300)]
     assert row(rows, "decoder", "unselected_mv")["cells"] == [("pass", 0.4), ("miss", 170)]
     assert row(rows, "sense", "resolve_ps")["cells"] == [("pass", 200), ("failed", None)]
-    assert row(rows, "offset", "offset_mv")["cells"] == [("ran", 3.6), ("ran", 3.6)]
+    assert row(rows, "offset", "offset_mv")["cells"] == [("pass", 3.6), ("pass", 3.6)]
+    assert row(rows, "io_resolution", "sae_to_dout_ns")["cells"] == [("pass", 1.2), ("miss", 1.4)]
     assert "singular matrix" in outcomes["sense", "ff_1v98_m40c"].failed
     assert crossings.verdict(row(rows, "sense", "resolve_ps")["cells"], corners) == "failed at ``ff_1v98_m40c``"
     assert crossings.verdict(row(rows, "write", "fall_ps")["cells"], corners) == "pass"
@@ -139,3 +141,114 @@ def test_status_zero_without_figures_fails(tmp_path):
 def test_changed_files_keep_the_first_letter():
     porcelain = " M README.md\nM  cells/edeon_timer.spice\n?? notes.txt\n M build/x.log"
     assert sim_runs.changed_files(porcelain) == ["README.md", "cells/edeon_timer.spice", "notes.txt"]
+
+
+def write_samples(folder, bench, corner, values):
+    """Lay out a run of mismatch samples, one log a sample; None leaves the figure out."""
+    place = folder / bench / corner
+    (place / "signoff" / "spec" / bench).mkdir(parents=True)
+    (place / "status").write_text("0\n")
+    (place / "sim.txt").write_text(f"{bench} {corner} mismatch: offset_mv=-5..5(sigma 4)\n")
+    for index, value in enumerate(values, 1):
+        logs = place / "signoff" / "spec" / bench / f"{corner}_sample_{index}"
+        logs.mkdir()
+        (logs / "run.log").write_text("Doing analysis\n" + ("" if value is None else f"offset_mv = {value}\n"))
+
+
+def test_plan_named_benches(tmp_path):
+    print("planning two named benches at two corners")
+    runs = crossings.plan(tmp_path, ["ss_1v62_125c", "ff_1v98_m40c"], ["offset", "io_resolution"])
+    assert [(run.bench, run.corner) for run in runs] == [("offset", "ss_1v62_125c"), ("offset", "ff_1v98_m40c"),
+                                                         ("io_resolution", "ss_1v62_125c"), ("io_resolution", "ff_1v98_m40c")]
+    assert runs[0].config == "crossings/edeon_crossings.toml"
+    assert runs[0].options == ["-j", "1", "--samples", "50"]
+    assert runs[2].config == "crossings/edeon_io_crossings.toml"
+    assert runs[2].options == ["-j", "1", "--samples", "0"]
+    assert len(crossings.plan(tmp_path, ["ss_1v62_125c"])) == len(crossings.BENCHES)
+
+
+def test_row_samples_needs_one_row():
+    print("reading the samples of a row, and of a bench with none")
+    assert crossings.row_samples("offset") == 50
+    with pytest.raises(ValueError):
+        crossings.row_samples("dout")
+
+
+def test_offset_sigma_known_answer(tmp_path):
+    print("taking the offset sigma of samples at two corners")
+    write_samples(tmp_path, "offset", "ss_1v62_125c", [3.0, -3.0, 5.0, -5.0])
+    write_samples(tmp_path, "offset", "ff_1v98_m40c", [26.0, -26.0, 0.0])
+    outcomes, rows = crossings.collect(tmp_path, ["ss_1v62_125c", "ff_1v98_m40c"], ["offset"])
+    cells = row(rows, "offset", "offset_mv")["cells"]
+    assert cells[0] == ("pass", pytest.approx((68 / 3) ** 0.5))
+    assert cells[1] == ("miss", pytest.approx(26.0))
+    assert [item["bench"] for item in rows] == ["offset"]
+
+
+def test_sample_lacking_figure_fails(tmp_path):
+    print("taking the offset sigma where one sample printed nothing")
+    write_samples(tmp_path, "offset", "ss_1v62_125c", [3.0, None, 5.0])
+    _, rows = crossings.collect(tmp_path, ["ss_1v62_125c"], ["offset"])
+    assert row(rows, "offset", "offset_mv")["cells"] == [("failed", None)]
+
+
+def later_runs(folder, benches=("offset", "io_resolution")):
+    """Lay out the case's runs of some benches, as run --bench leaves them."""
+    data = json.loads((CASES / "crossings_runs.json").read_text())
+    data["runs"] = {bench: data["runs"][bench] for bench in benches}
+    case = folder.parent / f"{folder.name}.json"
+    case.write_text(json.dumps(data))
+    write_runs(folder, case)
+    (folder / "source.json").write_text(json.dumps({"commit": "fedcba987654", "changes": [], "benches": list(benches)}))
+
+
+def test_later_runs_section(tmp_path):
+    print("adding the later runs of two benches to a page, twice")
+    write_runs(tmp_path / "runs")
+    output = tmp_path / "crossings.rst"
+    assert collect_table(tmp_path / "runs", output).returncode == 0
+    later_runs(tmp_path / "later")
+    for _ in range(2):
+        result = collect_table(tmp_path / "later", output, "--bench", "offset", "--bench", "io_resolution")
+        print(result.stdout + result.stderr)
+        assert result.returncode == 0
+    text = output.read_text()
+    assert text.count("Later runs of some benches\n--------------------------") == 1
+    assert "commit ``0123456789ab``" in text and "commit ``fedcba987654``" in text
+    assert "run --bench offset --bench io_resolution" in text
+    assert text.index("Block figures at the crossing corners") < text.index("Later runs") < text.index("Causes\n------")
+    later = text[text.index("Later runs"):text.index("Causes\n------")]
+    assert "``io_resolution.sae_to_dout_ns``" in later and "1.4 *miss*" in later
+    assert "``pattern_short" not in later
+
+
+def test_later_runs_need_a_page(tmp_path):
+    print("adding later runs to a page that does not exist")
+    later_runs(tmp_path / "later")
+    result = collect_table(tmp_path / "later", tmp_path / "crossings.rst", "--bench", "offset", "--bench", "io_resolution")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert not (tmp_path / "crossings.rst").exists()
+
+
+def test_later_runs_need_their_benches(tmp_path):
+    print("adding runs whose record names no benches")
+    write_runs(tmp_path / "runs")
+    output = tmp_path / "crossings.rst"
+    assert collect_table(tmp_path / "runs", output).returncode == 0
+    before = output.read_text()
+    later_runs(tmp_path / "later")
+    (tmp_path / "later" / "source.json").write_text(json.dumps({"commit": "fedcba987654", "changes": []}))
+    result = collect_table(tmp_path / "later", output, "--bench", "offset", "--bench", "io_resolution")
+    print(result.stderr)
+    assert result.returncode != 0
+    assert output.read_text() == before
+
+
+def test_configurations_share_the_corners():
+    print("reading the corners through each crossing configuration")
+    corners = [corner["name"] for corner in crossings.crossing_corners()]
+    for config in ("crossings/edeon_crossings.toml", "crossings/edeon_io_crossings.toml"):
+        merged = names.load(ROOT / config)
+        assert [corner["name"] for corner in merged["corner"]][:len(corners)] == corners
+    assert [bench["name"] for bench in names.load(ROOT / "crossings/edeon_io_crossings.toml")["bench"]] == ["io_resolution"]
