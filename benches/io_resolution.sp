@@ -6,9 +6,10 @@
 .param wire_scale=1
 
 * read times
-* The first read sets each output to the opposite of the bit that the second
-* read measures, so both second reads move dout: after reset dout is 0, and a
-* read of zero on a cleared latch would measure nothing.
+* Two reads a bit. One bit reads one, then zero: its first read arms the output
+* latch after reset as it sets it, the slowest set, and its second read clears
+* it. The other reads zero, which leaves the cleared latch low, then one, a set
+* on an armed latch.
 .param first_isolate=0.9n
 .param second_isolate=6.9n
 .param sae_lead=0.1n
@@ -52,16 +53,17 @@ Xprecharge_blb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 .ends column_standin
 
 * bitline feeds
-* The split is set through 20 kohm, which with the column's capacitance is a
-* time constant of about 0.4 ns: over the isolate edge and the decision each
-* bitline is its own capacitance, as an open column is, and the isolation
-* device's kick lands on that capacitance, not on a source.
-* Between the reads the split reverses and settles within 0.1 mV by the
-* second read, about 10 time constants later.
-Rbl_one bl_one feed_rise 20k
-Rblb_one blb_one feed_fall 20k
-Rbl_zero bl_zero feed_fall 20k
-Rblb_zero blb_zero feed_rise 20k
+* The split is set through 20 kohm, which with the column's 14 fF is a time
+* constant of about 0.3 ns: over the isolate edge each bitline is its own
+* capacitance, as an open column is, and the isolation device's kick lands on
+* that capacitance, not on a source.
+* Between the reads the split reverses, and the inputs share their charge with
+* the bitlines as isolate falls; the split is back within 1 mV of 100 mV by the
+* second cut.
+Rbl_down bl_down feed_fall 20k
+Rblb_down blb_down feed_rise 20k
+Rbl_up bl_up feed_rise 20k
+Rblb_up blb_up feed_fall 20k
 Vfeed_rise feed_rise 0 pwl(0 {vdd - 0.1} 2.6n {vdd - 0.1} 2.65n {vdd})
 Vfeed_fall feed_fall 0 pwl(0 {vdd} 2.6n {vdd} 2.65n {vdd - 0.1})
 
@@ -91,33 +93,35 @@ Cwire_sae sae vss {8.8f*wire_scale}
 Cisolate isolate vss 34f
 Cwire_isolate isolate vss {8.8f*wire_scale}
 
-* bit reading one in the second read (bl above blb), zero in the first
-Xio_one bl_one blb_one low low isolate sae rst_n dout_one sense_one_b_one sense_zero_b_one vdd vss edeon_io
-Xcolumn_one bl_one blb_one high low vdd vss column_standin
-Cdout_one dout_one vss 10f
+* bit reading one (bl above blb), then zero
+Xio_down bl_down blb_down low low isolate sae rst_n dout_down sense_one_b_down sense_zero_b_down vdd vss edeon_io
+Xcolumn_down bl_down blb_down high low vdd vss column_standin
+Cdout_down dout_down vss 10f
 
-* bit reading zero in the second read (blb above bl), one in the first
-Xio_zero bl_zero blb_zero low low isolate sae rst_n dout_zero sense_one_b_zero sense_zero_b_zero vdd vss edeon_io
-Xcolumn_zero bl_zero blb_zero high low vdd vss column_standin
-Cdout_zero dout_zero vss 10f
+* bit reading zero (blb above bl), then one
+Xio_up bl_up blb_up low low isolate sae rst_n dout_up sense_one_b_up sense_zero_b_up vdd vss edeon_io
+Xcolumn_up bl_up blb_up high low vdd vss column_standin
+Cdout_up dout_up vss 10f
 
 .tran 2p 9.5n
 
-* check the first read and the split at the second cut
-.meas tran dout_one_before find v(dout_one) at={second_isolate}
-.meas tran dout_zero_before find v(dout_zero) at={second_isolate}
-.meas tran split_one_mv find par('(v(bl_one) - v(blb_one))*1e3') at={second_isolate}
-.meas tran split_zero_mv find par('(v(blb_zero) - v(bl_zero))*1e3') at={second_isolate}
+* check the first reads and the splits at each cut
+.meas tran dout_down_first find v(dout_down) at={second_isolate}
+.meas tran dout_up_first find v(dout_up) at={second_isolate}
+.meas tran split_first_mv find par('(v(bl_down) - v(blb_down))*1e3') at={first_isolate}
+.meas tran split_second_mv find par('(v(bl_up) - v(blb_up))*1e3') at={second_isolate}
 
 * time sae at vdd/2 to dout within 10% of vdd of its final level
-.meas tran read_one trig v(sae) val={vdd/2} rise=2 targ v(dout_one) val={0.9*vdd} rise=1 td={second_isolate}
-.meas tran read_zero trig v(sae) val={vdd/2} rise=2 targ v(dout_zero) val={0.1*vdd} fall=1 td={second_isolate}
-.meas tran read_one_ns param='read_one*1e9'
-.meas tran read_zero_ns param='read_zero*1e9'
-.meas tran sae_to_dout_ns param='max(read_one, read_zero)*1e9'
+.meas tran first_one trig v(sae) val={vdd/2} rise=1 targ v(dout_down) val={0.9*vdd} rise=1
+.meas tran then_zero trig v(sae) val={vdd/2} rise=2 targ v(dout_down) val={0.1*vdd} fall=1 td={second_isolate}
+.meas tran then_one trig v(sae) val={vdd/2} rise=2 targ v(dout_up) val={0.9*vdd} rise=1 td={second_isolate}
+.meas tran first_one_ns param='first_one*1e9'
+.meas tran then_zero_ns param='then_zero*1e9'
+.meas tran then_one_ns param='then_one*1e9'
+.meas tran sae_to_dout_ns param='max(max(first_one, then_zero), then_one)*1e9'
 
 * check the final levels
-.meas tran dout_one_final find v(dout_one) at=9.5n
-.meas tran dout_zero_final find v(dout_zero) at=9.5n
+.meas tran dout_down_final find v(dout_down) at=9.5n
+.meas tran dout_up_final find v(dout_up) at=9.5n
 
 .end
