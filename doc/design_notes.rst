@@ -860,3 +860,113 @@ Energy trims of the read path
    Every row holds: no wrong bits, access at most 2.94 ns against 5 ns, a split of at least 619 mV against 100 mV, a write flip of at most 0.361 against 0.5, and no precharge overlap. Over the trims the high bitline's kick after the cut fell (89 to 69 mV at ``tt_1v80_27c``), and the lighter bitlines swing further before the wordline falls (1682 to 1730 mV), while the read takes up to 78 ps longer (``fs_1v62_125c``), from the slower amplifier and the smaller split. The stand-in of the replica column's precharge in ``sense_race`` was then still an ``edeon_precharge``, two 0.42 um devices where the macro has one; it is an ``edeon_replica_precharge`` since commit 5f9d711, and ``make crossings`` on that commit gave a margin of 365 to 957 ps over the seven crossing corners (``doc/crossings.rst``).
 
    ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, with all three trims, read every word right and gave a read energy of 3.336 pJ, an access of 1.95 ns, a split of 821 mV, a swing of 1732 mV, a write flip of 0.30 and no precharge overlap. On 4fc01fe, with the first two trims alone, it gave 3.309 pJ. The bench's 0.1 ns step cannot tell the two apart: copies of ``pattern_short`` at ``tt_1v80_27c`` with a 20 ps step gave 3.229 pJ on 4fc01fe and 3.214 pJ on 1c10cc3 (3.267 and 3.264 pJ at 0.1 ns), so the replica trim saves about 0.015 pJ, and the step moves the figure by up to 0.05 pJ on its own. The trims do not reach the 3 pJ limit, as the floor of the second design said: the array, 0.85 pJ at 20 ps, is the cell current times the wordline's time, and ``sae``, ``wl_en`` and ``isolate`` (0.19, 0.16 and 0.12 pJ) are gate loads of 16 or 17 blocks. With the trims ``standby`` at ``ff_1v98_125c`` gives 22.7 uA (23.2 uA on f9a319e), and the ``model`` bench at ``tt_1v80_27c`` reads the macro 0.33% late, with a model access of 1.915 ns and 0.183 ns from the trip to ``sae`` (0e6f320).
+
+Drawn periphery: resolution
+---------------------------
+
+Block row missed on the extracted periphery
+   The row ``io_resolution`` of ``signoff/edeon_io.toml`` times ``sae`` at vdd/2 to ``dout`` within 10% of vdd of its final level, with 100 mV on the bitlines and 10 fF on ``dout``, against the 1.3 ns of the second design. Its bench, ``benches/io_resolution.sp``, makes two reads on each of two bits: one bit reads one and then zero, the other zero and then one. The first read of one is the slowest, since it sets an output latch that ``sae`` arms in the same read after reset. The schematic meets the row at every corner; the drawn ``edeon_io`` of layout commit a7e30a4, extracted, misses it at three (``signoff sim signoff/edeon_io.toml io_resolution --corner NAME``, with ``--schematic`` for the schematic, on commit 6a83c41).
+
+   .. list-table:: ``io_resolution.sae_to_dout_ns`` (ns, at most 1.3)
+      :header-rows: 1
+
+      * - Corner
+        - Schematic
+        - Extracted
+        - First read of one, extracted
+        - Read of zero, extracted
+        - Second read of one, extracted
+      * - ``tt_1v80_27c``
+        - 0.806
+        - 1.080
+        - 1.080
+        - 0.766
+        - 1.003
+      * - ``ss_1v62_m40c``
+        - 1.272
+        - 1.743 (missed)
+        - 1.743
+        - 1.169
+        - 1.597
+      * - ``ff_1v98_125c``
+        - 0.616
+        - 0.805
+        - 0.805
+        - 0.591
+        - 0.756
+      * - ``sf_1v62_125c``
+        - 1.012
+        - 1.352 (missed)
+        - 1.352
+        - 0.968
+        - 1.252
+      * - ``fs_1v62_125c``
+        - 1.078
+        - 1.382 (missed)
+        - 1.382
+        - 1.001
+        - 1.256
+
+   The amplifier is not what slowed. At ``ss_1v62_m40c`` its output ``sense_one_b`` crossed vdd/2 454 ps after ``sae`` on the extracted block and 449 ps on the schematic; its inner nodes carry 0.03 fF of wire each. The output latch took 1289 ps from there to ``dout`` at 90% of vdd, against 823 ps on the schematic: ``q`` rose 549 ps after the amplifier's output (380 ps on the schematic), ``q_b`` fell 338 ps later (147 ps) and ``dout`` crossed vdd/2 258 ps later (170 ps). The drawn latch is 38 um tall at the column's pitch, and its stacks of 0.42 um devices now drive 4.72 fF of wire on ``q_b``, 2.42 fF on ``q``, 5.19 fF on ``disarmed`` and 3.07 and 3.09 fF on the two amplifier outputs. In a copy of the extracted netlist at ``ss_1v62_m40c``, dropping the wire of one net gave 1.469 ns for ``q_b``, 1.480 ns for ``q``, 1.486 ns for both amplifier outputs and 1.678 ns for ``disarmed`` and ``armed``, and dropping all of them 1.099 ns. The drawn devices' smaller junctions make the block without wire faster than the schematic.
+
+   The row stays unmet and is listed in ``signoff/pending`` with its figures. Sizes are final for this step, so the mend lies in the next draw of the output latch or in its sizes: about 0.45 ns must come back at ``ss_1v62_m40c``, and each of the wires on ``q_b``, ``q`` and the amplifier outputs is worth about 0.26 ns there, so the latch must sit beside the amplifier's outputs with ``q`` and ``q_b`` kept short, or its stacks must be sized for the wire they drive.
+
+Amplifier slow at slow and hot, on the drawn periphery
+   The ``sense`` bench resolved 100 mV in 559.2 ps at the crossing ``ss_1v62_125c`` on the schematic (``signoff sim crossings/edeon_crossings.toml sense --corner ss_1v62_125c``, commit 951299a), as ``make crossings`` found, against the 500 ps budget that the second design holds at ``ss_1v62_m40c``. On the extracted ``edeon_io`` (a scratch configuration that adds the ``sense`` bench to ``crossings/edeon_io_crossings.toml``, commit 6a83c41) it took 580.2 ps there, 538.2 ps for a one and 580.2 ps for a zero, and 480.1 ps at ``ss_1v62_m40c`` (456.5 and 480.1 ps), where the schematic takes 454.9 ps. On the extracted block the ``sense`` bench prints no ``dout_ps`` at ``ss_1v62_m40c``: its output has not risen by the end of the 3 ns run. The block row, which carries the resolution and the output together, gave 1.697 ns at ``ss_1v62_125c`` on the extracted block, 0.397 ns over its 1.3 ns, and 1.275 ns, 25 ps within it, on the schematic (``crossings/edeon_io_crossings.toml``, ``doc/crossings.rst``).
+
+   The zero resolves later than the one because the drawn amplifier has an offset of its own. The ``offset`` bench without mismatch at ``tt_1v80_27c`` gives -25.5 mV on the extracted block against -1.1 mV on the schematic (the same scratch configuration, and ``signoff sim crossings/edeon_crossings.toml offset --corner tt_1v80_27c --samples 0``). The inputs float once ``isolate`` has cut them off, so what ``sae`` couples onto them when it rises lands as an offset, and the extraction puts 0.125 fF between ``sae`` and ``input_one`` against 0.066 fF to ``input_zero``. With the first set to 0.066 fF in a copy of the extracted netlist, the offset is +3.4 mV. The sense outputs are unequal too: ``sae`` couples 0.73 fF to ``sense_one_b`` and 0.44 fF to ``sense_zero_b``, and ``disarmed`` 0.20 and 0.06 fF. The row ``sense_offset_sigma`` judges the sigma over mismatch samples, which a fixed offset does not move, so no row catches it; the next draw should route ``sae`` clear of both inputs or at equal distance.
+
+   A mend is out of reach at an acceptable cost. In a probe copy of the ``sense`` bench at ``ss_1v62_125c``, with the other 14 amplifiers' ``sae`` load grown with the tail at 1.8 fF a micron, a tail of 0.84 um gave 559 ps, 1.0 um 546 ps, 1.2 um 529 ps, 1.5 um 508 ps, 2.0 um 484 ps and 3.0 um 452 ps, and a ``sae`` buffer of twice the drive 537 ps. Meeting 500 ps takes a tail of about 1.8 um in all 16 amplifiers, about 15 um more gate on ``sae``, or 20 to 29 fF. That is a third to a half more charge on a net that takes 0.19 pJ a read at ``tt_1v80_27c``, 0.06 to 0.09 pJ a read before the wider ``sae`` driver that would keep its edge, on a read energy that already stands out of reach at 3.28 pJ against 3.0 pJ. In the drawn amplifier only the offset above is left to mend: balanced ``sae`` coupling would bring the zero back to about the one's 538 ps, still over 500 ps. The budget miss stays recorded in the crossings; the access holds with a wide margin at that corner (``pattern_short`` 2.92 ns against 5 ns). The decision is to leave the amplifier's sizes and record the miss.
+
+High bitline after the cut
+--------------------------
+
+High bitline dips after the cut
+   In ``pattern`` the high bitline of column 15 falls by 67 to 114 mV between the cut (``isolate`` at vdd/2) and the start of the precharge, a figure that the bench prints as its kick. The cause was traced on one read, word 14 at ``tt_1v80_27c``, in a copy of the ``energy`` deck of commit 5baf018 with a 1 ps step from 30.5 to 34.5 ns, run with ``signoff sim`` through a scratch configuration that added the copy as a bench, with column 15 and the replica column extracted from the drawn unit. That read holds a zero, so ``blb15`` is the high bitline. At the 1 ps step it fell by 46.2 mV, against the 69 mV of ``pattern_short`` at the same corner with its 0.1 ns step over every read.
+
+   The mechanisms were then taken apart on column 15 alone: the extracted unit with its write driver, amplifier and output latch, fed with the waveforms of the macro run for the wordline, ``pre_b``, ``isolate``, ``sae``, ``din`` and ``we_en`` and for ``rbl``, with the cell states of the macro. The column alone reproduces the macro's 46.2 mV as 47.5 mV once the write driver's floating hold node starts at the 1.93 V that it held in the macro. Each line below changes one thing in that copy.
+
+   .. list-table:: Fall of ``blb15`` from the cut, word 14 at ``tt_1v80_27c`` (mV)
+      :header-rows: 1
+
+      * - Column 15 alone
+        - Whole window
+        - Cut to +50 ps (``isolate`` edge)
+        - +50 to +200 ps (wordline falls)
+        - +700 ps to the precharge (``pre_b`` edge)
+      * - as in the macro, schematic periphery
+        - 47.5
+        - -2.1
+        - 35.3
+        - 15.3
+      * - ``sae`` held low, so the amplifier never fires
+        - 47.5
+        - -2.1
+        - 35.4
+        - 15.3
+      * - no write driver
+        - 38.4
+        - -15.7
+        - 27.4
+        - 28.1
+      * - no write driver, wordline held high
+        - 13.4
+        - -15.7
+        - 1.3
+        - 29.5
+      * - no write driver, ``bl15`` held from +50 ps on
+        - 34.2
+        - -18.7
+        - 25.7
+        - 28.6
+      * - drawn ``edeon_io``, extracted (merge 6a83c41, layout a7e30a4)
+        - 41.9
+        - 0.5
+        - 28.4
+        - 13.6
+
+   A negative fall is a rise. The wordline's falling edge moves the high bitline most, about 26 mV, through the selected cell's access device, whose gate overlaps the bitline while the device is off on the high side, and through the wordline's crossing. The write driver adds about 8 mV: its hold device on the high side has its gate on the falling low bitline and its channel on, so the low bitline drags the high one and the floating hold node. The falling ``pre_b`` takes 14 to 15 mV more before the precharge devices turn on (28 to 30 mV without the write driver's capacitance), through their gates and the 0.17 fF of wire between ``pre_b`` and ``blb`` in the drawn unit; the kick figure includes it because it ends when ``pre_b`` crosses vdd/2. The rising ``isolate`` lifts the bitline by up to 16 mV. The amplifier plays no part: its inputs are cut off before ``sae`` rises, and holding ``sae`` low changes nothing.
+
+   Before the cut the replica bitline moves ``blb15`` further. The drawn unit has 0.72 fF between ``rbl`` and ``blb``, and ``rbl`` falls by 1.8 V at the trip, so ``blb15`` stood 79 mV lower at the cut than with that capacitance moved to ground. This falls outside the kick, and it narrows the split only when ``blb`` is the high bitline.
+
+   The design does not change. The dip comes after the amplifier's inputs are cut off, the precharge restores it, and it moves no cell, since only the high side's bitline falls and by less than 120 mV at any corner. The ``rbl`` coupling costs at most about 80 mV of a split that is at least 619 mV at the cut (``pattern_short``, five corners). The traced read is one of the macro's reads at one corner; the kicks of the 0.1 ns runs are coarse figures of fast edges, as "Notes on the tools and the kit", section signoff, warns.

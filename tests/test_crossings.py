@@ -207,6 +207,7 @@ def test_later_runs_section(tmp_path):
     write_runs(tmp_path / "runs")
     output = tmp_path / "crossings.rst"
     assert collect_table(tmp_path / "runs", output).returncode == 0
+    output.write_text(output.read_text().replace("Wire loads\n----------\n", "Wire loads\n----------\n\nAn old claim.\n"))
     later_runs(tmp_path / "later")
     for _ in range(2):
         result = collect_table(tmp_path / "later", output, "--bench", "offset", "--bench", "io_resolution")
@@ -220,6 +221,8 @@ def test_later_runs_section(tmp_path):
     later = text[text.index("Later runs"):text.index("Causes\n------")]
     assert "``io_resolution.sae_to_dout_ns``" in later and "1.4 *miss*" in later
     assert "``pattern_short" not in later
+    assert "An old claim." not in text
+    assert "5.2 *miss*" in text[:text.index("Later runs")]
 
 
 def test_later_runs_need_a_page(tmp_path):
