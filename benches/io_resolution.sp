@@ -2,7 +2,7 @@
 
 .include $ROOT/cells/edeon_io.spice
 
-* Wire load scale, 1 unless the corner sets it
+* Wire load scale, 1 here; a corner's params do not override it (Crossing corners, Wire loads)
 .param wire_scale=1
 
 * read times
