@@ -907,7 +907,7 @@ Block row missed on the extracted periphery
         - 1.001
         - 1.256
 
-   The amplifier is not what slowed. At ``ss_1v62_m40c`` its output ``sense_one_b`` crossed vdd/2 454 ps after ``sae`` on the extracted block and 449 ps on the schematic; its inner nodes carry 0.03 fF of wire each. The output latch took 1289 ps from there to ``dout`` at 90% of vdd, against 823 ps on the schematic: ``q`` rose 549 ps after the amplifier's output (380 ps on the schematic), ``q_b`` fell 338 ps later (147 ps) and ``dout`` crossed vdd/2 258 ps later (170 ps). The drawn latch is 38 um tall at the column's pitch, and its stacks of 0.42 um devices now drive 4.72 fF of wire on ``q_b``, 2.42 fF on ``q``, 5.19 fF on ``disarmed`` and 3.07 and 3.09 fF on the two amplifier outputs. In a copy of the extracted netlist at ``ss_1v62_m40c``, dropping the wire of one net gave 1.469 ns for ``q_b``, 1.480 ns for ``q``, 1.486 ns for both amplifier outputs and 1.678 ns for ``disarmed`` and ``armed``, and dropping all of them 1.099 ns. The drawn devices' smaller junctions make the block without wire faster than the schematic.
+   The amplifier is not what slowed. At ``ss_1v62_m40c`` its output ``sense_one_b`` crossed vdd/2 454 ps after ``sae`` on the extracted block and 449 ps on the schematic; its inner nodes carry 0.03 fF of wire each. The output latch took 1289 ps from there to ``dout`` at 90% of vdd, against 823 ps on the schematic: ``q`` rose 549 ps after the amplifier's output (380 ps on the schematic), ``q_b`` fell 338 ps later (147 ps) and ``dout`` crossed vdd/2 258 ps later (170 ps). The drawn latch is 38 um tall at the column's pitch, and its stacks of 0.42 um devices now drive 4.72 fF of wire on ``q_b``, 2.42 fF on ``q``, 5.19 fF on ``disarmed`` and 3.07 and 3.09 fF on the two amplifier outputs. In a copy of the extracted netlist at ``ss_1v62_m40c``, dropping the wire of one net gave 1.469 ns for ``q_b``, 1.480 ns for ``q``, 1.486 ns for both amplifier outputs and 1.678 ns for ``disarmed`` and ``armed``, and dropping all of them 1.099 ns. Without that wire the drawn block is faster than the schematic.
 
    The row stays unmet and is listed in ``signoff/pending`` with its figures. Sizes are final for this step, so the mend lies in the next draw of the output latch or in its sizes: about 0.45 ns must come back at ``ss_1v62_m40c``, and each of the wires on ``q_b``, ``q`` and the amplifier outputs is worth about 0.26 ns there, so the latch must sit beside the amplifier's outputs with ``q`` and ``q_b`` kept short, or its stacks must be sized for the wire they drive.
 
