@@ -84,16 +84,21 @@ update: all
 	cp build/front/edeon_front.spice cells/edeon_front.spice
 	cp $(DECKS) benches/
 
-# Extracted unit, as the signoff runs simulate it
-extracted: build/extracted/edeon_unit.spice
+# Extracted unit and column periphery, as the signoff runs simulate them
+extracted: build/extracted/edeon_unit.spice build/extracted/edeon_io.spice
 
 build/extracted/edeon_unit.spice: build/layout/edeon_unit.gds signoff/edeon.toml \
 		cells/edeon_unit.spice cells/edeon_bitcell.spice cells/edeon_replica_cell.spice cells/edeon_precharge.spice cells/edeon_replica_precharge.spice
 	@echo "make: extracting edeon_unit"
 	signoff extract signoff/edeon.toml edeon_unit
 
+build/extracted/edeon_io.spice: build/layout/edeon_io.gds signoff/edeon.toml \
+		cells/edeon_io.spice cells/edeon_write_driver.spice cells/edeon_sense_amp.spice cells/edeon_dout.spice
+	@echo "make: extracting edeon_io"
+	signoff extract signoff/edeon.toml edeon_io
+
 # Measurement and script tests
-# The deck node test reads the extracted unit.
+# The deck node tests read the extracted unit and column periphery.
 test: extracted
 	@echo "make: running the project's own tests"
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests

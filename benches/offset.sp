@@ -38,14 +38,15 @@ Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
-* sae load of the 15 other amplifiers and its wire across the row, 7 fF an
+* sae load of the 15 other amplifiers and its wire across them, 7 fF an
 * amplifier, a margin over the 4.5 fF of the present tail and reset gates
+* The extracted slice under test carries its own 0.55 fF of each wire.
 Csae sae vss 103f
-Cwire_sae sae vss {8.8f*wire_scale}
+Cwire_sae sae vss {8.25f*wire_scale}
 
 * isolate load of the other amplifiers, two 0.64 um gates each, and its wire
 Cisolate isolate vss 34f
-Cwire_isolate isolate vss {8.8f*wire_scale}
+Cwire_isolate isolate vss {8.25f*wire_scale}
 
 * device under test
 Xio bl blb low low isolate sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io

@@ -55,8 +55,8 @@ Cwe_en0 we_en0 vss 90f $ 8 write drivers
 Cwire_we_en0 we_en0 vss {4.4f*wire_scale} $ across 8 write drivers
 Cwe_en1 we_en1 vss 90f $ 8 write drivers
 Cwire_we_en1 we_en1 vss {4.4f*wire_scale} $ across 8 write drivers
-Cwire_sae sae vss {8.8f*wire_scale} $ across 16 amplifiers
-Cwire_isolate isolate vss {8.8f*wire_scale} $ across 16 amplifiers
+* sae and isolate carry their wire in the 16 extracted edeon_io slices. Their
+* write enables are held low, so we_en0 and we_en1 keep their estimates.
 Cwire_pre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
 Cwire_done done vss {3f*wire_scale} $ to the register
 Xprecharge_replica rbl_dummy pre_b vdd vss edeon_replica_precharge

@@ -50,11 +50,9 @@ xtimer acc_q we_q wmask_q0 wmask_q1 rst_n rbl rwl sense_one_b0 sense_zero_b0 wl_
 * Estimated wire loads
 * Assume 5.53 um a column, as drawn, and 2.9 um a decoder row at 0.1 fF/um.
 * The deck defines wire_scale, 1 except at the wire-load crossings.
+* sae, isolate, we_en0 and we_en1 run through the drawn edeon_io slices, whose
+* extracted netlist carries their wire, so they have no estimate here.
 cpre_b pre_b vss {9.4f*wire_scale} $ across 17 columns
-csae sae vss {8.8f*wire_scale} $ across 16 amplifiers
-cisolate isolate vss {8.8f*wire_scale} $ across 16 amplifiers
-cwe_en0 we_en0 vss {4.4f*wire_scale} $ across 8 write drivers
-cwe_en1 we_en1 vss {4.4f*wire_scale} $ across 8 write drivers
 cwl_en wl_en vss {5f*wire_scale} $ down 16 rows of the decoder
 cdone done vss {3f*wire_scale} $ to the access register
 .ends edeon_core

@@ -36,6 +36,8 @@ REPLICA_ON_RWL = 4
 # Wire capacitance
 # Bitlines: the 4.3 fF extracted on a bitline of the drawn 16-row unit, per um of its height.
 # Other wires: 0.1 fF/um, as cells/edeon_decoder.spice and cells/edeon_core.spice assume.
+# sae, isolate and the write enables run through the drawn edeon_io slices, one a
+# column, whose extracted netlist carries their wire, so they get no estimate.
 BITLINE_FF = 4.3
 UNIT_ROWS = 16
 WIRE_FF_PER_UM = 0.1
@@ -44,8 +46,9 @@ DONE_FF = 3.0               # to the access register, whatever the array's size
 OUTPUT_LOAD_FF = 10.0       # each dout, as the macro benches load it
 
 # Levels above the leaf blocks
-PATH_LEVELS = ["edeon_io"]
-MACRO_LEVELS = ["edeon_column", "edeon_decoder", "edeon_io", "edeon_core", "edeon_sram16x16"]
+# edeon_io and edeon_unit come extracted in the netlist, so no deck includes their schematics.
+PATH_LEVELS = []
+MACRO_LEVELS = ["edeon_column", "edeon_decoder", "edeon_core", "edeon_sram16x16"]
 MACRO_WORD = 15
 MACRO_DATA = 0xFFFF
 
@@ -86,9 +89,6 @@ def wire_loads(rows, columns, pitch=None):
         "wordline": (columns + 1) * width * WIRE_FF_PER_UM,
         "predecoded": rows * DECODER_ROW_UM * WIRE_FF_PER_UM,
         "pre_b": (columns + 1) * width * WIRE_FF_PER_UM,
-        "sae": columns * width * WIRE_FF_PER_UM,
-        "isolate": columns * width * WIRE_FF_PER_UM,
-        "we_en": columns * width * WIRE_FF_PER_UM,
         "wl_en": rows * DECODER_ROW_UM * WIRE_FF_PER_UM,
         "done": DONE_FF,
     }
@@ -287,11 +287,10 @@ def periphery_lines(columns, loads):
         "edeon_timer",
         "",
         "* Wires of the timer's outputs",
+        "* sae, isolate and the write enables carry their wire in the extracted edeon_io slices.",
     ]
-    for net in ["pre_b", "sae", "isolate", "wl_en", "done"]:
+    for net in ["pre_b", "wl_en", "done"]:
         lines.append(capacitor(f"c{net}", net, loads[net]))
-    for bit in range(plan.BYTES):
-        lines.append(capacitor(f"cwe_en{bit}", f"we_en{bit}", loads["we_en"] / plan.BYTES))
     return lines
 
 
@@ -405,7 +404,7 @@ def macro_deck(header, netlist, table="macro.txt"):
     ports = ["clk", "rst_n", "ce", "we"] + [f"wmask{bit}" for bit in range(plan.BYTES)] + [f"addr{bit}" for bit in range(4)]
     ports += [f"din{bit}" for bit in range(plan.BITS)] + [f"dout{bit}" for bit in range(plan.BITS)]
     lines = preamble("Edeon macro read", "--macro", header, netlist, MACRO_LEVELS)
-    lines += ["* The netlist holds edeon_unit as extracted from its layout."]
+    lines += ["* The netlist holds edeon_unit and edeon_io as extracted from their layouts."]
     lines += supplies()
     lines += ["", "* Macro", "xdut " + " ".join(ports) + " vdd 0 edeon_sram16x16", "", "* Output loads"]
     lines += [f"cload{bit} dout{bit} 0 {OUTPUT_LOAD_FF:g}f" for bit in range(plan.BITS)]

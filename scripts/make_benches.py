@@ -302,6 +302,12 @@ def reset_read_deck():
 # Read energy by block
 # The core is typed out with a supply for each block, from cells/edeon_core.spice,
 # and each edeon_io as its write driver, amplifier and output latch.
+# These decks keep the schematic children of edeon_io, not the extracted slice,
+# so that the energy bench still splits the periphery's energy into write,
+# sense and output; neither deck has a binding row. The wire that the drawn
+# slices carry on sae, isolate and the write enables is added back as the
+# estimate that cells/edeon_core.spice held before the slice was drawn. The
+# slice's inner wiring is left out, so these decks read a little low.
 ENERGY_WORDS = [(15, 0xAAAA), (14, 0x5555), (13, 0xAAAA), (12, 0x5555)]
 ENERGY_FIRST_READ = 1
 ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xtimer": "timer"}
@@ -312,6 +318,8 @@ CORE_PATH = CELLS / "edeon_core.spice"
 IO_PATH = CELLS / "edeon_io.spice"
 TIMER_PATH = CELLS / "edeon_timer.spice"
 TIMER_INSTANCE = "xtimer"
+SLICE_WIRES = [("csae", "sae", 8.8), ("cisolate", "isolate", 8.8), ("cwe_en0", "we_en0", 4.4),
+               ("cwe_en1", "we_en1", 4.4)]
 
 
 def rail(instance):
@@ -443,6 +451,8 @@ def split_macro_lines(title, generator_args):
         "xfront " + " ".join(ports) + " front_vdd 0 edeon_front",
     ]
     lines += core_lines()
+    lines += ["", "* Wires of the drawn edeon_io slices, across 16 amplifiers and 8 write drivers an enable"]
+    lines += [f"{name} {net} 0 {{{femtofarads}f*wire_scale}}" for name, net, femtofarads in SLICE_WIRES]
     lines += ["", "* Output loads"]
     lines += [f"cload{bit} dout{bit} 0 10f" for bit in range(plan.BITS)]
     return lines

@@ -168,6 +168,28 @@ def splits(time, columns, sequence, edges, vdd):
     return found
 
 
+def sense_splits(time, columns, sequence, edges, vdd):
+    """Per read: difference of bit 15's amplifier inputs when sae rises through vdd/2.
+
+    The difference is signed by the bit read, input_one less input_zero for a 1,
+    so a split of the wrong sign reads negative.
+    """
+    found = []
+    for index, operation in enumerate(sequence):
+        kind, _, data = operation[:3]
+        if kind != "read":
+            continue
+        edge = edges[index]
+        fire = first_crossing(time, columns["sae"], vdd / 2, True, edge, edge + plan.PERIOD_NS * 1e-9)
+        if fire is None:
+            raise MeasurementError(f"sae never rises in operation {index}")
+        split = value_at(time, columns["sense_input_one"], fire) - value_at(time, columns["sense_input_zero"], fire)
+        found.append(split if data >> 15 & 1 else -split)
+    if not found:
+        raise MeasurementError("the sequence has no read, so the amplifier's split cannot be taken")
+    return found
+
+
 def kicks(time, columns, sequence, edges, vdd):
     """Per read: drop of column 15's high bitline from the isolation cut to its lowest before the precharge."""
     reads = [index for index, operation in enumerate(sequence) if operation[0] == "read"]
@@ -270,6 +292,7 @@ def figures(path, sequence_name, vdd):
         "errors": lambda: count_errors(time, columns, sequence, edges, vdd),
         "access_ns": lambda: max(access_times(time, columns, sequence, edges, vdd)) * 1e9,
         "split_mv": lambda: min(splits(time, columns, sequence, edges, vdd)) * 1e3,
+        "sense_split_mv": lambda: min(sense_splits(time, columns, sequence, edges, vdd)) * 1e3,
         "swing_mv": lambda: max(swings(time, columns, sequence, edges, vdd)) * 1e3,
         "kick_mv": lambda: max(kicks(time, columns, sequence, edges, vdd)) * 1e3,
         "flip_ratio": lambda: max(flip_ratios(time, columns, sequence, edges, vdd)),

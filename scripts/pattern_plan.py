@@ -131,13 +131,15 @@ def expected_outputs(sequence):
 
 
 # Probes
-# The drawn unit is simulated as one flat extracted subcircuit, in which the
-# node q of cell xdata0 is named xdata0_q. signoff renames such nodes only where
-# a deck instantiates the drawn cell itself, not inside edeon_core.
+# The drawn unit and column periphery are simulated as flat extracted
+# subcircuits, in which the node q of cell xdata0 is named xdata0_q. signoff
+# renames such nodes only where a deck instantiates the drawn cell itself, not
+# inside edeon_core.
 CORE = "xdut.xcore"
 UNIT = f"{CORE}.xunit"
 UNIT_NODE = UNIT + ".xdata{word}_{node}"
 COLUMN_NODE = CORE + ".xcolumn{column}.xdata{word}.{node}"
+SENSE_NODE = CORE + ".xio15.xsense_{node}"
 
 
 def probes():
@@ -150,6 +152,9 @@ def probes():
     for word in range(WORDS):
         nodes[f"q{word}"] = UNIT_NODE.format(word=word, node="q")
         nodes[f"qb{word}"] = UNIT_NODE.format(word=word, node="qb")
+    # Amplifier inputs of bit 15, behind the isolation
+    nodes["sense_input_one"] = SENSE_NODE.format(node="input_one")
+    nodes["sense_input_zero"] = SENSE_NODE.format(node="input_zero")
     vectors = {name: f"v({node})" for name, node in nodes.items()}
     vectors["supply_current"] = "i(vsupply)"
     vectors["clock_current"] = "i(vclock)"

@@ -25,6 +25,7 @@ class Timing:
     sense_delay: dict = field(default_factory=lambda: {2: 0.2e-9, 3: 0.3e-9, 5: 0.25e-9})
     isolate_lead: float = 50e-12
     kick: dict = field(default_factory=lambda: {2: 0.02, 3: 0.05, 5: 0.03})
+    input_step: dict = field(default_factory=lambda: {2: (-20e-12, 0.03)})
     bitline_slope: float = 1e9
     flip_fraction: dict = field(default_factory=lambda: {0: 0.3, 4: 0.4})
     precharge_early: dict = field(default_factory=lambda: {3: 30e-12})
@@ -64,6 +65,8 @@ def build(timing, stop=None, sequence=None, initial=None):
     signals["pre_b"] = Signal(0.0)
     signals["bl15"] = Signal(VDD)
     signals["blb15"] = Signal(VDD)
+    signals["sense_input_one"] = Signal(VDD)
+    signals["sense_input_zero"] = Signal(VDD)
     for word in range(plan.WORDS):
         one = bool((initial or {}).get(word, 0) >> 15 & 1)
         signals[f"q{word}"] = Signal(VDD if one else 0.0)
@@ -107,6 +110,17 @@ def build(timing, stop=None, sequence=None, initial=None):
         signals[holding].move(sense + 0.2e-9, VDD)
         signals[falling].points += [(rise, VDD), (fall, VDD - timing.bitline_slope * (fall - rise))]
         signals[falling].move(fall + 1e-9, VDD, ramp=0.4e-9)
+
+        # The falling input follows its bitline to the isolation cut, then holds,
+        # but for a step (time from sae, volts up) that narrows the split.
+        cut = sense - timing.isolate_lead
+        falling_input = signals["sense_input_zero" if falling == "blb15" else "sense_input_one"]
+        held = VDD - timing.bitline_slope * (cut - rise)
+        falling_input.points += [(rise, VDD), (cut, held)]
+        if index in timing.input_step:
+            offset, volts = timing.input_step[index]
+            falling_input.move(sense + offset, held + volts)
+        falling_input.move(fall + 1e-9, VDD, ramp=0.4e-9)
 
         data = timing.read_back.get(index, data)
         changed = output ^ data

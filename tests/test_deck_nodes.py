@@ -13,7 +13,8 @@ import make_benches
 import spice_nodes
 
 CASES = ROOT / "tests" / "cases"
-EXTRACTED = ROOT / "build" / "extracted" / "edeon_unit.spice"
+EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("edeon_unit", "edeon_io")]
+DRAWN = {path.name for path in EXTRACTED}
 TINY_DECK = """Tiny deck
 xdut in out vdd 0 top
 vsupply vdd 0 1.8
@@ -24,11 +25,12 @@ vsupply vdd 0 1.8
 
 
 def netlists():
-    """The files that the signoff run simulates: the extracted unit first, then the schematics."""
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED} is missing; make extracted writes it from the drawn unit")
-    schematics = sorted(path for path in (ROOT / "cells").glob("*.spice") if path.name != "edeon_unit.spice")
-    return [EXTRACTED, *schematics]
+    """The files that the signoff run simulates: the extracted unit and periphery first, then the schematics."""
+    for path in EXTRACTED:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make extracted writes it from the drawn cell")
+    schematics = sorted(path for path in (ROOT / "cells").glob("*.spice") if path.name not in DRAWN)
+    return [*EXTRACTED, *schematics]
 
 
 # Known answers on a small hierarchy
@@ -89,3 +91,24 @@ def test_schematic_unit_names_are_refused():
     missing = spice_nodes.missing_nodes(deck, netlists())
     print("missing:", missing[:2])
     assert missing and all("xunit.xdata0.q" in line for line in missing)
+
+
+@pytest.mark.parametrize("writer", [lambda: make_benches.pattern_deck("full"), make_benches.byte_write_deck],
+                         ids=["pattern", "byte_write"])
+def test_periphery_nodes_are_in_the_extracted_slice(writer):
+    deck = "\n".join(writer())
+    inside = [node for node in spice_nodes.probed_nodes(deck) if ".xio" in node]
+    print("nodes inside edeon_io:", inside)
+    assert inside
+    assert spice_nodes.missing_nodes(deck, netlists()) == []
+    slice_netlist = spice_nodes.read_subcircuits(EXTRACTED[1].read_text())
+    assert "edeon_io" in slice_netlist
+    for node in inside:
+        assert node.split(".")[-1] in slice_netlist["edeon_io"].nets
+
+
+def test_schematic_periphery_names_are_refused():
+    deck = "\n".join(make_benches.pattern_deck("short")).replace("xio15.xsense_input_one", "xio15.xsense.input_one")
+    missing = spice_nodes.missing_nodes(deck, netlists())
+    print("missing:", missing)
+    assert missing and all("xio15.xsense.input_one" in line for line in missing)

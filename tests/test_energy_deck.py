@@ -37,7 +37,19 @@ def test_the_real_core_is_fully_typed_out():
     lines = benches.core_lines()
     instances = [line.split()[0] for line in lines if line.startswith("x")]
     assert len(instances) == 1 + 15 + 1 + 3 * 16 + 1
-    assert sum(line.startswith("c") for line in lines) == 7
+    assert sum(line.startswith("c") for line in lines) == 3
+    assert not any(line.split()[1] in ("sae", "isolate", "we_en0", "we_en1") for line in lines if line.startswith("c"))
+
+
+@pytest.mark.parametrize("writer", [benches.energy_deck, benches.standby_deck])
+def test_typed_out_slices_get_their_wire_back(writer):
+    print(f"checking the slice wires of {writer.__name__}")
+    lines = writer()
+    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c") and len(line.split()) == 4}
+    assert loads["sae"] == loads["isolate"] == "{8.8f*wire_scale}"
+    assert loads["we_en0"] == loads["we_en1"] == "{4.4f*wire_scale}"
+    assert sum(line.endswith(" edeon_sense_amp") for line in lines) == plan.BITS
+    assert not any(line.endswith(" edeon_io") for line in lines if line.startswith("x"))
 
 
 @pytest.mark.parametrize("name", ["core_unknown_block.spice", "core_continued.spice", "front_tiny.json"])

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import model_paths
 import spice_nodes
 
-EXTRACTED = ROOT / "build" / "extracted" / "edeon_unit.spice"
+EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("edeon_unit", "edeon_io")]
 HEADER, NETLIST = "header.spice", "cells.spice"
 SHAPES = [(4, 4), (8, 8), (16, 16), (32, 32), (64, 64), (64, 16)]
 
@@ -35,6 +35,14 @@ def schematics():
     return sorted(path for path in (ROOT / "cells").glob("*.spice") if path.name != "edeon_unit.spice")
 
 
+def simulated():
+    """The extracted unit and periphery, then the schematics of the other cells."""
+    for path in EXTRACTED:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make extracted writes it from the drawn cell")
+    return [*EXTRACTED, *(path for path in schematics() if path.name != "edeon_io.spice")]
+
+
 def test_cell_pitch_is_the_drawn_cell():
     width, height = model_paths.cell_pitch_um()
     print(f"cell {width} x {height} um")
@@ -46,7 +54,6 @@ def test_cell_pitch_is_the_drawn_cell():
     ("wordline", "edeon_decoder", "Cwl0"),
     ("predecoded", "edeon_decoder", "Cpa0"),
     ("pre_b", "edeon_core", "cpre_b"),
-    ("sae", "edeon_core", "csae"),
     ("wl_en", "edeon_core", "cwl_en"),
     ("done", "edeon_core", "cdone"),
 ])
@@ -57,20 +64,20 @@ def test_loads_at_16x16_are_the_macro_estimates(load, cell, capacitor):
     assert ours == pytest.approx(theirs, abs=0.4)
 
 
-def test_each_write_enable_takes_half_the_estimate():
-    """we_en0 and we_en1 each run across half the columns."""
-    ours = model_paths.wire_loads(16, 16)["we_en"] / 2
-    for bit in range(2):
-        theirs = estimated_load("edeon_core", f"cwe_en{bit}")
-        print(f"we_en{bit}: {ours:.3f} fF here, {theirs} fF in edeon_core")
-        assert ours == pytest.approx(theirs, abs=0.4)
+@pytest.mark.parametrize("rows, columns", [(4, 4), (16, 16), (64, 64)])
+def test_slice_wires_get_no_estimate(rows, columns):
+    """The extracted edeon_io carries sae, isolate and the write enables, in the macro as on the paths."""
+    text = deck_text(rows, columns)
+    for net in ("sae", "isolate", "we_en0", "we_en1"):
+        assert not re.search(rf"(?im)^c\S* {net} ", text), f"the {rows}x{columns} path has an estimate on {net}"
+        assert not re.search(rf"(?im)^c\S* {net} ", (ROOT / "cells" / "edeon_core.spice").read_text())
+    assert not re.search(r'(?m)^\.include .*/cells/edeon_io\.spice"$', text)
+    assert set(model_paths.wire_loads(rows, columns)).isdisjoint({"sae", "isolate", "we_en"})
 
 
 def test_loads_follow_the_array():
     small, large = model_paths.wire_loads(4, 4), model_paths.wire_loads(8, 8)
     for load in ("bitline", "predecoded", "wl_en"):
-        assert large[load] == pytest.approx(2 * small[load])
-    for load in ("sae", "we_en"):
         assert large[load] == pytest.approx(2 * small[load])
     for load in ("wordline", "pre_b"):
         assert large[load] == pytest.approx(small[load] * 9 / 5)
@@ -81,7 +88,7 @@ def test_loads_follow_rows_and_columns_apart():
     square, tall = model_paths.wire_loads(16, 16), model_paths.wire_loads(64, 16)
     for load in ("bitline", "predecoded", "wl_en"):
         assert tall[load] == pytest.approx(4 * square[load])
-    for load in ("wordline", "pre_b", "sae", "isolate", "we_en", "done"):
+    for load in ("wordline", "pre_b", "done"):
         assert tall[load] == pytest.approx(square[load])
 
 
@@ -279,7 +286,7 @@ def test_schematics_hold_the_new_predecoder():
 def test_path_nodes_exist(rows, columns):
     deck = deck_text(rows, columns)
     print(f"checking {len(spice_nodes.probed_nodes(deck))} nodes of the {rows}x{columns} path")
-    assert spice_nodes.missing_nodes(deck, schematics()) == []
+    assert spice_nodes.missing_nodes(deck, simulated()) == []
 
 
 @pytest.mark.parametrize("rows", [4, 8, 16, 32, 64])
@@ -291,7 +298,7 @@ def test_decoder_nodes_exist(rows):
 
 def test_cells_of_the_decks_are_on_the_model_bench():
     config = tomllib.loads((ROOT / "signoff" / "edeon.toml").read_text())
-    library = set(config["library"]["cells"])
+    library = set(config["library"]["cells"]) | {cell["name"] for cell in config["cell"]}
     bench = set(next(bench for bench in config["bench"] if bench["name"] == "model")["cell"])
     used = set()
     for text in (deck_text(64, 64), deck_text(32, 32), decoder_text(8)):
@@ -303,11 +310,10 @@ def test_cells_of_the_decks_are_on_the_model_bench():
 
 
 def test_macro_nodes_exist():
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED} is missing; make extracted writes it from the drawn unit")
     deck = "\n".join(model_paths.macro_deck(HEADER, NETLIST))
     print(f"checking {len(spice_nodes.probed_nodes(deck))} nodes of the macro read")
-    assert spice_nodes.missing_nodes(deck, [EXTRACTED, *schematics()]) == []
+    assert spice_nodes.missing_nodes(deck, simulated()) == []
+    assert not re.search(r'(?m)^\.include .*/cells/edeon_(io|unit)\.spice"$', deck)
 
 
 def test_macro_holds_its_word():

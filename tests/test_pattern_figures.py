@@ -41,6 +41,7 @@ def test_known_run(tmp_path):
     assert found["split_mv"] == pytest.approx(150, abs=1)
     assert found["swing_mv"] == pytest.approx(400, abs=1)
     assert found["kick_mv"] == pytest.approx(50, abs=1)
+    assert found["sense_split_mv"] == pytest.approx(120, abs=1)
     assert found["flip_ratio"] == pytest.approx(0.4, abs=0.005)
     assert found["overlap_ps"] == pytest.approx(30, abs=2)
     assert found["read_energy_pj"] == pytest.approx((2e-4 + 1e-5) * 10e-9 * VDD * 1e12, rel=0.002)
@@ -67,6 +68,51 @@ def test_split_takes_the_smallest(tmp_path, early):
 
 def test_split_is_taken_at_the_isolation_cut_not_at_sae(tmp_path):
     assert run(tmp_path, Timing(isolate_lead=150e-12))["split_mv"] == pytest.approx(50, abs=1)
+
+
+def test_sense_split_is_taken_at_sae_not_after(tmp_path):
+    assert run(tmp_path, Timing(input_step={2: (20e-12, 0.03)}))["sense_split_mv"] == pytest.approx(150, abs=1)
+
+
+@pytest.mark.parametrize("steps", [{2: 0.05, 5: 0.15}, {2: 0.15, 5: 0.05}])
+def test_sense_split_takes_the_smallest(tmp_path, steps):
+    timing = Timing(sense_delay={2: 0.3e-9, 3: 0.3e-9, 5: 0.3e-9},
+                    input_step={index: (-20e-12, volts) for index, volts in steps.items()})
+    assert run(tmp_path, timing)["sense_split_mv"] == pytest.approx(100, abs=1)
+
+
+def test_swapped_amplifier_inputs_read_negative(tmp_path):
+    path = waveforms.write(tmp_path / "pattern.txt", Timing())
+    one, zero = (f"v({figures.plan.SENSE_NODE.format(node=node)})" for node in ("input_one", "input_zero"))
+    text = path.read_text()
+    header, rest = text.split("\n", 1)
+    header = header.replace(one, "swap").replace(zero, one).replace("swap", zero)
+    path.write_text(header + "\n" + rest)
+    found, failures = figures.figures(path, "short", VDD)
+    assert not failures, failures
+    print("swapped inputs:", found["sense_split_mv"])
+    assert found["sense_split_mv"] == pytest.approx(-250, abs=1)
+
+
+def test_missing_amplifier_input_fails(tmp_path):
+    path = waveforms.write(tmp_path / "pattern.txt", Timing())
+    node = f"v({figures.plan.SENSE_NODE.format(node='input_zero')})"
+    path.write_text(path.read_text().replace(node, "v(xdut.xcore.xio15.input_zero)", 1))
+    with pytest.raises(figures.MeasurementError, match="no column"):
+        figures.figures(path, "short", VDD)
+
+
+def test_sae_that_never_fires_fails_the_sense_split(tmp_path):
+    path = waveforms.write(tmp_path / "pattern.txt", Timing())
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(xdut.xcore.sae)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.000000000e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    found, failures = figures.figures(path, "short", VDD)
+    assert "sense_split_mv" not in found
+    assert "sae never rises" in failures["sense_split_mv"]
 
 
 @pytest.mark.parametrize("large", [2, 5])
