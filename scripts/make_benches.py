@@ -300,26 +300,20 @@ def reset_read_deck():
 
 
 # Read energy by block
-# The core is typed out with a supply for each block, from cells/edeon_core.spice,
-# and each edeon_io as its write driver, amplifier and output latch.
-# These decks keep the schematic children of edeon_io, not the extracted slice,
-# so that the energy bench still splits the periphery's energy into write,
-# sense and output; neither deck has a binding row. The wire that the drawn
-# slices carry on sae, isolate and the write enables is added back as the
-# estimate that cells/edeon_core.spice held before the slice was drawn. The
-# slice's inner wiring is left out, so these decks read a little low.
+# The core is typed out with a supply for each block, from cells/edeon_core.spice.
+# Each edeon_io stays whole, on the io supply, since the signoff runs simulate
+# the drawn slice as extracted: typed out as its schematic write driver,
+# amplifier and output latch, it would lose the wire of sae, isolate, the write
+# enables and its inner nets, several times the old estimate of sae. The
+# periphery's energy is therefore one figure, not three.
 ENERGY_WORDS = [(15, 0xAAAA), (14, 0x5555), (13, 0xAAAA), (12, 0x5555)]
 ENERGY_FIRST_READ = 1
-ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xtimer": "timer"}
-IO_RAILS = {"edeon_write_driver": "write", "edeon_sense_amp": "sense", "edeon_dout": "output"}
-BLOCKS = ["front", "array", "decoder", "write", "sense", "output", "timer"]
+ENERGY_RAILS = {"xdecoder": "decoder", "xcolumn": "array", "xunit": "array", "xio": "io", "xtimer": "timer"}
+BLOCKS = ["front", "array", "decoder", "io", "timer"]
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 CORE_PATH = CELLS / "edeon_core.spice"
-IO_PATH = CELLS / "edeon_io.spice"
 TIMER_PATH = CELLS / "edeon_timer.spice"
 TIMER_INSTANCE = "xtimer"
-SLICE_WIRES = [("csae", "sae", 8.8), ("cisolate", "isolate", 8.8), ("cwe_en0", "we_en0", 4.4),
-               ("cwe_en1", "we_en1", 4.4)]
 
 
 def rail(instance):
@@ -348,31 +342,12 @@ def subcircuit(path, name):
     raise SystemExit(f"make_benches: no {name} subcircuit in {path}")
 
 
-def io_lines(words, path=IO_PATH):
-    """One edeon_io instance as its children, each on its own block supply."""
-    ports, body = subcircuit(path, "edeon_io")
-    if len(words) - 2 != len(ports):
-        raise SystemExit(f"make_benches: {words[0]} has {len(words) - 2} nodes, edeon_io has {len(ports)} ports")
-    nodes = dict(zip(ports, words[1:-1]))
-    lines = []
-    for child in body:
-        if child[-1] not in IO_RAILS:
-            raise SystemExit(f"make_benches: no supply is given for {child[-1]} in edeon_io")
-        supply = f"{IO_RAILS[child[-1]]}_vdd"
-        mapped = [supply if node == "vdd" else nodes.get(node, f"{words[0]}_{node}") for node in child[1:-1]]
-        lines.append(" ".join([f"{words[0]}_{child[0][1:].lower()}"] + mapped + [child[-1]]))
-    return lines
-
-
-def core_lines(path=CORE_PATH, io_path=IO_PATH):
+def core_lines(path=CORE_PATH):
     """The body of edeon_core with each instance on its block supply and vss on ground."""
     _, body = subcircuit(path, "edeon_core")
     lines = []
     for words in body:
         words = ["0" if word == "vss" else word for word in words]
-        if words[0].lower().startswith("x") and words[-1] == "edeon_io":
-            lines += io_lines(words, io_path)
-            continue
         supply = rail(words[0]) if words[0].lower().startswith("x") else None
         words = [supply if word == "vdd" else word for word in words]
         if supply is None and any(word.endswith("_vdd") or word == "vdd" for word in words):
@@ -447,12 +422,10 @@ def split_macro_lines(title, generator_args):
         "vclock clock_vdd 0 {vdd}",
         "vbench bench_vdd 0 {vdd}",
         "",
-        "* Macro, typed out from edeon_sram16x16, edeon_core and edeon_io",
+        "* Macro, typed out from edeon_sram16x16 and edeon_core",
         "xfront " + " ".join(ports) + " front_vdd 0 edeon_front",
     ]
     lines += core_lines()
-    lines += ["", "* Wires of the drawn edeon_io slices, across 16 amplifiers and 8 write drivers an enable"]
-    lines += [f"{name} {net} 0 {{{femtofarads}f*wire_scale}}" for name, net, femtofarads in SLICE_WIRES]
     lines += ["", "* Output loads"]
     lines += [f"cload{bit} dout{bit} 0 10f" for bit in range(plan.BITS)]
     return lines

@@ -21,13 +21,10 @@ def test_core_blocks_get_their_own_supplies():
         "xdecoder": "decoder_vdd",
         "xcolumn0": "array_vdd",
         "xunit": "array_vdd",
-        "xio0_write": "write_vdd",
-        "xio0_sense": "sense_vdd",
-        "xio0_output": "output_vdd",
+        "xio0": "io_vdd",
         "xtimer": "timer_vdd",
     }
-    assert "xio0_sense b bb isolate sae one_b0 zero_b0 sense_vdd 0 edeon_sense_amp" in lines
-    assert "xio0_output one_b0 zero_b0 sae rst_n dout0 output_vdd 0 edeon_dout" in lines
+    assert "xio0 b bb din0 we_en isolate sae rst_n dout0 one_b0 zero_b0 io_vdd 0 edeon_io" in lines
     assert "cpre_b pre_b 0 2f" in lines
     assert not any(" vdd " in f" {line} " or " vss " in f" {line} " for line in lines)
 
@@ -36,20 +33,20 @@ def test_the_real_core_is_fully_typed_out():
     print("typing out cells/edeon_core.spice")
     lines = benches.core_lines()
     instances = [line.split()[0] for line in lines if line.startswith("x")]
-    assert len(instances) == 1 + 15 + 1 + 3 * 16 + 1
+    assert len(instances) == 1 + 15 + 1 + 16 + 1
     assert sum(line.startswith("c") for line in lines) == 3
     assert not any(line.split()[1] in ("sae", "isolate", "we_en0", "we_en1") for line in lines if line.startswith("c"))
 
 
 @pytest.mark.parametrize("writer", [benches.energy_deck, benches.standby_deck])
-def test_typed_out_slices_get_their_wire_back(writer):
-    print(f"checking the slice wires of {writer.__name__}")
-    lines = writer()
-    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c") and len(line.split()) == 4}
-    assert loads["sae"] == loads["isolate"] == "{8.8f*wire_scale}"
-    assert loads["we_en0"] == loads["we_en1"] == "{4.4f*wire_scale}"
-    assert sum(line.endswith(" edeon_sense_amp") for line in lines) == plan.BITS
-    assert not any(line.endswith(" edeon_io") for line in lines if line.startswith("x"))
+def test_periphery_stays_whole_on_its_supply(writer):
+    print(f"checking the column periphery of {writer.__name__}")
+    lines = [line for line in writer() if line.startswith("x")]
+    periphery = [line for line in lines if line.endswith(" edeon_io")]
+    assert len(periphery) == plan.BITS
+    assert all(line.split()[-3:-1] == ["io_vdd", "0"] for line in periphery)
+    for child in ("edeon_write_driver", "edeon_sense_amp", "edeon_dout"):
+        assert not any(line.endswith(f" {child}") for line in lines)
 
 
 @pytest.mark.parametrize("name", ["core_unknown_block.spice", "core_continued.spice", "front_tiny.json"])
@@ -57,12 +54,6 @@ def test_an_unreadable_core_fails(name):
     print(f"reading {name}, which must fail")
     with pytest.raises(SystemExit):
         benches.core_lines(CASES / name)
-
-
-def test_an_io_with_other_ports_fails():
-    print("typing out a core whose edeon_io has a port too few, which must fail")
-    with pytest.raises(SystemExit):
-        benches.core_lines(CASES / "core_tiny.spice", CASES / "io_short.spice")
 
 
 def test_timer_pull_ups_are_grouped_by_the_net_they_drive():
@@ -112,7 +103,7 @@ def test_energy_is_taken_over_whole_cycles_of_reads():
     assert windows == {(f"{start:.3f}", f"{stop:.3f}")}
     assert stop - start == pytest.approx(reads * plan.PERIOD_NS)
     total = next(line for line in lines if line.startswith(".meas tran read_energy_pj"))
-    for block in ["front", "array", "decoder", "write", "sense", "output", "timer", "clock"]:
+    for block in ["front", "array", "decoder", "io", "timer", "clock"]:
         assert f"energy_{block}_pj" in total
         assert f".meas tran energy_{block}_pj param='-charge_{block}*vdd/{reads}*1e12'" in lines
     assert ".meas tran timer_net_sae_pj param='(charge_timer_xsaep)*vdd/3*1e12'" in lines
