@@ -61,7 +61,9 @@ Cdout dout vss 10f
 * neither output has fallen below vdd/2 means the split sits on the turning point
 * within the latch's metastable window. Once the bracket is 2 mV wide or less, the
 * search ends there and takes that split; earlier, it stops and prints no
-* offset_mv, so the run has no figure and fails. Each run's plot is destroyed before the
+* offset_mv, so the run has no figure and fails. A search whose bracket still
+* touches -100 or +100 mV at the end prints no offset_mv either, since the turning
+* point may lie beyond it. Each run's plot is destroyed before the
 * search vectors are updated, since a vector made while the run's plot is current
 * would shadow them. Each step runs to 3 ns: at ss_1v62_m40c this bench's sae takes
 * about 0.8 ns to rise, and an input of 10 mV decides about 0.75 ns after sae
@@ -119,6 +121,14 @@ while search_step < 10
   let split_mv = 1e3 * search_split
   echo step $&search_step split $&split_mv mV one fell $turned
   let search_step = search_step + 1
+end
+
+* fail where the turning point lies at or beyond the search's bounds
+if $search_failed = 0
+  if (search_low < -0.0999) | (search_high > 0.0999)
+    set search_failed = 1
+    echo offset search: the turning point lies at or beyond 100 mV
+  end
 end
 
 * print the figure only after a full search

@@ -48,6 +48,15 @@ def test_no_decision_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_offset_beyond_the_search_fails(tmp_path):
+    print("searching a stand-in that turns over at +150 mV, beyond the search")
+    result, log = run_search(tmp_path, "standin=far")
+    print(result.stdout.strip())
+    assert "offset search: the turning point lies at or beyond 100 mV" in log
+    assert FIGURE.search(log) is None
+    assert result.returncode != 0
+
+
 def test_missing_deck_fails(tmp_path):
     print("running a deck that does not exist")
     result, log = run_search(tmp_path, "standin=plus", "deck=tests/cases/offset_absent.sp")
