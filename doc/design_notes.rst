@@ -27,6 +27,107 @@ First DRC and LVS findings of the drawn periphery
 Unequal wire on the sense outputs
    The first extraction of ``edeon_io`` gave ``sense_zero_b`` 3.08 fF of wiring against 2.54 fF on ``sense_one_b``, because the clear row, which ``sense_zero_b`` feeds, sits below the set row, which ``sense_one_b`` feeds. The output latch was built to load both amplifier outputs alike, since an unequal gate load had once given the amplifier 28 mV of offset. The ``sense_one_b`` wire now runs on beside the clear row as far as ``sense_zero_b`` does, and the two carry 3.07 and 3.09 fF (``signoff extract signoff/edeon_io.toml edeon_io`` on commit 3b1b0d9).
 
+Drawn periphery, second floorplan
+---------------------------------
+
+First floorplan too slow and offset
+   The first floorplan of ``edeon_io`` (commit e90eaa7) stacked, from the top, the write pulls, the write logic, the hold devices, the isolation pair, the amplifier, the latch pfets and the output latch in four rows, 38.2 um in all. It passed DRC and LVS, but simulated extracted it failed its rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematic
+        - Extracted
+        - Bar
+      * - ``io_resolution`` at ``ss_1v62_m40c``, first read after reset
+        - 1.27 ns
+        - 1.74 ns
+        - at most 1.3 ns
+      * - nominal offset at ``tt_1v80_27c``
+        - -1.1 mV
+        - -25.5 mV
+        - sigma at most 12 mV
+      * - 50-sample offset sigma at ``tt_1v80_27c``
+        - 9.0 mV
+        - 13.4 mV
+        - at most 12 mV
+      * - macro read energy, ``pattern`` at ``ss_1v62_m40c``
+        - 2.60 pJ
+        - 3.29 pJ
+        - at most 3.28 pJ at ``tt_1v80_27c``
+
+   The rows come from ``signoff sim signoff/edeon_io.toml io_resolution --corner ss_1v62_m40c``, and from ``signoff sim CONFIG offset --corner tt_1v80_27c`` with ``--samples 0`` for the nominal offset, where CONFIG includes ``signoff/edeon.toml`` and lists ``edeon_io`` as drawn. The rows of the read energy came from ``pattern`` on the same configuration; it was not run again for this note.
+
+   The cause was wire. The nets that switch on every read ran the height of the cell: ``sae`` from the amplifier down to the arming row (5.77 fF of wiring), ``disarmed`` (5.19 fF) and ``q_b`` (4.72 fF) between the four output rows, and the bitlines down past the write logic to the isolation pair (3.3 fF each). The long runs also coupled unequally to the two halves of the amplifier: ``sae`` gave ``sense_one_b`` 0.73 fF against 0.44 fF on ``sense_zero_b``, and ``xsense_input_one`` 0.125 fF against 0.066 fF.
+
+Second floorplan
+   The second floorplan is 28.0 um high. From the top, it holds the write pulls, with ``pull_enable`` turned across the axis between the two bitline devices; the hold devices, with a finger of ``hold_enable`` on each side; the isolation pair, the amplifier and the latch pfets as before; the set and clear gates in one row; the arming latch and the driver in one row; and the enable and data inverters at the bottom, beside the ``din`` pin. The static write nets (``din``, ``din_b``, ``we_en`` and ``enable_b``) run in met2 tracks at the cell's edges, 0.2 and 0.6 um from each side.
+
+   Three parts of it keep the amplifier's halves alike. On the latch pfet row, ``sae`` runs on the level between the ``sense_zero_b`` and ``sense_one_b`` levels; with ``sae`` on the top level beside ``sense_zero_b``, the offset was -77 mV. ``sae`` comes down from its line in two mirrored met1 spines at the cell's edges; with one spine, ``xsense_input_one`` took 0.018 fF more from ``sae`` than ``xsense_input_zero``, worth -10 mV. The sense gates of the set and clear rows stand at the rows' outer ends, mirrored, and fed from mirrored spines.
+
+   After the redraw (``signoff extract signoff/edeon_io.toml edeon_io`` on the commit that adds this note), the wiring of the nets that switch on a read is as follows, in fF:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - First floorplan
+        - Second floorplan
+      * - ``sae``
+        - 5.77
+        - 5.84
+      * - ``disarmed``
+        - 5.19
+        - 2.49
+      * - ``q_b``
+        - 4.72
+        - 3.18
+      * - ``bl``, ``blb``
+        - 3.28, 3.31
+        - 3.27, 3.36
+      * - ``sense_one_b``, ``sense_zero_b``
+        - 3.07, 3.09
+        - 2.83, 2.75
+      * - ``q``
+        - 2.42
+        - 1.79
+      * - ``isolate``
+        - 1.43
+        - 1.56
+
+   The total wiring of the cell rose from 54.3 to 56.6 fF (``signoff run signoff/edeon_io.toml --only drc,lvs,pex,faults -v``, which also passed DRC in KLayout and Magic, LVS and the planted fault ``io_latch_missing_via``). Only ``disarmed``, ``q_b`` and ``q`` fell by a third or more. The bitlines kept their wire, though they are half as long: the folded pulls and the hold devices put gates and the ``we_en`` track beside them. ``sae`` gained the second spine.
+
+Second floorplan still short of its rows
+   ``io_resolution`` (``signoff sim signoff/edeon_io.toml io_resolution --corner NAME`` on the commit that adds this note) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``sae_to_dout_ns``
+        - Bar
+      * - ``ss_1v62_m40c``
+        - 1.648 (first read after reset)
+        - at most 1.3
+      * - ``tt_1v80_27c``
+        - 1.036
+        - at most 1.3
+      * - ``ff_1v98_125c``
+        - 0.775
+        - at most 1.3
+      * - ``sf_1v62_125c``
+        - 1.298
+        - at most 1.3
+      * - ``fs_1v62_125c``
+        - 1.318
+        - at most 1.3
+      * - ``ss_1v62_125c`` (``crossings/edeon_io_crossings.toml``)
+        - 1.616
+        - at most 1.3
+
+   The nominal offset at ``tt_1v80_27c`` was -20.4 mV against -1.1 mV on the schematic, and the 50-sample run (``signoff sim CONFIG offset --corner tt_1v80_27c -j 2``) gave a sigma of 13.9 mV, with offsets from -53.0 to +6.0 mV, against the 12 mV that the split needs. ``disarmed``, which falls with ``sae`` on the first read, couples 0.082 fF to ``sense_one_b`` and none to ``sense_zero_b``; with that coupling moved to ground in a scratch copy of the extracted netlist, the nominal offset was -5.6 mV, so it is worth about -15 mV. The coupling is the sum of small pieces around the ``disarmed`` gate of the set row, which stands next to the ``sense_one_b`` spine and is crossed by the ``sense_one_b`` wire; it did not fall when the ``sense_one_b`` devices of the set row were split into strips of their own, and it did not fall when the sense outputs were dropped to the set row from the latch pfets' drains. The sizes of the output latch were not changed, so the first read after reset stays slower than the schematic's 1.27 ns.
+
 Timer and read energy
 ---------------------
 

@@ -41,16 +41,27 @@ WIDTH = Geometry(SIZES).width
 AXIS = WIDTH // 2
 BITLINE = Geometry(SIZES).bitline_x
 
+# Vertical tracks in met2, from the left edge; the static write nets keep to the edges.
+DIN_B_X = 200
+WE_EN_X = 600
+VSS_LOW_X = 1000            # vss below the amplifier's rail
+VSS_HIGH_X = 1425           # vss from the write rail to the amplifier's rail
+VDD_HIGH_X = WIDTH - VSS_HIGH_X
+VDD_LOW_X = 4570            # clear of dout at 4.18 um
+ENABLE_B_X = WIDTH - WE_EN_X
+DIN_X = WIDTH - DIN_B_X
+SAE_X = 400                 # sae down the left edge in met1, clear of the input pair
+
 # Matching
 # The amplifier's matched pairs stand as mirror images about the axis, with their
 # gates across the width so that the current runs down in both halves: the
 # isolation pfets, the input pair and the latch nfets. Each row of them has a dummy
 # at both ends, its gates on the row's rail and both its sides tied to it. bl and
 # blb come down in met2 under the unit's bitlines and turn in to the isolation
-# sources by mirrored met1 straps. The cross-coupling of the latch and the sense
-# outputs' wires down to the output latch are the only parts that are not mirrored;
-# their two nets carry the same length of wire.
-
+# sources by mirrored met1 straps. The sense outputs' spines, their gates in the set
+# and clear rows, and the sae spines beside the amplifier are mirrored too; sae runs
+# on the level between the two outputs' levels in the latch pfet row. The
+# cross-coupling of the latch is the only part that is not mirrored.
 
 def nm(um):
     return int(round(um * 1000))
@@ -72,6 +83,7 @@ class Periphery:
         self.top = self.layout.create_cell("edeon_io")
         self.diffusion = {"n": db.Region(), "p": db.Region(), "ptap": db.Region(), "ntap": db.Region()}
         self.devices = 0
+        self.wells = []
         self.dummies = 0
 
     # Primitives
@@ -177,17 +189,17 @@ class Periphery:
     # Sections, from the top edge down
 
     def write_pulls(self):
-        """pull_bl, pull_blb and pull_enable, folded; the bitline pair under the unit's bitlines."""
+        """pull_bl and pull_blb folded about their bitline contacts, pull_enable between them."""
         self.gate_y = -400
         top = self.gate_y - HALF - POLY_CONTACT_TO_PDIFF - 40
         width = nm(PULL[0]) // 2
         bottom = top - width
-        pulls = []
+        self.bar_y = bottom - 300
+        inner = []
         # Fold each bitline device into two 2 um fingers about its bitline contact.
         for bitline in (BITLINE, mirror(BITLINE)):
             gates = [bitline - FOLD_PITCH // 2, bitline + FOLD_PITCH // 2]
             xs, stripes = self.strip("n", bottom, width, gates, ["pull", "bl", "pull"])
-            pulls += [xs[0], xs[2]]
             for x in gates:
                 self.box("poly", x - 75, bottom - ENDCAP, x + 75, top + ENDCAP)
             self.box("poly", gates[0] - 75, top + ENDCAP, gates[1] + 75, self.gate_y + HALF + POLY_ENCLOSURE_END)
@@ -197,37 +209,50 @@ class Periphery:
             middle = (top + bottom) // 2
             self.mcon(bitline, middle, pad=False)
             self.via(bitline, middle)
-        # pull_enable, four 1.5 um fingers centred on the axis
-        bar = bottom - 300
-        enable_top = bar - 270
+            # Join the two pull regions in li under the strip.
+            for x in (xs[0], xs[2]):
+                self.box("li", x - HALF, self.bar_y - HALF, x + HALF, bottom + 60)
+            self.box("li", xs[0] - HALF, self.bar_y - HALF, xs[2] + HALF, self.bar_y + HALF)
+            inner.append(xs[2] if bitline < AXIS else xs[0])
+        # pull_enable, four 1.5 um fingers across the axis, the current running down
         enable_width = nm(PULL[1]) // 4
-        enable_bottom = enable_top - enable_width
-        gates = [AXIS - 720, AXIS - 240, AXIS + 240, AXIS + 720]
-        xs, stripes = self.strip("n", enable_bottom, enable_width, gates, ["vss", "pull", "vss", "pull", "vss"])
-        pulls += [xs[1], xs[3]]
-        # Join the pull nodes in li between the rows.
-        for x in pulls[:4]:
-            self.box("li", x - HALF, bar - HALF, x + HALF, bottom + 60)
-        for x in pulls[4:]:
-            self.box("li", x - HALF, stripes[x][0], x + HALF, bar + HALF)
-        self.box("li", min(pulls) - HALF, bar - HALF, max(pulls) + HALF, bar + HALF)
-        # we_en gates joined below the row, contacted at both ends
-        contact_y = enable_bottom - EDGE_CONTACT - 40
-        ends = (1400, mirror(1400))
-        for x in gates:
-            self.box("poly", x - 75, enable_bottom - ENDCAP, x + 75, enable_top + ENDCAP)
-        self.box("poly", ends[0] - 135, contact_y - HALF - POLY_ENCLOSURE_END, ends[1] + 135, enable_bottom - ENDCAP)
-        for x in ends:
-            self.gate_contact(x, contact_y)
-            self.mcon(x, contact_y, pad=False)
+        x0, x1 = AXIS - enable_width // 2, AXIS + enable_width // 2
+        gate_ys = [top - END - 75 - FOLD_PITCH * index for index in range(4)]
+        enable_bottom = gate_ys[-1] - 75 - END
+        self.diff("n", x0, enable_bottom, x1, top)
+        region_ys = [top - DIFF_ENCLOSURE - HALF] + [y - FOLD_PITCH // 2 for y in gate_ys[:3]] + [enable_bottom + DIFF_ENCLOSURE + HALF]
+        for y in region_ys:
+            self.row_contacts(x0, x1, y)
+        self.devices += 4
+        # Join the we_en fingers at the right end and contact them under the strip.
+        joint = (x1 + ENDCAP, x1 + ENDCAP + 150)
+        for y in gate_ys:
+            self.box("poly", x0 - ENDCAP, y - 75, joint[1], y + 75)
+        contact_x, contact_y = joint[1] - 95, enable_bottom - EDGE_CONTACT
+        self.box("poly", joint[0], contact_y, joint[1], gate_ys[0] + 75)
+        self.gate_contact(contact_x, contact_y)
+        self.mcon(contact_x, contact_y, pad=False)
         self.we_en_y = contact_y
         self.line("we_en", contact_y)
-        # vss rail, with the pull_enable sources down to it in li
+        # pull regions out to the inner pull contacts of the bitline devices in met1
+        for y in region_ys[1::2]:
+            self.mcon(AXIS, y)
+            for x in inner:
+                self.mcon(x, y)
+            self.hwire("met1", inner[0], inner[1], y, LINE)
+        # vss regions down the axis in met2 to the vss rail
         self.vss_write = contact_y - HALF - POLY_CONTACT_TO_PDIFF - 20 - TAP_HALF
         self.tap_rail("ptap", self.vss_write, "vss", label=True)
-        for x in (xs[0], xs[2], xs[4]):
-            self.box("li", x - HALF, self.vss_write, x + HALF, stripes[x][0])
-        print(f"edeon_io: write pull-downs, 2 x 2 um on each bitline and 4 x 1.5 um on we_en")
+        for y in region_ys[0::2]:
+            self.mcon(AXIS, y, pad=False)
+            self.via(AXIS, y)
+        self.via(AXIS, self.vss_write)
+        self.vwire("met2", AXIS, self.vss_write, region_ys[0], WIRE)
+        # din_b from the left track to the left gates, din from the right track to the right ones
+        for bitline, track in ((BITLINE, DIN_B_X), (mirror(BITLINE), DIN_X)):
+            self.hwire("met1", min(bitline, track), max(bitline, track), self.gate_y, LINE)
+            self.via(track, self.gate_y)
+        print(f"edeon_io: write pull-downs, 2 x 2 um on each bitline and 4 x 1.5 um on we_en between them")
 
     def logic_row(self, top_rail, down, gates, n_width, p_width, levels, n_strips, p_strips):
         """A row of shared gates between an n strip and a p strip, gate pads on their own levels.
@@ -275,7 +300,7 @@ class Periphery:
     def rail_li(self, row, kind, net, rail_y):
         """Regions of a supply net down or up to their tap in li."""
         for x, (y0, y1) in row[kind].get(net, []):
-            self.box("li", x - HALF, min(y0, rail_y), x + HALF, max(y1, rail_y))
+            self.box("li", x - HALF, min(y0, rail_y - HALF), x + HALF, max(y1, rail_y + HALF))
 
     def exit_li(self, row, kind, net, y, index=0):
         """li of a region out to a level at y; returns the region's x."""
@@ -283,70 +308,42 @@ class Periphery:
         self.box("li", x - HALF, min(y0, y - HALF - LI_END), x + HALF, max(y1, y + HALF + LI_END))
         return x
 
-    def write_logic(self):
-        """Enable and data inverters between the vss rail of the pull-downs and the first vdd rail."""
-        gates = [AXIS - PITCH // 2, AXIS + PITCH // 2]          # we_en, din
-        row = self.logic_row(self.vss_write, True, gates, nm(LOGIC), nm(WIDE_UP), 2,
-                             [((0, 1), ["enable_b", "vss", "din_b"], (390, 390))],
-                             [((0, 1), ["enable_b", "vdd", "din_b"], (390, 390))])
-        levels = row["levels"]
-        self.rail_li(row, "n", "vss", self.vss_write)
-        self.vdd_write = self.tap_rail("ntap", row["rail"], "vdd", label=True)
-        self.rail_li(row, "p", "vdd", self.vdd_write)
-        # outputs across the row in li
-        for net in ("enable_b", "din_b"):
-            x, (y0, y1) = row["n"][net][0]
-            self.box("li", x - HALF, row["p"][net][0][1][0], x + HALF, y1)
-        # din from the right edge line, we_en from its line through met2
-        self.din_x = WIDTH - 140
-        self.pad(gates[1], levels[0], to=self.din_x)
-        self.via(self.din_x, levels[0])
-        self.pad(gates[0], levels[1], to=1730)
-        self.via(1730, levels[1])
-        self.via(1730, self.we_en_y)
-        self.vwire("met2", 1730, levels[1], self.we_en_y, WIRE)
-        # din_b up to the left pull-down gates, din to the right ones
-        x = row["n"]["din_b"][0][0]
-        self.mcon(x, row["n_y"], pad=False)
-        self.via(x, row["n_y"])
-        self.via(x, self.gate_y)
-        self.vwire("met2", x, row["n_y"], self.gate_y, WIRE)
-        self.hwire("met1", BITLINE, x, self.gate_y, LINE)
-        self.via(self.din_x, self.gate_y)
-        self.hwire("met1", mirror(BITLINE), self.din_x, self.gate_y, LINE)
-        self.enable_b = (row["p"]["enable_b"][0][0], row["p_y"])
-        self.mcon(*self.enable_b, pad=False)
-        self.via(*self.enable_b)
-        print(f"edeon_io: enable and data inverters")
-
     def hold(self):
-        """hold_enable as two 0.75 um fingers, then hold_bl and hold_blb, sharing hold on the axis."""
+        """hold_bl and hold_blb on the axis, a 0.75 um finger of hold_enable on each side."""
+        hold_top = self.vss_write - TAP_HALF - NWELL_TO_NDIFF - NWELL_OVER_PDIFF
+        hold_bottom = hold_top - nm(HOLD[0])
         gates = [AXIS - FOLD_PITCH // 2, AXIS + FOLD_PITCH // 2]
-        enable_top = self.vdd_write - TAP_HALF - DIFF_SPACE
+        hxs, hstripes = self.strip("p", hold_bottom, nm(HOLD[0]), gates, ["bl", "hold", "blb"])
+        # enable fingers, level with the bottom of the hold strip
         enable_width = nm(HOLD[1]) // 2
-        enable_bottom = enable_top - enable_width
-        xs, stripes = self.strip("p", enable_bottom, enable_width, gates, ["vdd", "hold", "vdd"])
-        for x in (xs[0], xs[2]):
-            self.box("li", x - HALF, stripes[x][0], x + HALF, self.vdd_write)
-        # enable_b gates joined below, contacted under the enable inverter's output
-        contact_x, contact_y = self.enable_b[0], enable_bottom - EDGE_CONTACT - 40
-        for x in gates:
-            self.box("poly", x - 75, enable_bottom - ENDCAP, x + 75, enable_top + ENDCAP)
-        self.box("poly", contact_x - 135, contact_y - HALF - POLY_ENCLOSURE_END, gates[1] + 75, enable_bottom - ENDCAP)
-        self.pad(contact_x, contact_y)
-        self.via(contact_x, contact_y)
-        self.vwire("met2", contact_x, contact_y, self.enable_b[1], WIRE)
-        hold_top = contact_y - HALF - POLY_ENCLOSURE_END - POLY_SPACE - ENDCAP
-        hold_width = nm(HOLD[0])
-        hold_bottom = hold_top - hold_width
-        hxs, hstripes = self.strip("p", hold_bottom, hold_width, gates, ["bl", "hold", "blb"])
-        self.box("li", AXIS - HALF, hstripes[AXIS][0], AXIS + HALF, stripes[AXIS][1])
-        # bitline regions out to the bitlines
-        middle = (hold_top + hold_bottom) // 2
+        enable_top = hold_bottom + enable_width
+        enable_gates = [1360, mirror(1360)]
+        hold_xs, vdd_xs = [], []
+        for x, regions in ((enable_gates[0], ["vdd", "hold"]), (enable_gates[1], ["hold", "vdd"])):
+            xs, stripes = self.strip("p", hold_bottom, enable_width, [x], regions)
+            hold_xs.append(xs[1] if x < AXIS else xs[0])
+            vdd_xs.append(xs[0] if x < AXIS else xs[1])
+            self.box("poly", x - 75, hold_bottom - ENDCAP, x + 75, enable_top + ENDCAP)
+        # enable_b contacted above the fingers, from its track on the right
+        contact_y = enable_top + EDGE_CONTACT
+        for x in enable_gates:
+            self.box("poly", x - 75, enable_top, x + 75, contact_y)
+            self.pad(x, contact_y)
+            self.box("npc", x - 185, contact_y - 185, x + 185, contact_y + 185)
+        self.hwire("met1", enable_gates[0], ENABLE_B_X, contact_y, LINE)
+        self.via(ENABLE_B_X, contact_y)
+        self.enable_b_y = contact_y
+        # hold joined in met1 low across the strips, bitlines out in met1 high
+        low, high = hold_bottom + 250, hold_top - 350
+        for x in hold_xs + [AXIS]:
+            self.mcon(x, low)
+        self.hwire("met1", hold_xs[0], hold_xs[1], low, LINE)
         for x, bitline in ((hxs[0], BITLINE), (hxs[2], mirror(BITLINE))):
-            self.mcon(x, middle)
-            self.hwire("met1", min(x, bitline), max(x, bitline), middle, LINE)
-            self.via(bitline, middle)
+            self.mcon(x, high)
+            self.hwire("met1", min(x, bitline), max(x, bitline), high, LINE)
+            self.via(bitline, high)
+        self.hold_vdd_xs = vdd_xs
+        self.hold_top = hold_top
         # Cross the gates to the bitlines: blb gate on the left, bl gate on the right.
         levels = [hold_bottom - EDGE_CONTACT, hold_bottom - EDGE_CONTACT - LEVEL]
         for x in gates:
@@ -359,7 +356,7 @@ class Periphery:
         self.via(mirror(BITLINE), levels[1])
         self.hold_bottom = levels[1]
         self.hold_npc = (gates[0] - 185, levels[0] + 185)
-        print(f"edeon_io: hold devices, enable as 2 x 0.75 um")
+        print(f"edeon_io: hold devices, enable as 2 x 0.75 um beside them")
 
     def dummy_stack(self, kind, center, width, span, contact_ys, gate_ys, outer, pad_y):
         """A dummy beside a matched row: the row's gates over its own diffusion, all on one rail.
@@ -432,7 +429,12 @@ class Periphery:
         for center, outer in ((dummy_x, -1), (mirror(dummy_x), 1)):
             self.dummy_stack("p", center, nm(LOGIC), (drain[0], top), [top - 125, drain[0] + 125], [gate], outer, pad_y)
             self.box("li", center - HALF, self.vdd_isolate, center + HALF, pad_y)
-        self.tap_rail("ntap", self.vdd_isolate, "vdd")
+        self.tap_rail("ntap", self.vdd_isolate, "vdd", label=True)
+        # One well from the hold devices to this rail
+        self.wells.append((self.vdd_isolate, self.hold_top))
+        # hold_enable sources down to this rail in li, outside the isolation pair
+        for x in self.hold_vdd_xs:
+            self.box("li", x - HALF, self.vdd_isolate, x + HALF, self.hold_bottom + EDGE_CONTACT + LEVEL + 100)
         print(f"edeon_io: isolation pair at x = {self.pair_x / 1000:.3f} and {mirror(self.pair_x) / 1000:.3f} um, with dummies")
 
     def amplifier(self):
@@ -547,25 +549,33 @@ class Periphery:
     def latch_up(self):
         """latch_up and reset pfets in one strip, mirrored about the axis, gates contacted above."""
         gates = [AXIS - 3 * PITCH // 2, AXIS - PITCH // 2, AXIS + PITCH // 2, AXIS + 3 * PITCH // 2]
-        # levels from the top: sae, sense_zero_b, sense_one_b
+        # levels from the top: sense_zero_b, sae, sense_one_b
+        # sae runs between the two outputs' wires, the same distance from each.
         level_ys = [self.amplifier_bottom - 300 - LEVEL * index for index in range(3)]
         top = level_ys[-1] - EDGE_CONTACT
         width = nm(LOGIC)
         bottom = top - width
         xs, stripes = self.strip("p", bottom, width, gates, ["vdd", "sense_one_b", "vdd", "sense_zero_b", "vdd"], (390, 390))
-        for x, level in zip(gates, (0, 1, 2, 0)):
+        for x, level in zip(gates, (1, 0, 2, 1)):
             self.box("poly", x - 75, bottom - ENDCAP, x + 75, level_ys[level])
         self.box("npc", gates[0] - 185, level_ys[-1] - 185, gates[-1] + 185, level_ys[0] + 185)
         # sae on both reset gates, out to the left
-        self.sae_x = 1000
-        self.pad(gates[0], level_ys[0], to=self.sae_x)
-        self.pad(gates[3], level_ys[0], to=gates[0])
-        self.via(self.sae_x, level_ys[0])
-        self.vwire("met2", self.sae_x, level_ys[0], self.sae_y, WIRE)
-        self.via(self.sae_x, self.sae_y)
+        self.pad(gates[0], level_ys[1], to=SAE_X)
+        self.pad(gates[3], level_ys[1], to=mirror(SAE_X))
+        self.hwire("met1", gates[0], gates[3], level_ys[1], LINE)
+        # Mirror the spine on the right, so that sae passes both inputs alike.
+        for x in (SAE_X, mirror(SAE_X)):
+            self.vwire("met1", x, level_ys[1], self.sae_y, LINE)
+        # sae on down the axis to the arming latch
+        self.via(AXIS, level_ys[1])
+        self.sae_low = level_ys[1]
         # cross-coupled gates
-        self.pad(gates[1], level_ys[1], to=self.s0_x)
-        self.via(self.s0_x, level_ys[1])
+        self.pad(gates[1], level_ys[0], to=self.s0_x)
+        self.via(self.s0_x, level_ys[0])
+        # Fill the notch up to the via of the latch crossing, and widen the other spine alike.
+        self.box("met1", self.s0_x - VIA_PAD[0] // 2, level_ys[0], self.s0_x + VIA_PAD[0] // 2, self.cross_bottom)
+        for x in (self.s0_x, self.s1_x):
+            self.box("met2", x - VIA_PAD[0] // 2, level_ys[0], x + VIA_PAD[0] // 2, self.cross_bottom)
         self.pad(gates[2], level_ys[2], to=self.s1_x)
         self.via(self.s1_x, level_ys[2])
         middle = (top + bottom) // 2
@@ -580,146 +590,152 @@ class Periphery:
         print(f"edeon_io: latch pfets and reset pfets")
 
     def output(self):
-        """Output latch and driver in four rows: set, clear, disarm, then arm and driver."""
-        q_x, q_b_x, disarmed_x = 4195, 4595, 4995
-        x = [AXIS - 1370, AXIS - 690, AXIS - 10]
-        # set: q = not(q_b and (sense_one_b or disarmed))
+        """Output latch and driver in two rows: set and clear, then arming latch and driver."""
+        # set (s1, disarmed, q_b) and clear (q, rst_n, s0): the sense gates at the outer ends
+        # The sense_one_b devices stand in strips of their own, a diffusion break from
+        # the disarmed gate, which falls with sae on the first read.
+        x = [AXIS - 2230, AXIS - 1280, AXIS - 600, AXIS + 600, AXIS + 1280, AXIS + 2230]
         row = self.logic_row(self.vdd_latch, False, x, nm(LOGIC), nm(LOGIC), 4,
-                             [((0, 1, 2), ["set_stack", "vss", "set_stack", "q"], (390, 390))],
-                             [((0, 1, 2), ["vdd", None, "q", "vdd"], (390, 390))])
+                             [((0,), ["stack", "vss"], (END, END)),
+                              ((1, 2), ["vss", "stack", "q"], (END, 390)),
+                              ((3, 4, 5), ["q_b", None, None, "vss"], (390, END))],
+                             [((0,), ["q", "mid"], (END, END)),
+                              ((1, 2), ["mid", "vdd", "q"], (END, 390)),
+                              ((3, 4, 5), ["q_b", "vdd", "q_b", "vdd"], (390, END))])
+        (a, _), (c, _) = row["p"]["mid"]
+        self.box("li", a - HALF, row["p_y"] - HALF, c + HALF, row["p_y"] + HALF)
         self.rail_li(row, "p", "vdd", self.vdd_latch)
-        vss = self.tap_rail("ptap", row["rail"], "vss")
-        self.rail_li(row, "n", "vss", vss)
+        self.vss_output = self.tap_rail("ptap", row["rail"], "vss")
+        self.rail_li(row, "n", "vss", self.vss_output)
         levels = row["levels"]
-        # sense_one_b from its spine, disarmed and q_b from the channel
-        self.pad(x[1], levels[0], to=self.s1_x)
-        self.via(self.s1_x, levels[0])
-        self.vwire("met2", self.s1_x, levels[0], self.above_s1, WIRE)
-        self.pad(x[0], levels[1], to=disarmed_x)
-        self.via(disarmed_x, levels[1])
-        self.pad(x[2], levels[2], to=q_b_x)
-        self.via(q_b_x, levels[2])
-        # q from both strips, out to the channel
-        xp = self.exit_li(row, "p", "q", levels[3])
-        xn = self.exit_li(row, "n", "q", levels[3])
-        self.mcon(xp, levels[3])
-        self.mcon(xn, levels[3])
-        self.hwire("met1", xp, q_x, levels[3], LINE)
-        self.via(q_x, levels[3])
-        # set_stack joined over the vss region
-        (a, _), (b, _) = row["n"]["set_stack"]
-        self.mcon(a, row["n_y"])
-        self.mcon(b, row["n_y"])
-        self.hwire("met1", a, b, row["n_y"], LINE)
+        # sense outputs from their spines, mirrored
+        for gate, spine in ((x[0], self.s1_x), (x[5], self.s0_x)):
+            self.pad(gate, levels[0], to=spine)
+            self.via(spine, levels[0])
+            self.vwire("met2", spine, levels[0], self.above_s1, WIRE)
+        # Join q over the set strip and q_b over the clear strip; their inner regions cross the row in li.
+        for net, kind in (("q", "p"), ("q_b", "p"), ("stack", "n")):
+            (a, _), (b, _) = row[kind][net]
+            y = row[kind + "_y"]
+            self.mcon(a, y)
+            self.mcon(b, y)
+            self.hwire("met1", a, b, y, LINE)
+        q_x = row["n"]["q"][0][0]
+        q_b_x = row["n"]["q_b"][0][0]
+        for net, px in (("q", q_x), ("q_b", q_b_x)):
+            (_, (n0, n1)) = row["n"][net][0]
+            p0 = [s for xx, s in row["p"][net] if xx == px][0][0]
+            self.box("li", px - HALF, n0, px + HALF, p0)
+        # q to the clear gates, q_b to the set gates and on down to the driver
+        self.mcon(q_x, levels[1])
+        self.pad(x[3], levels[1], to=q_x)
+        self.q_b_drop = AXIS + 635
+        self.mcon(q_b_x, levels[2])
+        self.pad(x[2], levels[2], to=self.q_b_drop)
+        self.via(self.q_b_drop, levels[2])
+        # disarmed up from the arming latch
+        self.disarmed_x = x[1]
+        self.pad(x[1], levels[2])
+        self.via(x[1], levels[2])
+        # rst_n line on the last level, and down to the arming latch
+        self.rst_n_y = levels[3]
+        self.line("rst_n", levels[3])
+        self.pad(x[4], levels[3])
+        self.rst_n_x = AXIS - 680
+        self.via(self.rst_n_x, levels[3])
         set_levels = levels
 
-        # clear: q_b = nand(sense_zero_b, rst_n, q)
-        x2 = [AXIS - 690, AXIS - 10, AXIS + 670]
-        row = self.logic_row(vss, True, x2, nm(LOGIC), nm(LOGIC), 3,
-                             [((0, 1, 2), ["q_b", None, None, "vss"], (390, 390))],
-                             [((0, 1, 2), ["q_b", "vdd", "q_b", "vdd"], (390, 390))])
-        self.rail_li(row, "n", "vss", vss)
-        vdd = self.tap_rail("ntap", row["rail"], "vdd")
-        self.rail_li(row, "p", "vdd", vdd)
+        # arming latch and driver: armed = not(disarmed), disarmed = not(rst_n and (armed or sae)), dout = not(q_b)
+        b = [AXIS - 1880, AXIS - 680, AXIS, AXIS + 680, AXIS + 1755]
+        row = self.logic_row(self.vss_output, True, b, nm(LOGIC), nm(DRIVER_UP), 3,
+                             [((0,), ["vss", "armed"], (END, 390)),
+                              ((1, 2, 3), ["disarmed", "mid", "vss", "mid"], (390, END)),
+                              ((4,), ["dout", "vss"], (390, END))],
+                             [((0,), ["vdd", "armed"], (END, 390), nm(LOGIC)),
+                              ((1, 2, 3), ["vdd", "disarmed", None, "vdd"], (390, END), nm(LOGIC)),
+                              ((4,), ["dout", "vdd"], (390, END))])
+        self.rail_li(row, "n", "vss", self.vss_output)
+        self.vdd_output = self.tap_rail("ntap", row["rail"], "vdd")
+        self.rail_li(row, "p", "vdd", self.vdd_output)
         levels = row["levels"]
-        self.pad(x2[2], levels[0], to=self.s0_x)
-        self.via(self.s0_x, levels[0])
-        self.vwire("met2", self.s0_x, levels[0], self.out_y, WIRE)
-        self.pad(x2[0], levels[1], to=q_x)
-        self.via(q_x, levels[1])
-        self.vwire("met2", q_x, levels[1], set_levels[3], WIRE)
-        # Run the sense_one_b spine on down beside the clear row, as far as sense_zero_b
-        # comes, so that both outputs of the amplifier carry the same wire.
-        self.vwire("met2", self.s1_x, levels[0] - VIA_PAD[1] // 2, set_levels[0], WIRE)
-        self.rst_n_y = levels[2]
-        self.pad(x2[1], levels[2])
-        self.line("rst_n", levels[2])
-        # q_b across the zone and along the p strip, out to the channel
-        (a, (y0, y1)), (b, _) = row["p"]["q_b"]
-        nx, (n0, n1) = row["n"]["q_b"][0]
-        self.box("li", a - HALF, y0, a + HALF, n1)
-        self.mcon(a, row["p_y"])
-        self.mcon(b, row["p_y"])
-        self.hwire("met1", a, q_b_x, row["p_y"], LINE)
-        self.via(q_b_x, row["p_y"])
-        self.vwire("met2", q_b_x, row["p_y"], set_levels[2], WIRE)
-        q_b_low = row["p_y"]
-
-        # disarm: disarmed = not(rst_n and (armed or sae))
-        x3 = [AXIS - 690, AXIS - 10, AXIS + 670]
-        row = self.logic_row(vdd, False, x3, nm(LOGIC), nm(LOGIC), 4,
-                             [((0, 1, 2), ["disarm_mid", "vss", "disarm_mid", "disarmed"], (390, 390))],
-                             [((0, 1, 2), ["vdd", None, "disarmed", "vdd"], (390, 390))])
-        self.rail_li(row, "p", "vdd", vdd)
-        vss = self.tap_rail("ptap", row["rail"], "vss")
-        self.rail_li(row, "n", "vss", vss)
-        levels = row["levels"]
-        armed_x = 1395
-        self.pad(x3[0], levels[0], to=armed_x)
-        self.via(armed_x, levels[0])
-        self.pad(x3[1], levels[1], to=self.sae_x)
-        self.via(self.sae_x, levels[1])
-        self.vwire("met2", self.sae_x, levels[1], self.sae_y, WIRE)
-        rst_n_x = self.s0_x
-        self.pad(x3[2], levels[2], to=rst_n_x)
-        self.via(rst_n_x, levels[2])
-        self.via(rst_n_x, self.rst_n_y)
-        self.vwire("met2", rst_n_x, levels[2], self.rst_n_y, WIRE)
-        xp = self.exit_li(row, "p", "disarmed", levels[3])
-        xn = self.exit_li(row, "n", "disarmed", levels[3])
-        self.mcon(xp, levels[3])
-        self.mcon(xn, levels[3])
-        self.hwire("met1", xp, disarmed_x, levels[3], LINE)
-        self.via(disarmed_x, levels[3])
-        self.vwire("met2", disarmed_x, levels[3], set_levels[1], WIRE)
-        (a, _), (b, _) = row["n"]["disarm_mid"]
-        self.mcon(a, row["n_y"])
-        self.mcon(b, row["n_y"])
-        self.hwire("met1", a, b, row["n_y"], LINE)
-        disarmed_low = levels[3]
-        armed_high = levels[0]
-
-        # arm and driver: armed = not(disarmed), dout = not(q_b)
-        x4 = [AXIS - 690, AXIS + 670]
-        row = self.logic_row(vss, True, x4, nm(LOGIC), nm(DRIVER_UP), 3,
-                             [((0,), ["armed", "vss"], (390, END)), ((1,), ["vss", "dout"], (END, 390))],
-                             [((0,), ["armed", "vdd"], (390, END), nm(LOGIC)), ((1,), ["vdd", "dout"], (END, 390))])
-        self.rail_li(row, "n", "vss", vss)
-        vdd = self.tap_rail("ntap", row["rail"], "vdd")
-        self.rail_li(row, "p", "vdd", vdd)
-        levels = row["levels"]
-        self.pad(x4[0], levels[0], to=disarmed_x)
-        self.via(disarmed_x, levels[0])
-        self.vwire("met2", disarmed_x, levels[0], disarmed_low, WIRE)
-        self.pad(x4[1], levels[1], to=q_b_x)
-        self.via(q_b_x, levels[1])
-        self.vwire("met2", q_b_x, levels[1], q_b_low, WIRE)
+        # armed and dout cross the row in li
         for net in ("armed", "dout"):
-            x, (y0, y1) = row["n"][net][0]
-            self.box("li", x - HALF, row["p"][net][0][1][0], x + HALF, y1)
-        x, _ = row["n"]["armed"][0]
-        self.mcon(x, levels[2])
-        self.hwire("met1", armed_x, x, levels[2], LINE)
-        self.via(armed_x, levels[2])
-        self.vwire("met2", armed_x, levels[2], armed_high, WIRE)
-        self.bottom = vdd - TAP_HALF - 300
-        x, _ = row["n"]["dout"][0]
-        self.mcon(x, levels[2])
-        self.via(x, levels[2])
-        self.vwire("met2", x, self.bottom, levels[2], WIRE)
-        self.label2("dout", x, self.bottom + 100)
-        self.dout_x = x
-        # din up the right edge, from the bottom to the write devices
-        self.vwire("met2", self.din_x, self.bottom, self.gate_y, WIRE)
-        self.label2("din", self.din_x, self.bottom + 100)
-        print(f"edeon_io: output latch and driver in four rows")
+            nx, (n0, n1) = row["n"][net][0]
+            px, (p0, p1) = row["p"][net][0]
+            self.box("li", nx - HALF, p1, nx + HALF, n0)
+        # disarmed from both strips to the arm gate and up to the set row
+        xn = self.exit_li(row, "n", "disarmed", levels[0])
+        xp = self.exit_li(row, "p", "disarmed", levels[0])
+        self.mcon(xn, levels[0])
+        self.mcon(xp, levels[0])
+        self.pad(b[0], levels[0], to=xp)
+        self.via(self.disarmed_x, levels[0])
+        self.vwire("met2", self.disarmed_x, levels[0], set_levels[2], WIRE)
+        # mid joined over the vss region
+        (a, _), (c, _) = row["n"]["mid"]
+        self.mcon(a, row["n_y"])
+        self.mcon(c, row["n_y"])
+        self.hwire("met1", a, c, row["n_y"], LINE)
+        # armed to its gate
+        armed_x = row["n"]["armed"][0][0]
+        self.mcon(armed_x, levels[1])
+        self.pad(b[3], levels[1], to=armed_x)
+        # rst_n, sae and q_b down from above
+        for gate, drop, top in ((b[1], self.rst_n_x, self.rst_n_y), (b[2], AXIS, self.sae_low), (b[4], self.q_b_drop, set_levels[2])):
+            self.pad(gate, levels[2], to=drop)
+            self.via(drop, levels[2])
+            self.vwire("met2", drop, levels[2], top, WIRE)
+        # dout down to the bottom edge
+        self.dout_x = row["n"]["dout"][0][0]
+        self.mcon(self.dout_x, levels[0])
+        self.via(self.dout_x, levels[0])
+        self.dout_top = levels[0]
+        print(f"edeon_io: output latch and driver in two rows")
 
-    def supplies(self, vss_rails, vdd_rails):
-        """Tie the rails of each supply together in met2 near the left edge."""
-        for x, rails in ((250, vss_rails), (620, vdd_rails)):
+    def write_logic(self):
+        """Enable and data inverters at the bottom, beside the din pin."""
+        gates = [AXIS - PITCH // 2, AXIS + PITCH // 2]          # we_en, din
+        row = self.logic_row(self.vdd_output, False, gates, nm(LOGIC), nm(WIDE_UP), 3,
+                             [((0, 1), ["enable_b", "vss", "din_b"], (390, 390))],
+                             [((0, 1), ["enable_b", "vdd", "din_b"], (390, 390))])
+        levels = row["levels"]
+        self.rail_li(row, "p", "vdd", self.vdd_output)
+        self.vss_bottom = self.tap_rail("ptap", row["rail"], "vss")
+        self.rail_li(row, "n", "vss", self.vss_bottom)
+        # outputs across the row in li
+        for net in ("enable_b", "din_b"):
+            x, (n0, n1) = row["n"][net][0]
+            self.box("li", x - HALF, n1, x + HALF, row["p"][net][0][1][0])
+        self.bottom = self.vss_bottom - TAP_HALF - 300
+        # inputs from their tracks, outputs out to theirs
+        self.pad(gates[0], levels[0], to=WE_EN_X)
+        self.via(WE_EN_X, levels[0])
+        self.vwire("met2", WE_EN_X, levels[0], self.we_en_y, WIRE)
+        self.via(WE_EN_X, self.we_en_y)
+        self.pad(gates[1], levels[0], to=DIN_X)
+        self.via(DIN_X, levels[0])
+        self.vwire("met2", DIN_X, self.bottom, self.gate_y, WIRE)
+        self.label2("din", DIN_X, self.bottom + 100)
+        for net, track, level, top in (("enable_b", ENABLE_B_X, levels[1], self.enable_b_y), ("din_b", DIN_B_X, levels[2], self.gate_y)):
+            x = row["n"][net][0][0]
+            self.mcon(x, level)
+            self.hwire("met1", min(x, track), max(x, track), level, LINE)
+            self.via(track, level)
+            self.vwire("met2", track, level, top, WIRE)
+        self.vwire("met2", self.dout_x, self.bottom, self.dout_top, WIRE)
+        self.label2("dout", self.dout_x, self.bottom + 100)
+        print(f"edeon_io: enable and data inverters")
+
+    def supplies(self):
+        """Tie the rails of each supply together in met2."""
+        for x, rails, span in ((VSS_HIGH_X, [self.vss_write, self.vss_sense], None),
+                               (VSS_LOW_X, [self.vss_sense, self.vss_output, self.vss_bottom], None),
+                               (VDD_HIGH_X, [self.vdd_isolate], (self.vss_write, self.vss_sense)),
+                               (VDD_LOW_X, [self.vdd_isolate, self.vdd_latch, self.vdd_output], None)):
             for y in rails:
                 self.via(x, y)
-            self.vwire("met2", x, min(rails), max(rails), WIRE)
+            low, high = span if span else (min(rails), max(rails))
+            self.vwire("met2", x, min(low, high), max(low, high), WIRE)
 
     def wells_and_implants(self):
         """Implants and n wells as full-width bands over each kind of diffusion."""
@@ -739,6 +755,8 @@ class Periphery:
         for box in (self.diffusion["p"] + self.diffusion["ntap"]).each():
             b = box.bbox()
             well.insert(db.Box(0, b.bottom - NWELL_OVER_PDIFF, WIDTH, b.top + NWELL_OVER_PDIFF))
+        for y0, y1 in self.wells:
+            well.insert(db.Box(0, y0, WIDTH, y1))
         well = well.merged().sized(0, 640, 2).sized(0, -640, 2)
         near = well.sized(NWELL_TO_NDIFF) & (self.diffusion["n"] + self.diffusion["ptap"])
         if not near.is_empty():
@@ -750,19 +768,14 @@ class Periphery:
         # matched columns of the amplifier, from the cell edge
         self.pair_x = 345 + nm(LOGIC) + ENDCAP + POLY_SPACE + ENDCAP + nm(INPUT[0]) // 2
         self.write_pulls()
-        self.write_logic()
         self.hold()
         self.isolation()
         self.amplifier()
         self.above_s1 = self.latch_y + 370
         self.latch_up()
         self.output()
-        vss_rails, vdd_rails = [], []
-        for shape in self.top.shapes(self.layer["tap"]).each():
-            box = shape.bbox()
-            y = (box.top + box.bottom) // 2
-            (vdd_rails if self.is_ntap(box) else vss_rails).append(y)
-        self.supplies(vss_rails, vdd_rails)
+        self.write_logic()
+        self.supplies()
         self.wells_and_implants()
         for net, x in (("bl", BITLINE), ("blb", mirror(BITLINE))):
             self.label2(net, x, -100)
@@ -774,9 +787,6 @@ class Periphery:
             self.top.shapes(index).transform(shift)
         self.box("boundary", 0, 0, WIDTH, -self.bottom)
         return self.top
-
-    def is_ntap(self, box):
-        return not (self.diffusion["ntap"] & db.Region(box)).is_empty()
 
 
 def main():
