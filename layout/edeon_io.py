@@ -20,7 +20,8 @@ INPUT = (1.0, 0.7)
 LATCH_DOWN = (0.6, 0.3)
 LOGIC = 0.42
 WIDE_UP = 0.84              # enable_up and data_up
-DRIVER_UP = 1.0
+DRIVER = (2.0, 0.84)        # driver_up, driver_down
+STACK = 0.84                # sense-gated devices, the set pull-up and the clear stack
 
 # Rules beyond the unit's, in nm
 POLY_CONTACT_TO_NDIFF = 190
@@ -61,7 +62,8 @@ SAE_X = 400                 # sae down the left edge in met1, clear of the input
 # sources by mirrored met1 straps. The sense outputs' spines, their gates in the set
 # and clear rows, and the sae spines beside the amplifier are mirrored too; sae runs
 # on the level between the two outputs' levels in the latch pfet row. The
-# cross-coupling of the latch is the only part that is not mirrored.
+# cross-coupling of the latch and the vss poly line beside the sense_one_b gates of
+# the set row are the only parts that are not mirrored.
 
 def nm(um):
     return int(round(um * 1000))
@@ -143,21 +145,37 @@ class Periphery:
         self.box("li", xs[0] - HALF - LI_END, y - HALF, xs[-1] + HALF + LI_END, y + HALF)
         return xs
 
-    def strip(self, kind, y0, width, gates, regions, ends=(END, END)):
+    def strip(self, kind, y0, width, gates, regions, ends=(END, END), widths=None, high=False):
         """Horizontal diffusion under vertical gates at the given x; contacted regions are named.
 
+        widths gives each gate a width of its own, up to width, with the strip's edge at
+        y0 (or at y0 + width with high true) shared; the strip steps down a diffusion
+        enclosure beyond the contacts of the region between two widths.
         Returns the x of each region's contacts and the li stripe's ends in y.
         """
+        widths = widths or [width] * len(gates)
         left = gates[0] - 75 - ends[0]
         right = gates[-1] + 75 + ends[1]
-        self.diff(kind, left, y0, right, y0 + width)
         xs = [left + DIFF_ENCLOSURE + HALF]
         xs += [(a + b) // 2 for a, b in zip(gates, gates[1:])]
         xs += [right - DIFF_ENCLOSURE - HALF]
+
+        def span(w):
+            return (y0 + width - w, y0 + width) if high else (y0, y0 + w)
+
+        # Cut the strip into one piece a gate, each ending where the width steps.
+        starts = [left]
+        for index, (a, b) in enumerate(zip(widths, widths[1:])):
+            x = xs[index + 1]
+            starts.append(x + HALF + DIFF_ENCLOSURE if a > b else x - HALF - DIFF_ENCLOSURE if a < b else x)
+        starts.append(right)
+        for index, w in enumerate(widths):
+            self.diff(kind, starts[index], span(w)[0], starts[index + 1], span(w)[1])
         stripes = {}
-        for x, net in zip(xs, regions):
+        for index, (x, net) in enumerate(zip(xs, regions)):
             if net:
-                stripes[x] = self.column_contacts(x, y0, y0 + width)
+                w = max(widths[max(index - 1, 0)], widths[min(index, len(widths) - 1)])
+                stripes[x] = self.column_contacts(x, *span(w))
         self.devices += len(gates)
         return xs, stripes
 
@@ -272,12 +290,10 @@ class Periphery:
         p_box = (second_bottom, second_top) if down else (first_bottom, first_top)
         result = {"levels": level_ys, "rail": far_rail, "n": {}, "p": {}}
         for kind, strips, (y0, y1) in (("n", n_strips, n_box), ("p", p_strips, p_box)):
-            for indices, regions, ends, *narrow in strips:
-                # A narrower strip keeps to the side of the gate pads.
-                low, high = y0, y1
-                if narrow:
-                    low, high = (y1 - narrow[0], y1) if (kind == "p") == down else (y0, y0 + narrow[0])
-                xs, stripes = self.strip(kind, low, high - low, [gates[i] for i in indices], regions, ends)
+            for indices, regions, ends, *widths in strips:
+                # Narrower devices keep to the side of the gate pads.
+                xs, stripes = self.strip(kind, y0, y1 - y0, [gates[i] for i in indices], regions, ends,
+                                         widths[0] if widths else None, high=(kind == "p") == down)
                 for x, net in zip(xs, regions):
                     if net:
                         result[kind].setdefault(net, []).append((x, stripes[x]))
@@ -296,6 +312,12 @@ class Periphery:
         self.mcon(x, y)
         if to is not None:
             self.hwire("met1", min(x, to), max(x, to), y, LINE)
+
+    def shared_y(self, row, kind, net):
+        """Middle of the span that all li stripes of a net share in a row."""
+        stripes = [stripe for x, stripe in row[kind][net]]
+        low, high = max(s[0] for s in stripes), min(s[1] for s in stripes)
+        return on_grid((low + high) // 2)
 
     def rail_li(self, row, kind, net, rail_y):
         """Regions of a supply net down or up to their tap in li."""
@@ -592,22 +614,48 @@ class Periphery:
     def output(self):
         """Output latch and driver in two rows: set and clear, then arming latch and driver."""
         # set (s1, disarmed, q_b) and clear (q, rst_n, s0): the sense gates at the outer ends
-        # The sense_one_b devices stand in strips of their own, a diffusion break from
-        # the disarmed gate, which falls with sae on the first read.
-        x = [AXIS - 2230, AXIS - 1280, AXIS - 600, AXIS + 600, AXIS + 1280, AXIS + 2230]
-        row = self.logic_row(self.vdd_latch, False, x, nm(LOGIC), nm(LOGIC), 4,
+        # disarmed falls with sae on the first read after reset, while the amplifier decides,
+        # and its gate in the set row has the sense_one_b gate beside it, where the clear row
+        # has the static rst_n. The sense_one_b devices stand in strips of their own, and a
+        # vss poly line between the two strips shields their gates from each other.
+        x = [AXIS - 2230, AXIS - 1250, AXIS - 600, AXIS + 600, AXIS + 1250, AXIS + 2230]
+        wide, narrow = nm(STACK), nm(LOGIC)
+        row = self.logic_row(self.vdd_latch, False, x, wide, wide, 4,
                              [((0,), ["stack", "vss"], (END, END)),
-                              ((1, 2), ["vss", "stack", "q"], (END, 390)),
+                              ((1, 2), ["vss", "stack", "q"], (END, 390), [narrow, narrow]),
                               ((3, 4, 5), ["q_b", None, None, "vss"], (390, END))],
                              [((0,), ["q", "mid"], (END, END)),
-                              ((1, 2), ["mid", "vdd", "q"], (END, 390)),
-                              ((3, 4, 5), ["q_b", "vdd", "q_b", "vdd"], (390, END))])
+                              ((1, 2), ["mid", "vdd", "q"], (END, 390), [wide, narrow]),
+                              ((3, 4, 5), ["q_b", "vdd", "q_b", "vdd"], (390, END), [narrow, narrow, wide])])
         (a, _), (c, _) = row["p"]["mid"]
         self.box("li", a - HALF, row["p_y"] - HALF, c + HALF, row["p_y"] + HALF)
         self.rail_li(row, "p", "vdd", self.vdd_latch)
         self.vss_output = self.tap_rail("ptap", row["rail"], "vss")
         self.rail_li(row, "n", "vss", self.vss_output)
         levels = row["levels"]
+        # vss poly line between the sense_one_b and disarmed strips, contacted on level 1
+        left_end = x[0] + 75 + END
+        right_end = x[1] - 75 - END
+        shield_x = on_grid((left_end + right_end) // 2)
+        low, high = min(row["n_box"][0], row["p_box"][0]), max(row["n_box"][1], row["p_box"][1])
+        self.box("poly", shield_x - 75, low - ENDCAP, shield_x + 75, high + ENDCAP)
+        self.pad(shield_x, levels[1])
+        self.via(VSS_LOW_X, levels[1])
+        # Shield the sense output wires on level 0 from the disarmed pad on level 2 by
+        # supply stubs on level 1, mirrored: vss under sense_one_b, vdd under sense_zero_b,
+        # which stops a met1 space short of the q pad.
+        stub = (shield_x - MET1_PAD[0] // 2, mirror(x[3] + MET1_PAD[0] // 2 + MET_SPACE))
+        self.hwire("met1", stub[0], stub[1], levels[1], LINE)
+        self.hwire("met1", mirror(stub[1]), mirror(stub[0]), levels[1], LINE)
+        self.via(VDD_LOW_X, levels[1])
+        # Cover the disarmed and rst_n gates under the level 0 wires with supply li, mirrored.
+        cover = (shield_x - HALF, x[1] + 75 + LI_END)
+        self.box("li", cover[0], levels[0] - LINE // 2, cover[1], levels[0] + LINE // 2)
+        self.box("li", cover[0], levels[1], cover[0] + CONTACT, levels[0])
+        self.mcon(mirror(shield_x), levels[1], pad=False)
+        self.box("li", mirror(cover[1]), levels[0] - LINE // 2, mirror(cover[0]), levels[0] + LINE // 2)
+        self.box("li", mirror(cover[0]) - CONTACT, levels[1] - HALF - LI_END, mirror(cover[0]), levels[0])
+        self.dummies += 1
         # sense outputs from their spines, mirrored
         for gate, spine in ((x[0], self.s1_x), (x[5], self.s0_x)):
             self.pad(gate, levels[0], to=spine)
@@ -616,7 +664,7 @@ class Periphery:
         # Join q over the set strip and q_b over the clear strip; their inner regions cross the row in li.
         for net, kind in (("q", "p"), ("q_b", "p"), ("stack", "n")):
             (a, _), (b, _) = row[kind][net]
-            y = row[kind + "_y"]
+            y = self.shared_y(row, kind, net)
             self.mcon(a, y)
             self.mcon(b, y)
             self.hwire("met1", a, b, y, LINE)
@@ -633,10 +681,10 @@ class Periphery:
         self.mcon(q_b_x, levels[2])
         self.pad(x[2], levels[2], to=self.q_b_drop)
         self.via(self.q_b_drop, levels[2])
-        # disarmed up from the arming latch
-        self.disarmed_x = x[1]
-        self.pad(x[1], levels[2])
-        self.via(x[1], levels[2])
+        # disarmed up from the arming latch, on a track a via pad left of its gate, away from the spine
+        self.disarmed_x = VSS_LOW_X + WIRE // 2 + MET_SPACE + VIA_PAD[0] // 2 + 5
+        self.pad(x[1], levels[2], to=self.disarmed_x)
+        self.via(self.disarmed_x, levels[2])
         # rst_n line on the last level, and down to the arming latch
         self.rst_n_y = levels[3]
         self.line("rst_n", levels[3])
@@ -647,12 +695,12 @@ class Periphery:
 
         # arming latch and driver: armed = not(disarmed), disarmed = not(rst_n and (armed or sae)), dout = not(q_b)
         b = [AXIS - 1880, AXIS - 680, AXIS, AXIS + 680, AXIS + 1755]
-        row = self.logic_row(self.vss_output, True, b, nm(LOGIC), nm(DRIVER_UP), 3,
-                             [((0,), ["vss", "armed"], (END, 390)),
-                              ((1, 2, 3), ["disarmed", "mid", "vss", "mid"], (390, END)),
+        row = self.logic_row(self.vss_output, True, b, nm(DRIVER[1]), nm(DRIVER[0]), 3,
+                             [((0,), ["vss", "armed"], (END, 390), [narrow]),
+                              ((1, 2, 3), ["disarmed", "mid", "vss", "mid"], (390, END), [narrow] * 3),
                               ((4,), ["dout", "vss"], (390, END))],
-                             [((0,), ["vdd", "armed"], (END, 390), nm(LOGIC)),
-                              ((1, 2, 3), ["vdd", "disarmed", None, "vdd"], (390, END), nm(LOGIC)),
+                             [((0,), ["vdd", "armed"], (END, 390), [narrow]),
+                              ((1, 2, 3), ["vdd", "disarmed", None, "vdd"], (390, END), [narrow] * 3),
                               ((4,), ["dout", "vdd"], (390, END))])
         self.rail_li(row, "n", "vss", self.vss_output)
         self.vdd_output = self.tap_rail("ntap", row["rail"], "vdd")
@@ -673,9 +721,10 @@ class Periphery:
         self.vwire("met2", self.disarmed_x, levels[0], set_levels[2], WIRE)
         # mid joined over the vss region
         (a, _), (c, _) = row["n"]["mid"]
-        self.mcon(a, row["n_y"])
-        self.mcon(c, row["n_y"])
-        self.hwire("met1", a, c, row["n_y"], LINE)
+        y = self.shared_y(row, "n", "mid")
+        self.mcon(a, y)
+        self.mcon(c, y)
+        self.hwire("met1", a, c, y, LINE)
         # armed to its gate
         armed_x = row["n"]["armed"][0][0]
         self.mcon(armed_x, levels[1])
