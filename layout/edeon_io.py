@@ -599,6 +599,9 @@ class Periphery:
         for x in (self.s0_x, self.s1_x):
             self.box("met2", x - VIA_PAD[0] // 2, level_ys[0], x + VIA_PAD[0] // 2, self.cross_bottom)
         self.pad(gates[2], level_ys[2], to=self.s1_x)
+        # Run sense_one_b 80 nm past its pad under the sae wire, so that it takes as much
+        # of sae as sense_zero_b, whose gate crosses that wire; found by extraction.
+        self.hwire("met1", gates[2], gates[2] + MET1_PAD[0] // 2 + 80, level_ys[2], LINE)
         self.via(self.s1_x, level_ys[2])
         middle = (top + bottom) // 2
         for x, spine in ((xs[1], self.s1_x), (xs[3], self.s0_x)):
@@ -641,7 +644,7 @@ class Periphery:
         self.box("poly", shield_x - 75, low - ENDCAP, shield_x + 75, high + ENDCAP)
         self.pad(shield_x, levels[1])
         self.via(VSS_LOW_X, levels[1])
-        # Shield the sense output wires on level 0 from the disarmed pad on level 2 by
+        # Shield the sense output wires on level 0 from the disarmed pad on level 3 by
         # supply stubs on level 1, mirrored: vss under sense_one_b, vdd under sense_zero_b,
         # which stops a met1 space short of the q pad.
         stub = (shield_x - MET1_PAD[0] // 2, mirror(x[3] + MET1_PAD[0] // 2 + MET_SPACE))
@@ -677,20 +680,21 @@ class Periphery:
         # q to the clear gates, q_b to the set gates and on down to the driver
         self.mcon(q_x, levels[1])
         self.pad(x[3], levels[1], to=q_x)
+        # q_b and disarmed share the last level, below the static rst_n line.
         self.q_b_drop = AXIS + 635
-        self.mcon(q_b_x, levels[2])
-        self.pad(x[2], levels[2], to=self.q_b_drop)
-        self.via(self.q_b_drop, levels[2])
+        self.mcon(q_b_x, levels[3])
+        self.pad(x[2], levels[3], to=self.q_b_drop)
+        self.via(self.q_b_drop, levels[3])
         # disarmed up from the arming latch, on a track a via pad left of its gate, away from the spine
         self.disarmed_x = VSS_LOW_X + WIRE // 2 + MET_SPACE + VIA_PAD[0] // 2 + 5
-        self.pad(x[1], levels[2], to=self.disarmed_x)
-        self.via(self.disarmed_x, levels[2])
-        # rst_n line on the last level, and down to the arming latch
-        self.rst_n_y = levels[3]
-        self.line("rst_n", levels[3])
-        self.pad(x[4], levels[3])
+        self.pad(x[1], levels[3], to=self.disarmed_x)
+        self.via(self.disarmed_x, levels[3])
+        # rst_n line between the stubs and the disarmed pad, and down to the arming latch
+        self.rst_n_y = levels[2]
+        self.line("rst_n", levels[2])
+        self.pad(x[4], levels[2])
         self.rst_n_x = AXIS - 680
-        self.via(self.rst_n_x, levels[3])
+        self.via(self.rst_n_x, levels[2])
         set_levels = levels
 
         # arming latch and driver: armed = not(disarmed), disarmed = not(rst_n and (armed or sae)), dout = not(q_b)
@@ -718,7 +722,7 @@ class Periphery:
         self.mcon(xp, levels[0])
         self.pad(b[0], levels[0], to=xp)
         self.via(self.disarmed_x, levels[0])
-        self.vwire("met2", self.disarmed_x, levels[0], set_levels[2], WIRE)
+        self.vwire("met2", self.disarmed_x, levels[0], set_levels[3], WIRE)
         # mid joined over the vss region
         (a, _), (c, _) = row["n"]["mid"]
         y = self.shared_y(row, "n", "mid")
@@ -730,7 +734,7 @@ class Periphery:
         self.mcon(armed_x, levels[1])
         self.pad(b[3], levels[1], to=armed_x)
         # rst_n, sae and q_b down from above
-        for gate, drop, top in ((b[1], self.rst_n_x, self.rst_n_y), (b[2], AXIS, self.sae_low), (b[4], self.q_b_drop, set_levels[2])):
+        for gate, drop, top in ((b[1], self.rst_n_x, self.rst_n_y), (b[2], AXIS, self.sae_low), (b[4], self.q_b_drop, set_levels[3])):
             self.pad(gate, levels[2], to=drop)
             self.via(drop, levels[2])
             self.vwire("met2", drop, levels[2], top, WIRE)
