@@ -5,7 +5,7 @@ import pathlib
 
 import klayout.db as db
 
-from edeon_unit import (CONTACT, HALF, VIA, DIFF_SPACE, POLY_SPACE, ENDCAP, CONTACT_TO_GATE, DIFF_ENCLOSURE,
+from edeon_unit import (CONTACT, HALF, VIA, DIFF_SPACE, POLY_SPACE, LI_SPACE, ENDCAP, CONTACT_TO_GATE, DIFF_ENCLOSURE,
                         TAP_ENCLOSURE, POLY_CONTACT_TO_PDIFF, POLY_ENCLOSURE, POLY_ENCLOSURE_END,
                         MET_SPACE, NWELL_TO_NDIFF, NWELL_OVER_PDIFF, IMPLANT_OVER_DIFF, NPC_OVER_CONTACT,
                         LAYERS, SIZES, Geometry)
@@ -429,6 +429,7 @@ class Periphery:
             self.mcon(center, y)
             self.hwire("met1", min(bitline, center), max(bitline, center), y, LINE)
             self.via(bitline, y)
+            # Run the bitline to the top edge, where edeon_unit's meets it.
             self.vwire("met2", bitline, y, 0, WIRE)
             ys = drain[0] + DIFF_ENCLOSURE + HALF
             self.row_contacts(x0, x1, ys)
@@ -817,6 +818,26 @@ class Periphery:
         for name, region in (("nsdm", nsdm), ("psdm", psdm), ("nwell", well)):
             self.top.shapes(self.layer[name]).insert(region)
 
+    def check_top_edge(self):
+        """Keep every layer but the bitlines' met2 half its spacing inside the top edge.
+
+        The slice stands under edeon_unit boundary to boundary, with the unit's column
+        origin over x = 0, so its top edge is the unit's bottom edge; bl and blb cross it
+        in met2, and the unit keeps its own shapes half a spacing inside it.
+        """
+        spacing = {"diff": DIFF_SPACE, "tap": DIFF_SPACE, "poly": POLY_SPACE, "li": LI_SPACE,
+                   "met1": MET_SPACE, "met2": MET_SPACE, "nsdm": 380, "psdm": 380, "npc": 270}
+        bitlines = db.Region()
+        for x in (BITLINE, mirror(BITLINE)):
+            bitlines.insert(db.Box(x - WIRE // 2, -VIA_PAD[1], x + WIRE // 2, 0))
+        for name, space in spacing.items():
+            region = db.Region(self.top.shapes(self.layer[name]))
+            if name == "met2":
+                region -= bitlines
+            if not region.is_empty() and region.bbox().top > -space // 2:
+                raise SystemExit(f"edeon_io: {name} within half its spacing of the top edge at {region.bbox()}")
+        print(f"edeon_io: top edge clear but for bl and blb in met2")
+
     def build(self):
         # matched columns of the amplifier, from the cell edge
         self.pair_x = 345 + nm(LOGIC) + ENDCAP + POLY_SPACE + ENDCAP + nm(INPUT[0]) // 2
@@ -834,6 +855,7 @@ class Periphery:
             self.label2(net, x, -100)
         self.label2("sense_one_b", self.s1_x, self.out_y)
         self.label2("sense_zero_b", self.s0_x, self.out_y)
+        self.check_top_edge()
         # Move the cell so that its bottom edge sits at y = 0.
         shift = db.Trans(0, -self.bottom)
         for index in self.layout.layer_indexes():

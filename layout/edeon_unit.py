@@ -154,6 +154,7 @@ class Unit:
         self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.top = self.layout.create_cell("edeon_unit")
         self.contacts = 0
+        self.bottom = -self.g.tap_half - 300     # bottom edge, under the row 0 bitline contacts
 
     def draw(self, cell, name, x0, y0, x1, y1):
         cell.shapes(self.layer[name]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -366,11 +367,13 @@ class Unit:
         print(f"edeon_unit: {self.contacts} bitline contacts")
 
         # bitlines and vdd lines in met2
-        # rblb has no precharge device, so its line ends at the top row's contact.
+        # rblb has no precharge device, so its line ends at the top row's contact. bl and
+        # blb run on to the bottom edge, where they meet those of edeon_io placed edge to edge.
         bitline_top = ceiling + g.precharge_diff + g.charge_w
         for name, x in bitlines.items():
+            start = self.bottom if name in ("bl", "blb") else -VIA // 2 - VIA_END
             end = ceiling + VIA // 2 + VIA_END if name == "rblb" else bitline_top
-            self.draw(top, "met2", x - LINE, -VIA // 2 - VIA_END, x + LINE, end)
+            self.draw(top, "met2", x - LINE, start, x + LINE, end)
         for left in columns:
             x = left + g.center
             self.draw(top, "met2", x - LINE, g.source_contact + VIA_ENCLOSURE - VIA_END, x + LINE,
@@ -444,7 +447,7 @@ class Unit:
             self.label("met2_label", name, bitlines[name], height)
 
         self.wells_and_implants()
-        self.draw(top, "boundary", left_edge, -g.tap_half - 300, right_edge, ceiling + self.supply_met1[1] + 200)
+        self.draw(top, "boundary", left_edge, self.bottom, right_edge, ceiling + self.supply_met1[1] + 200)
         return top
 
     def wells_and_implants(self):
