@@ -79,19 +79,22 @@ Vsae sae_source 0 pwl(0 0 {first_isolate + sae_lead} 0 {first_isolate + sae_lead
 + {first_isolate + read_end} {vdd} {first_isolate + read_end + 50p} 0
 + {second_isolate + sae_lead} 0 {second_isolate + sae_lead + 50p} {vdd})
 Xbuffer_rst_n rst_n_source vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
-Xbuffer_sae sae_source vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+* sae through a buf_8, whose 8 um of pfet stand in for the timer's 6 um driver
+Xbuffer_sae sae_source vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
 Xbuffer_isolate isolate_source vss vss vdd vdd isolate sky130_fd_sc_hd__buf_4
 Xbuffer_low vss vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
 * sae load of the 14 other columns and its wire across the row
 * 7 fF a column, a margin over the tail, reset and arming gates on sae.
+* The wire stands in for the other slices at their extracted 6.22 fF of sae and
+* 1.56 fF of isolate each, to every other net; the slices here carry their own.
 Csae sae vss 103f
-Cwire_sae sae vss {8.8f*wire_scale}
+Cwire_sae sae vss {87.1f*wire_scale}
 
 * isolate load of the other amplifiers, two 0.64 um gates each, and its wire
 Cisolate isolate vss 34f
-Cwire_isolate isolate vss {8.8f*wire_scale}
+Cwire_isolate isolate vss {21.8f*wire_scale}
 
 * bit reading one (bl above blb), then zero
 Xio_down bl_down blb_down low low isolate sae rst_n dout_down sense_one_b_down sense_zero_b_down vdd vss edeon_io

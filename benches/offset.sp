@@ -40,14 +40,14 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
 * sae load of the 15 other amplifiers and its wire across them, 7 fF an
 * amplifier, a margin over the 4.5 fF of the present tail and reset gates
-* The wire stands in for the other slices at their extracted 5.67 fF of sae and
-* 1.43 fF of isolate each, to every other net; the slice under test carries its own.
+* The wire stands in for the other slices at their extracted 6.22 fF of sae and
+* 1.56 fF of isolate each, to every other net; the slice under test carries its own.
 Csae sae vss 103f
-Cwire_sae sae vss {85f*wire_scale}
+Cwire_sae sae vss {93.3f*wire_scale}
 
 * isolate load of the other amplifiers, two 0.64 um gates each, and its wire
 Cisolate isolate vss 34f
-Cwire_isolate isolate vss {21.5f*wire_scale}
+Cwire_isolate isolate vss {23.4f*wire_scale}
 
 * device under test
 Xio bl blb low low isolate sae rst_n dout sense_one_b sense_zero_b vdd vss edeon_io

@@ -42,14 +42,14 @@ Xbuffer_high vdd vss vss vdd vdd high sky130_fd_sc_hd__buf_2
 
 * sae load of the 14 other amplifiers and its wire across them, 7 fF an
 * amplifier, a margin over the 4.5 fF of the present tail and reset gates
-* The wire stands in for the other slices at their extracted 5.67 fF of sae and
-* 1.43 fF of isolate each, to every other net; the slices here carry their own.
+* The wire stands in for the other slices at their extracted 6.22 fF of sae and
+* 1.56 fF of isolate each, to every other net; the slices here carry their own.
 Csae sae vss 103f
-Cwire_sae sae vss {79.4f*wire_scale}
+Cwire_sae sae vss {87.1f*wire_scale}
 
 * isolate load of the other amplifiers, two 0.64 um gates each, and its wire
 Cisolate isolate vss 34f
-Cwire_isolate isolate vss {20f*wire_scale}
+Cwire_isolate isolate vss {21.8f*wire_scale}
 
 * bit reading one (bl above blb)
 Xio_one bl_one blb_one low low isolate sae rst_n dout_one sense_one_b_one sense_zero_b_one vdd vss edeon_io

@@ -90,8 +90,8 @@ Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases sae, off the fast path
 Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sae low on writes, drops it fast on reset
 * driver for 16 amplifier tails
-Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 16 amplifiers and output latches, about 70 fF, and wire
-Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifiers and output latches, about 70 fF, and wire
+Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ sized with saep
+Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and output latches, about 70 fF of gates and 100 fF of drawn slice wire
 
 * Amplifier isolation
 * isolate = nand(rbl, sae_b): rises with the trip, one gate ahead of sae, and
