@@ -128,6 +128,116 @@ Second floorplan still short of its rows
 
    The nominal offset at ``tt_1v80_27c`` was -20.4 mV against -1.1 mV on the schematic, and the 50-sample run (``signoff sim CONFIG offset --corner tt_1v80_27c -j 2``) gave a sigma of 13.9 mV, with offsets from -53.0 to +6.0 mV, against the 12 mV that the split needs. ``disarmed``, which falls with ``sae`` on the first read, couples 0.082 fF to ``sense_one_b`` and none to ``sense_zero_b``; with that coupling moved to ground in a scratch copy of the extracted netlist, the nominal offset was -5.6 mV, so it is worth about -15 mV. The coupling is the sum of small pieces around the ``disarmed`` gate of the set row, which stands next to the ``sense_one_b`` spine and is crossed by the ``sense_one_b`` wire; it did not fall when the ``sense_one_b`` devices of the set row were split into strips of their own, and it did not fall when the sense outputs were dropped to the set row from the latch pfets' drains. The sizes of the output latch were not changed, so the first read after reset stays slower than the schematic's 1.27 ns.
 
+Drawn periphery, third draw
+---------------------------
+
+The third draw of ``edeon_io`` (``layout/edeon_io.py``) draws the output latch at the sizes of commit 90072f8, which doubled the set pull-up, the clear stack, the four sense-gated devices and the driver. It keeps the second floorplan: the set and clear rows are 0.84 um high on both strips, the 0.42 um devices of those rows keep to the side of the gate pads on stepped strips, and ``driver_up`` is one 2 um finger. The cell is 5.53 by 30.24 um, 2.24 um higher than the second floorplan. Unless a note says otherwise, each figure below comes from layout commit b05186d; commit b2e8dcb adds a check of the top edge and leaves the geometry unchanged.
+
+Schematic offset moved by the new sizes
+   You judge the drawn block's nominal offset against the schematic's at the same sizes. With the sizes of 90072f8, ``signoff sim CONFIG offset --corner NAME --samples 0 --schematic`` gives +4.00 mV at ``tt_1v80_27c``, +1.07 mV at ``ss_1v62_m40c`` and +3.22 mV at ``fs_1v62_125c``, where CONFIG includes ``signoff/edeon.toml`` and lists ``edeon_io`` as drawn. With the output latch of a4a7dfa it gives -1.07 mV at ``tt_1v80_27c``, the -1.1 mV of the second floorplan's note. The first commit of this draw (46ff621) was judged against that old figure: its -0.49 mV stood 4.5 mV below the new one.
+
+``disarmed`` on ``sense_one_b``
+   With the new sizes drawn into the second floorplan (on the working tree, which no commit holds), ``disarmed`` coupled 0.083 fF to ``sense_one_b`` and none to ``sense_zero_b``, and the nominal offset at ``tt_1v80_27c`` was -13.4 mV. Extractions of copies of the layout with the ``disarmed`` and ``sense_one_b`` nets cut into pieces (Magic, outside CI) split the 0.083 fF as follows: 0.048 fF between the ``disarmed`` gate of the set row and the ``sense_one_b`` gate 0.95 um beside it, over the whole height of the row; 0.019 fF between the ``sense_one_b`` wire on level 0 and the ``disarmed`` pad on level 2; 0.008 fF where that wire crosses the ``disarmed`` gate. Moving the ``sense_one_b`` spine by up to 0.18 um changed the coupling by less than 0.001 fF. The clear row mirrors the set row, but there the gate beside ``sense_zero_b`` is the static ``rst_n``.
+
+   The set row now has a vss poly line between the ``sense_one_b`` strips and the ``disarmed`` strips, for which the ``disarmed`` gate moved 30 nm towards the axis. Supply stubs on level 1, vss under ``sense_one_b`` and vdd under ``sense_zero_b``, shield the level 0 wires, and supply li covers the ``disarmed`` and ``rst_n`` gates where those wires cross them. ``disarmed`` and ``q_b`` moved to the last level, below the ``rst_n`` line, and the ``disarmed`` track moved 0.16 um away from its gate and the spine. ``disarmed`` now couples 0.0092 fF to ``sense_one_b`` and none to ``sense_zero_b`` (``signoff extract signoff/edeon_io.toml edeon_io``). Before the last of these steps the coupling was 0.0103 fF, and in a copy of that extracted netlist with it moved to ground the nominal offset at ``tt_1v80_27c`` rose by 1.6 mV.
+
+``sae`` unequal on the sense outputs
+   With ``disarmed`` shielded (commit 46ff621), ``sae`` coupled 0.5605 fF to ``sense_one_b`` and 0.5728 fF to ``sense_zero_b``, and the nominal offset at ``tt_1v80_27c`` was -0.49 mV. In the latch pfet row the ``sae`` wire on level 1 crosses the ``sense_zero_b`` gate, which runs up to level 0, while the ``sense_one_b`` gate stops at level 2. A copy of the extracted netlist with the two couplings equal gave +1.46 mV. The ``sense_one_b`` wire on level 2 now runs 80 nm past its pad under the ``sae`` wire, a length found by extraction, and the two couplings are 0.5692 and 0.5693 fF.
+
+Bitlines open under the unit
+   With the boundary of ``edeon_io`` on the bottom boundary of ``edeon_unit``, the unit's met2 bitlines started 0.265 um above its boundary, so ``bl`` and ``blb`` were open. They now run to the unit's bottom boundary (``layout/edeon_unit.py``), and the slice's run to its top boundary, where they meet. The slice keeps every other layer at least half its spacing inside its top edge and checks that as it draws; its li stops 0.235 um inside and the unit's 0.255 um. ``signoff run signoff/edeon_unit.toml --only drc,lvs,pex`` passes on commit b2e8dcb, and the wiring of ``bl`` and ``blb`` in the unit rose by 0.02 fF each, to 4.32 and 4.24 fF.
+
+   A scratch layout outside the project placed two slices side by side at 5.53 um, with the unit on the first one boundary to boundary and its column origin over the slice's origin. The kit's KLayout deck (``sky130A_mr.drc`` with ``feol``, ``beol`` and ``offgrid`` on one thread) found no error in it, and ``bl`` and ``blb`` each formed one met2 shape across the joint. The same check on the unit before the change found both bitlines open, and with the unit moved 0.4 um down into the slice the deck reported li.3. Magic's DRC was not run on the joint.
+
+Results of the third draw
+   On the commit that adds this note, ``signoff run signoff/edeon_io.toml --only drc,lvs,pex,faults -v`` passes DRC in KLayout and Magic, LVS (43 devices and 12 ports) and the planted fault ``io_latch_missing_via``, taken again on the new script. The total wiring is 61.25 fF. The wiring of the nets that switch on a read, in fF (``signoff extract signoff/edeon_io.toml edeon_io``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Second floorplan
+        - Third draw
+      * - ``sae``
+        - 5.84
+        - 6.22
+      * - ``isolate``
+        - 1.56
+        - 1.56
+      * - ``bl``, ``blb``
+        - 3.27, 3.36
+        - 3.27, 3.36
+      * - ``sense_one_b``, ``sense_zero_b``
+        - 2.83, 2.75
+        - 3.04, 2.91
+      * - ``q``, ``q_b``
+        - 1.79, 3.18
+        - 1.89, 3.35
+      * - ``disarmed``
+        - 2.49
+        - 2.95
+      * - ``dout``
+        - not given
+        - 1.88
+
+   ``io_resolution.sae_to_dout_ns``, from ``signoff sim signoff/edeon_io.toml io_resolution --corner NAME``, and at ``ss_1v62_125c`` from ``crossings/edeon_io_crossings.toml``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Second floorplan (ns)
+        - Third draw (ns)
+        - Bar (ns)
+      * - ``ss_1v62_m40c``
+        - 1.648
+        - 1.271
+        - at most 1.3
+      * - ``tt_1v80_27c``
+        - 1.036
+        - 0.844
+        - at most 1.3
+      * - ``ff_1v98_125c``
+        - 0.775
+        - 0.671
+        - at most 1.3
+      * - ``sf_1v62_125c``
+        - 1.298
+        - 1.059
+        - at most 1.3
+      * - ``fs_1v62_125c``
+        - 1.318
+        - 1.114
+        - at most 1.3
+      * - ``ss_1v62_125c``
+        - 1.616
+        - 1.294
+        - at most 1.3
+
+   Nominal offset, from ``signoff sim CONFIG offset --corner NAME --samples 0``, with ``--schematic`` for the schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Schematic (mV)
+        - Third draw (mV)
+        - Difference (mV)
+      * - ``tt_1v80_27c``
+        - +4.00
+        - +1.66
+        - -2.34
+      * - ``ss_1v62_m40c``
+        - +1.07
+        - -1.07
+        - -2.15
+      * - ``fs_1v62_125c``
+        - +3.22
+        - +0.98
+        - -2.25
+
+   The 50-sample run at ``tt_1v80_27c`` (``signoff sim CONFIG offset --corner tt_1v80_27c -j 2``) gave a sigma of 14.8 mV, with offsets from -37.4 to +34.9 mV, against 9.3 mV (-15.5 to +22.0 mV) on the schematic at the same sizes. That meets the row's 15 mV but not the 12 mV that the split needs. The wider spread is not the coupling of the sense outputs onto the amplifier's inputs: in copies of 24 of the samples with those couplings moved to ground, the mean rose by 6.9 mV and the spread stayed at 16.8 mV, against 17.0 mV for the same samples as drawn. Its cause is not found. The sense outputs still couple unequally to the inputs (0.126 fF from ``sense_one_b`` against 0.046 fF from ``sense_zero_b``), and in a copy of the extracted netlist with the ``sae`` wire already extended and those couplings moved to ground, the nominal offset at ``tt_1v80_27c`` was 6.8 mV higher. The ``energy`` and ``pattern`` benches were not run with this draw.
+
 Timer and read energy
 ---------------------
 
