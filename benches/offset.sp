@@ -65,9 +65,8 @@ Cdout dout vss 10f
 * touches -100 or +100 mV at the end prints no offset_mv either, since the turning
 * point may lie beyond it. Each run's plot is destroyed before the
 * search vectors are updated, since a vector made while the run's plot is current
-* would shadow them. Each step runs to 3 ns: at ss_1v62_m40c this bench's sae takes
-* about 0.8 ns to rise, and an input of 10 mV decides about 0.75 ns after sae
-* crosses vdd/2, past the end of a 2 ns step.
+* would shadow them. Each step runs to 4 ns: with the drawn slices' sae wire, a
+* split of 3 mV was still undecided at 3 ns at the crossing ss_1v62_125c.
 .control
 let search_low = -0.1
 let search_high = 0.1
@@ -81,7 +80,7 @@ while search_step < 10
   alter vblb dc = blb_shift
 
   * fire sae and see which output fell
-  tran 2p 3n
+  tran 2p 4n
   let last = length(time) - 1
   let one_end = v(sense_one_b)[last]
   let zero_end = v(sense_zero_b)[last]
