@@ -26,22 +26,29 @@ xunit bl15 blb15 rbl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 
 * Column periphery
 * Bits 0 to 7 are written on we_en0, bits 8 to 15 on we_en1.
-xio0 bl0 blb0 din_q0 we_en0 isolate sae rst_n dout0 sense_one_b0 sense_zero_b0 vdd vss edeon_io
-xio1 bl1 blb1 din_q1 we_en0 isolate sae rst_n dout1 sense_one_b1 sense_zero_b1 vdd vss edeon_io
-xio2 bl2 blb2 din_q2 we_en0 isolate sae rst_n dout2 sense_one_b2 sense_zero_b2 vdd vss edeon_io
-xio3 bl3 blb3 din_q3 we_en0 isolate sae rst_n dout3 sense_one_b3 sense_zero_b3 vdd vss edeon_io
-xio4 bl4 blb4 din_q4 we_en0 isolate sae rst_n dout4 sense_one_b4 sense_zero_b4 vdd vss edeon_io
-xio5 bl5 blb5 din_q5 we_en0 isolate sae rst_n dout5 sense_one_b5 sense_zero_b5 vdd vss edeon_io
-xio6 bl6 blb6 din_q6 we_en0 isolate sae rst_n dout6 sense_one_b6 sense_zero_b6 vdd vss edeon_io
-xio7 bl7 blb7 din_q7 we_en0 isolate sae rst_n dout7 sense_one_b7 sense_zero_b7 vdd vss edeon_io
-xio8 bl8 blb8 din_q8 we_en1 isolate sae rst_n dout8 sense_one_b8 sense_zero_b8 vdd vss edeon_io
-xio9 bl9 blb9 din_q9 we_en1 isolate sae rst_n dout9 sense_one_b9 sense_zero_b9 vdd vss edeon_io
-xio10 bl10 blb10 din_q10 we_en1 isolate sae rst_n dout10 sense_one_b10 sense_zero_b10 vdd vss edeon_io
-xio11 bl11 blb11 din_q11 we_en1 isolate sae rst_n dout11 sense_one_b11 sense_zero_b11 vdd vss edeon_io
-xio12 bl12 blb12 din_q12 we_en1 isolate sae rst_n dout12 sense_one_b12 sense_zero_b12 vdd vss edeon_io
-xio13 bl13 blb13 din_q13 we_en1 isolate sae rst_n dout13 sense_one_b13 sense_zero_b13 vdd vss edeon_io
-xio14 bl14 blb14 din_q14 we_en1 isolate sae rst_n dout14 sense_one_b14 sense_zero_b14 vdd vss edeon_io
-xio15 bl15 blb15 din_q15 we_en1 isolate sae rst_n dout15 sense_one_b15 sense_zero_b15 vdd vss edeon_io
+
+* Reset driver of the 16 output latches
+* The drawn slices put 3.3 fF of rst_n wire each beside the latch gates, and
+* through the pin's own driver a 0.6 ns reset pulse reached them at 0.17 V and
+* left dout set at ss_1v62_m40c.
+xio_reset rst_n vss vss vdd vdd rst_n_io sky130_fd_sc_hd__buf_4
+
+xio0 bl0 blb0 din_q0 we_en0 isolate sae rst_n_io dout0 sense_one_b0 sense_zero_b0 vdd vss edeon_io
+xio1 bl1 blb1 din_q1 we_en0 isolate sae rst_n_io dout1 sense_one_b1 sense_zero_b1 vdd vss edeon_io
+xio2 bl2 blb2 din_q2 we_en0 isolate sae rst_n_io dout2 sense_one_b2 sense_zero_b2 vdd vss edeon_io
+xio3 bl3 blb3 din_q3 we_en0 isolate sae rst_n_io dout3 sense_one_b3 sense_zero_b3 vdd vss edeon_io
+xio4 bl4 blb4 din_q4 we_en0 isolate sae rst_n_io dout4 sense_one_b4 sense_zero_b4 vdd vss edeon_io
+xio5 bl5 blb5 din_q5 we_en0 isolate sae rst_n_io dout5 sense_one_b5 sense_zero_b5 vdd vss edeon_io
+xio6 bl6 blb6 din_q6 we_en0 isolate sae rst_n_io dout6 sense_one_b6 sense_zero_b6 vdd vss edeon_io
+xio7 bl7 blb7 din_q7 we_en0 isolate sae rst_n_io dout7 sense_one_b7 sense_zero_b7 vdd vss edeon_io
+xio8 bl8 blb8 din_q8 we_en1 isolate sae rst_n_io dout8 sense_one_b8 sense_zero_b8 vdd vss edeon_io
+xio9 bl9 blb9 din_q9 we_en1 isolate sae rst_n_io dout9 sense_one_b9 sense_zero_b9 vdd vss edeon_io
+xio10 bl10 blb10 din_q10 we_en1 isolate sae rst_n_io dout10 sense_one_b10 sense_zero_b10 vdd vss edeon_io
+xio11 bl11 blb11 din_q11 we_en1 isolate sae rst_n_io dout11 sense_one_b11 sense_zero_b11 vdd vss edeon_io
+xio12 bl12 blb12 din_q12 we_en1 isolate sae rst_n_io dout12 sense_one_b12 sense_zero_b12 vdd vss edeon_io
+xio13 bl13 blb13 din_q13 we_en1 isolate sae rst_n_io dout13 sense_one_b13 sense_zero_b13 vdd vss edeon_io
+xio14 bl14 blb14 din_q14 we_en1 isolate sae rst_n_io dout14 sense_one_b14 sense_zero_b14 vdd vss edeon_io
+xio15 bl15 blb15 din_q15 we_en1 isolate sae rst_n_io dout15 sense_one_b15 sense_zero_b15 vdd vss edeon_io
 
 * Timer
 * Bit 0 is the far end of sae, so its amplifier tells when all have resolved.

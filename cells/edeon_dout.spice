@@ -30,7 +30,7 @@ Xset_down_idle set_stack disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 
 * clear side, q_b = nand(sense_zero_b, rst_n, q)
 Xclear_up_sense q_b sense_zero_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; same load on both sense outputs; raises the drawn q_b wire on a zero
-Xclear_up_reset q_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.123 as=0.123 pd=1.42 ps=1.42 ; clears q_b within a short reset; rst_n does not switch on a read
+Xclear_up_reset q_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clears the drawn q_b wire and the driver's gates within a 0.6 ns reset at ss_1v62_m40c; rst_n does not switch on a read
 Xclear_up_hold q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xclear_down_hold q_b q clear_stack_top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 ; the three-high clear stack at twice minimum for the drawn q_b wire
 Xclear_down_reset clear_stack_top rst_n clear_stack_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 ; in the clear stack

@@ -88,7 +88,7 @@ Xwe1dp we_en1 we_en1_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=
 Xsaebn1 sae_b trip sae_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the driver gate
 Xsaebn2 sae_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 Xsaebp1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ releases sae, off the fast path
-Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sae low on writes, drops it fast on reset
+Xsaebp2 sae_b we_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sae low on writes, drops it fast on reset; sized with the sae driver, whose gate it charges
 * driver for 16 amplifier tails
 Xsaen sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ sized with saep
 Xsaep sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and output latches, about 70 fF of gates and 100 fF of drawn slice wire

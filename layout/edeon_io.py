@@ -630,7 +630,7 @@ class Periphery:
                               ((3, 4, 5), ["q_b", None, None, "vss"], (390, END))],
                              [((0,), ["q", "mid"], (END, END)),
                               ((1, 2), ["mid", "vdd", "q"], (END, 390), [wide, narrow]),
-                              ((3, 4, 5), ["q_b", "vdd", "q_b", "vdd"], (390, END), [narrow, narrow, wide])])
+                              ((3, 4, 5), ["q_b", "vdd", "q_b", "vdd"], (390, END), [narrow, wide, wide])])
         (a, _), (c, _) = row["p"]["mid"]
         self.box("li", a - HALF, row["p_y"] - HALF, c + HALF, row["p_y"] + HALF)
         self.rail_li(row, "p", "vdd", self.vdd_latch)

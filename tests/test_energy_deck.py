@@ -33,7 +33,8 @@ def test_the_real_core_is_fully_typed_out():
     print("typing out cells/edeon_core.spice")
     lines = benches.core_lines()
     instances = [line.split()[0] for line in lines if line.startswith("x")]
-    assert len(instances) == 1 + 15 + 1 + 16 + 1
+    # decoder, 15 columns, unit, the reset driver of the output latches, 16 slices, timer
+    assert len(instances) == 1 + 15 + 1 + 1 + 16 + 1
     assert sum(line.startswith("c") for line in lines) == 3
     assert not any(line.split()[1] in ("sae", "isolate", "we_en0", "we_en1") for line in lines if line.startswith("c"))
 
