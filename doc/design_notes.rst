@@ -1072,6 +1072,18 @@ Energy trims of the read path
 
    ``pattern`` at ``tt_1v80_27c`` on commit 0e6f320, with all three trims, read every word right and gave a read energy of 3.336 pJ, an access of 1.95 ns, a split of 821 mV, a swing of 1732 mV, a write flip of 0.30 and no precharge overlap. On 4fc01fe, with the first two trims alone, it gave 3.309 pJ. The bench's 0.1 ns step cannot tell the two apart: copies of ``pattern_short`` at ``tt_1v80_27c`` with a 20 ps step gave 3.229 pJ on 4fc01fe and 3.214 pJ on 1c10cc3 (3.267 and 3.264 pJ at 0.1 ns), so the replica trim saves about 0.015 pJ, and the step moves the figure by up to 0.05 pJ on its own. The trims do not reach the 3 pJ limit, as the floor of the second design said: the array, 0.85 pJ at 20 ps, is the cell current times the wordline's time, and ``sae``, ``wl_en`` and ``isolate`` (0.19, 0.16 and 0.12 pJ) are gate loads of 16 or 17 blocks. With the trims ``standby`` at ``ff_1v98_125c`` gives 22.7 uA (23.2 uA on f9a319e), and the ``model`` bench at ``tt_1v80_27c`` reads the macro 0.33% late, with a model access of 1.915 ns and 0.183 ns from the trip to ``sae`` (0e6f320).
 
+Drawn periphery, sae and the offset spread
+------------------------------------------
+
+Block row slow with the slices' sae wire
+   The third draw met ``io_resolution`` at every corner with the old estimate of 8.8 fF of ``sae`` wire for the other 14 slices of the bench. With that stand-in raised to their extracted wire, 87.1 fF of ``sae`` and 21.8 fF of ``isolate`` (6.22 and 1.56 fF a slice), the first read after reset took 1.342 ns at ``ss_1v62_m40c`` and 1.333 ns at the crossing ``ss_1v62_125c`` (``signoff sim signoff/edeon_io.toml io_resolution --corner ss_1v62_m40c``, working tree on commit ee67717). The amplifier's output now crossed vdd/2 569 ps after ``sae``, against 444 ps with the light stand-in, since ``sae`` rose more slowly into some 190 fF. In the macro the 16 slices put about 100 fF of wire on ``sae`` beside the 70 fF of gates that the timer's ``sae`` driver was sized for. The driver is now twice as wide, 6 um over 2.4 um, and the bench drives ``sae`` through a ``sky130_fd_sc_hd__buf_8``, whose 8 um of pfet stand in for it. The row then reads 1.254 ns at ``ss_1v62_m40c`` and 1.291 ns at ``ss_1v62_125c``. Widening the set pull-up half as much again gained 56 ps more in a copy of the extracted netlist and was not taken. The same change moved ``sense``, ``offset`` and ``io_resolution`` to the extracted stand-ins, and ``pattern`` at ``ss_1v62_m40c`` read every word in 3.01 ns, against 3.71 ns with the first draw (``signoff sim signoff/edeon.toml pattern --corner ss_1v62_m40c``, commit ee67717).
+
+Offset search undecided at slow and hot
+   With the heavier ``sae`` stand-in, 12 of the 50 samples of ``offset`` at the crossing ``ss_1v62_125c`` ended with no decision at a split of about 3 mV by the end of their 3 ns steps, and printed no figure. Each step now runs to 4 ns. At ``tt_1v80_27c`` every step had decided by 3 ns, so the figure there does not move.
+
+Offset spread wider on the drawn slice
+   On the third draw the 50 samples of ``offset`` at ``tt_1v80_27c`` give a sigma of 14.29 mV with the slice extracted and 9.21 mV on the schematic at the same sizes (``signoff sim signoff/edeon.toml offset --corner tt_1v80_27c -j 3``, with ``--schematic`` for the second, commit ee67717). The row's 15 mV holds, and the schematic holds the plan's 12 mV, but the drawn slice does not. At the seven crossing corners the drawn slice gives 12.9 to 15.2 mV (``doc/crossings.rst``). The mean moved by no more than 2.4 mV from the schematic's at three corners, and the coupling of the sense outputs onto the inputs does not make the spread (note "Results of the third draw"). The cause was not found: the extracted devices carry the schematic's widths and lengths, and the dummies have all their terminals on a rail. It stays recorded here and in the crossings. The split that the amplifier sees in ``pattern`` (``sense_input_split``, over 300 mV at ``ss_1v62_m40c`` and ``tt_1v80_27c``) stands far above three sigmas of 15 mV and 50 mV.
+
 Drawn periphery: resolution
 ---------------------------
 
@@ -1120,7 +1132,7 @@ Block row missed on the extracted periphery
 
    The amplifier is not what slowed. At ``ss_1v62_m40c`` its output ``sense_one_b`` crossed vdd/2 454 ps after ``sae`` on the extracted block and 449 ps on the schematic; its inner nodes carry 0.03 fF of wire each. The output latch took 1289 ps from there to ``dout`` at 90% of vdd, against 823 ps on the schematic: ``q`` rose 549 ps after the amplifier's output (380 ps on the schematic), ``q_b`` fell 338 ps later (147 ps) and ``dout`` crossed vdd/2 258 ps later (170 ps). The drawn latch is 38 um tall at the column's pitch, and its stacks of 0.42 um devices now drive 4.72 fF of wire on ``q_b``, 2.42 fF on ``q``, 5.19 fF on ``disarmed`` and 3.07 and 3.09 fF on the two amplifier outputs. In a copy of the extracted netlist at ``ss_1v62_m40c``, dropping the wire of one net gave 1.469 ns for ``q_b``, 1.480 ns for ``q``, 1.486 ns for both amplifier outputs and 1.678 ns for ``disarmed`` and ``armed``, and dropping all of them 1.099 ns. Without that wire the drawn block is faster than the schematic.
 
-   The row stays unmet and is listed in ``signoff/pending`` with its figures. Sizes are final for this step, so the mend lies in the next draw of the output latch or in its sizes: about 0.45 ns must come back at ``ss_1v62_m40c``, and each of the wires on ``q_b``, ``q`` and the amplifier outputs is worth about 0.26 ns there, so the latch must sit beside the amplifier's outputs with ``q`` and ``q_b`` kept short, or its stacks must be sized for the wire they drive.
+   The row stayed unmet on that draw. It is met since the third draw, with the output latch's stacks twice as wide and the timer's ``sae`` driver doubled (notes "Drawn periphery, third draw" and "Block row slow with the slices' sae wire"). At the time the mend was put as follows: about 0.45 ns must come back at ``ss_1v62_m40c``, and each of the wires on ``q_b``, ``q`` and the amplifier outputs is worth about 0.26 ns there, so the latch must sit beside the amplifier's outputs with ``q`` and ``q_b`` kept short, or its stacks must be sized for the wire they drive.
 
 Amplifier slow at slow and hot, on the drawn periphery
    The ``sense`` bench resolved 100 mV in 559.2 ps at the crossing ``ss_1v62_125c`` on the schematic (``signoff sim crossings/edeon_crossings.toml sense --corner ss_1v62_125c``, commit 951299a), as ``make crossings`` found, against the 500 ps budget that the second design holds at ``ss_1v62_m40c``. On the extracted ``edeon_io`` (a scratch configuration that adds the ``sense`` bench to ``crossings/edeon_io_crossings.toml``, commit 6a83c41) it took 580.2 ps there, 538.2 ps for a one and 580.2 ps for a zero, and 480.1 ps at ``ss_1v62_m40c`` (456.5 and 480.1 ps), where the schematic takes 454.9 ps. On the extracted block the ``sense`` bench prints no ``dout_ps`` at ``ss_1v62_m40c``: its output has not risen by the end of the 3 ns run. The block row, which carries the resolution and the output together, gave 1.697 ns at ``ss_1v62_125c`` on the extracted block, 0.397 ns over its 1.3 ns, and 1.275 ns, 25 ps within it, on the schematic (``crossings/edeon_io_crossings.toml``, ``doc/crossings.rst``).

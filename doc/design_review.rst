@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, a review of the read-energy plan added cases 23 to 27, and a review of the plan for the model per load, byte write and the drawn bit slice added cases 28 to 30 on the model and cases 31 and 32 on the order of the energy trims and on byte write, which were taken with byte write. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it and reported only faults that they could show. A second reading of the plan and the specification added cases 12 and 13. A reading of the drawn-unit, model, logic and flow plans against the first macro added findings 14 to 18, a review of the first macro as built added cases 19 to 22, a review of the read-energy plan added cases 23 to 27, and a review of the plan for the model per load, byte write and the drawn bit slice added cases 28 to 30 on the model and cases 31 and 32 on the order of the energy trims and on byte write, which were taken with byte write. A reader who had no part in the drawn periphery then worked its matching and its extracted sense timing through at ``ss_1v62_m40c`` and ``fs_1v62_125c`` on its first draw, and added cases 33 to 36. The table gives each failing case, its severity, the fix taken and the test or run that covers it. Rows, figures and benches are those of ``signoff/edeon.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,29 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - The isolation devices (inside ``edeon_io``) and the precharge (inside the drawn ``edeon_unit``) were to be trimmed after ``edeon_io`` was drawn, so both layouts would fail LVS until redrawn, and the offset and the slice's own row would need proving twice. Dropping the charge device on ``rblb`` needs a precharge cell of its own for the replica column.
      - medium
      - The trims come with byte write, before ``edeon_io`` is drawn. The replica column has its own precharge cell, ``edeon_replica_precharge``, and the unit is redrawn by its script in the same step.
-     - LVS of ``edeon_unit`` in ``signoff/edeon_unit.toml`` after the redraw; ``offset`` in CI (50 samples at ``tt_1v80_27c``) and the 300-sample run of ``make mismatch`` (``doc/mismatch.rst``) with the 0.64 um isolation devices; ``precharge.restore_ns`` and ``sense.resolve_ps`` at ``ss_1v62_m40c`` and in ``make crossings`` (``doc/crossings.rst``); the row of the drawn ``edeon_io`` comes with its drawing and is not built yet
+     - LVS of ``edeon_unit`` in ``signoff/edeon_unit.toml`` after the redraw; ``offset`` in CI (50 samples at ``tt_1v80_27c``) and the 300-sample run of ``make mismatch`` (``doc/mismatch.rst``) with the 0.64 um isolation devices; ``precharge.restore_ns`` and ``sense.resolve_ps`` at ``ss_1v62_m40c`` and in ``make crossings`` (``doc/crossings.rst``); ``io_resolution`` of the drawn ``edeon_io`` in ``signoff/edeon_io.toml``
    * - 32
      - The trims add to 0.27 pJ, not 0.24 pJ, so ``pattern`` reaches about 3.17 pJ, not 3.1 pJ. Two mask registers clocked on every edge and a second clock gate would add about 0.06 to 0.1 pJ to each read.
      - medium
      - The mask is registered with ``din`` behind the existing write clock gate, so a read clocks no more registers, and one gate is kept. The target is about 3.2 pJ.
      - ``read_energy`` in ``pattern`` at ``tt_1v80_27c``, open in ``signoff/pending`` with its best figure; the ``energy`` split by block before and after the mask in the design notes (registers 0.270 and 0.268 pJ a read, note "Read energy after the byte mask"); ``tests/test_front_gating.py``, which checks that every ``din`` and ``wmask`` register, and no other, is clocked through the one gate
+   * - 33
+     - On the first draw of ``edeon_io``, extracted, ``io_resolution`` took 1.743 ns at ``ss_1v62_m40c`` and 1.382 ns at ``fs_1v62_125c`` against 1.3 ns, on the first read after reset. The amplifier resolved as on the schematic; the output latch took 887 ps from the amplifier's output to ``q_b`` (527 ps on the schematic), since its stacks of 0.42 um devices drove 4.73 fF of wire on ``q_b`` and 2.42 fF on ``q``.
+     - high
+     - A second floorplan puts the output latch under the amplifier and the write logic at the bottom (28 um high, against 38 um). The set pull-up, the clear stack, the four sense-gated devices and the driver are twice as wide, and the third draw draws them. The timer's ``sae`` driver is twice as wide for the 100 fF of slice wire that ``sae`` now carries.
+     - ``io_resolution`` in ``signoff/edeon_io.toml`` at every corner, and at the seven crossing corners (``doc/crossings.rst``); ``read_access`` at ``ss_1v62_m40c`` in ``pattern``
+   * - 34
+     - The first draw had a systematic offset of -25.5 mV at ``tt_1v80_27c``, -15.1 mV at ``ss_1v62_m40c`` and -27.8 mV at ``fs_1v62_125c`` with no mismatch, against about -1 mV on the schematic. The matched nets had equal totals, but not equal coupling to the nets that move during the decision: ``sae`` 125 against 66 aF onto the floating inputs and 732 against 444 aF onto the sense outputs, and ``disarmed``, which falls with ``sae`` on the first read after reset, 197 against 59 aF. It took all of the 14 mV that a 100 mV split leaves over three sigmas and 50 mV.
+     - high
+     - ``sae`` comes down in two mirrored spines and passes both sense outputs alike (569 aF each); ``disarmed`` is shielded from ``sense_one_b`` by a vss poly line and supply stubs (9 aF against 0). The third draw's nominal offset lies within 2.4 mV of the schematic's at three corners.
+     - the nominal offset runs of the third draw in the design notes ("Drawn periphery, third draw"), outside CI; ``sense_offset_sigma`` in CI, which judges the spread and not the mean. No row holds the mean, since the schematic itself sits at +4.2 mV at ``ff_1v98_125c`` from the output latch's load
+   * - 35
+     - With the boundary of ``edeon_io`` on that of ``edeon_unit``, the two met2 bitlines stopped 0.265 um apart, so ``bl`` and ``blb`` were open; with the slice moved up to join them, the li of the write pulls' gate contacts came within 0.065 um of the unit's bitline contacts (li.3).
+     - medium
+     - Both scripts run the bitlines to their boundary, and ``layout/edeon_io.py`` keeps every other layer half a spacing inside its top edge and checks it as it draws.
+     - a scratch assembly of two slices and the unit, checked with the kit's KLayout deck on one thread, outside CI (design notes, "Bitlines open under the unit"); LVS of ``edeon_unit`` and ``edeon_io`` in CI
+   * - 36
+     - ``io_resolution`` loaded ``sae`` and ``isolate`` for the other 14 slices with the old wire estimate of 8.8 fF each, where the slices carry 5.77 and 1.43 fF each, so the row read 67 ps fast at ``ss_1v62_m40c``.
+     - low
+     - ``io_resolution``, ``sense`` and ``offset`` load the other slices with their extracted wire (6.22 fF of ``sae`` and 1.56 fF of ``isolate`` a slice in the third draw).
+     - ``io_resolution`` at every corner

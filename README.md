@@ -24,7 +24,7 @@ A replica column times every access. Four replica cells, each with its storage n
         |                              |                     |    |
  +----------------+ sae, we_en[1:0],   v                     |    |
  |                |  pre_b             v                     |    |
- |  edeon_timer   |-----------> 16 x edeon_io                |    |
+ |  edeon_timer   |-----------> 16 x edeon_io, drawn         |    |
  | trip, latch,   |        write driver, sense amplifier,    |    |
  | enables        |<---------------- dout latch and driver   |    |
  +----------------+ amplifier 0      |                       |    |
@@ -49,8 +49,8 @@ A replica column times every access. Four replica cells, each with its storage n
 | `edeon_timer` | `cells/edeon_timer.spice` | trip inverter and latch, abort latch set by reset, `rbl` keeper, `wl_en`, `sae`, `isolate`, `write_go` (held low on reads), `we_en0` and `we_en1` (one a byte, each gated by its mask bit), `pre_b`, `done` |
 | `edeon_write_driver` | `cells/edeon_write_driver.spice` | NMOS pull-down on its byte's write enable, cross-coupled PMOS hold |
 | `edeon_sense_amp` | `cells/edeon_sense_amp.spice` | StrongARM latch with NMOS inputs behind PMOS isolation devices that turn off at the replica trip, no trim |
-| `edeon_dout` | `cells/edeon_dout.spice` | NAND set-reset latch cleared by `rst_n`, armed only by a rise of `sae` after reset, output driver |
-| `edeon_io` | `cells/edeon_io.spice` | write driver, sense amplifier and `edeon_dout` |
+| `edeon_dout` | `cells/edeon_dout.spice` | NAND set-reset latch cleared by `rst_n`, armed only by a rise of `sae` after reset, set pull-up and clear stack of 0.84 um for the drawn wire, 2/0.84 um output driver |
+| `edeon_io` | `cells/edeon_io.spice`, drawn by `layout/edeon_io.py` | write driver, sense amplifier and `edeon_dout`; drawn at the column pitch and simulated as extracted in all 16 columns |
 | `edeon_core` | `cells/edeon_core.spice` | the array, decoder, timer and 16 `edeon_io`; bits 0 to 7 on `we_en0`, bits 8 to 15 on `we_en1` |
 | `edeon_front` | `logic/edeon_front.sv` | input registers, synthesised with the kit's clock gate on the `din` and `wmask` registers and routed by the stock OpenROAD flow (`doc/flow.rst`) to `cells/edeon_front.spice` |
 | `edeon_sram16x16` | `cells/edeon_sram16x16.spice` | the macro |
