@@ -71,7 +71,7 @@ build/benches/pattern.sp: scripts/make_benches.py scripts/pattern_plan.py
 build/benches/pattern_short.sp: scripts/make_benches.py scripts/pattern_plan.py
 	$(PYTHON) scripts/make_benches.py pattern --sequence short --output $@
 
-build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py
+build/benches/standby.sp: scripts/make_benches.py scripts/pattern_plan.py cells/edeon_core.spice
 	$(PYTHON) scripts/make_benches.py standby --output $@
 
 build/benches/reset_read.sp: scripts/make_benches.py scripts/pattern_plan.py
