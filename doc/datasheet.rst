@@ -5,7 +5,7 @@ Edeon is a 16-word by 16-bit single-port 6T SRAM macro for the scratch memory of
 
 A replica column times every access. Four replica cells discharge the replica bitline four times faster than a data cell discharges its bitline, and the trip of that line ends the wordline and fires the 16 sense amplifiers. The sense instant therefore follows the real bitlines over process, supply and temperature, with no tuned delay chain.
 
-Every figure on this page names the run that made it, and says whether it comes from the model, the schematic or the extracted column. *Extracted column* means that column 15 and the replica column are the drawn ``edeon_unit``, extracted with its wiring capacitance, inside an otherwise schematic macro with estimated wire loads.
+Every figure on this page names the run that made it, and says whether it comes from the model, the schematic, the extracted column or the extracted slice. *Extracted column* means that column 15 and the replica column are the drawn ``edeon_unit``, extracted with its wiring capacitance, inside an otherwise schematic macro with estimated wire loads; *extracted slice* means that, in addition, all 16 copies of the column periphery are the drawn ``edeon_io``, extracted. Runs since commit 337bee6 are on the extracted slice.
 
 Ports
 -----
@@ -82,7 +82,7 @@ Results
 Sign-off
 ~~~~~~~~
 
-Every figure of this section comes from the clean-clone run of ``.ci/run`` on commit 0d41ac8 (``signoff run signoff/edeon.toml`` and ``signoff/edeon_unit.toml``): the second design of the read path with its last energy trims and the byte write mask, on the transistors with the extracted column and the routed input registers.
+Every figure of this section comes from the clean-clone run of ``.ci/run`` on commit 93778ef (``signoff run`` on ``signoff/edeon.toml``, ``signoff/edeon_unit.toml`` and ``signoff/edeon_io.toml``): the second design of the read path with the byte write mask, on the transistors with the extracted slice and the routed input registers. ``README.md`` gives the same figures of each corner beside those of the schematic slice (commit 0d41ac8).
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -96,27 +96,27 @@ Every figure of this section comes from the clean-clone run of ``.ci/run`` on co
      - 0
      - 0
      - every corner
-     - extracted column
+     - extracted slice
    * - Read access
      - at most 5 ns
-     - 2.94 ns
+     - 3.02 ns
      - ``ss_1v62_m40c``
-     - extracted column
+     - extracted slice
    * - Bitline split when the isolation turns off
      - at least 100 mV
-     - 632 mV
+     - 672 mV
      - ``fs_1v62_125c``
-     - extracted column
+     - extracted slice
    * - Read energy
      - at most 3 pJ
-     - 3.28 pJ, **missed**, out of reach
+     - 4.44 pJ, **missed**, out of reach
      - ``tt_1v80_27c``
-     - extracted column
+     - extracted slice
    * - Sense offset sigma, 50 samples
      - at most 15 mV
-     - 9.00 mV
+     - 14.29 mV
      - ``tt_1v80_27c``
-     - schematic
+     - extracted periphery
    * - Read noise margin, mean - 3 sigma, 30 samples a corner
      - at least 80 mV
      - 194 mV
@@ -124,14 +124,14 @@ Every figure of this section comes from the clean-clone run of ``.ci/run`` on co
      - schematic
    * - Standby current (stretch)
      - at most 10 uA
-     - 22.7 uA, missed
+     - 25.9 uA, missed
      - ``ff_1v98_125c``
-     - extracted column
+     - extracted slice
    * - Model access against the transistors
      - at most 10%
-     - 0.27% (1.911 against 1.906 ns)
+     - 0.48%
      - ``tt_1v80_27c``
-     - model and extracted column
+     - model and extracted slice
    * - Logic bench, failed checks
      - 0
      - 0
@@ -161,88 +161,98 @@ Every figure of this section comes from the clean-clone run of ``.ci/run`` on co
      - 0
      - 0
      - every corner
-     - extracted column
+     - extracted slice
+   * - Periphery alone, ``sae`` to ``dout`` with a 100 mV split (``signoff/edeon_io.toml``)
+     - at most 1.3 ns
+     - 1.256 ns
+     - ``ss_1v62_m40c``
+     - extracted ``edeon_io``
+   * - Split at the amplifier's inputs when ``sae`` fires (own row)
+     - at least 100 mV
+     - 278 mV
+     - ``sf_1v62_125c``
+     - extracted slice
 
 .. image:: access_corners.png
    :alt: Read access and bitline split at each corner
 
-.. list-table:: The ``pattern`` bench at each corner, extracted column
+.. list-table:: The ``pattern`` bench at each corner, extracted slice
    :header-rows: 1
 
    * - Corner
      - Access (ns)
      - Split (mV)
+     - Split at the amplifier (mV)
      - Kick (mV)
      - Swing (mV)
      - Write flip
      - Energy (pJ)
    * - ``tt_1v80_27c``
-     - 1.96
-     - 831
-     - 76
-     - 1730
-     - 0.32
-     - 3.28
+     - 2.03
+     - 940
+     - 394
+     - 62
+     - 1604
+     - 0.31
+     - 4.44
    * - ``ss_1v62_m40c``
-     - 2.94
-     - 972
-     - 60
-     - 1605
-     - 0.29
-     - 2.60
+     - 3.02
+     - 1025
+     - 349
+     - 55
+     - 1533
+     - 0.28
+     - 3.52
    * - ``ff_1v98_125c``
-     - 1.57
-     - 785
-     - 86
-     - 1868
-     - 0.29
-     - 4.66
-   * - ``sf_1v62_125c``
-     - 2.39
-     - 728
-     - 73
-     - 1548
-     - 0.29
-     - 2.66
-   * - ``fs_1v62_125c``
-     - 2.52
-     - 632
-     - 65
-     - 1360
+     - 1.61
+     - 903
+     - 334
+     - 63
+     - 1712
      - 0.37
-     - 2.74
+     - 6.25
+   * - ``sf_1v62_125c``
+     - 2.44
+     - 856
+     - 278
+     - 62
+     - 1429
+     - 0.28
+     - 3.64
+   * - ``fs_1v62_125c``
+     - 2.57
+     - 672
+     - 319
+     - 54
+     - 1173
+     - 0.38
+     - 3.68
 
-.. list-table:: The ``byte_write`` bench at each corner, extracted column
+.. list-table:: The ``byte_write`` bench at each corner, extracted slice
    :header-rows: 1
 
    * - Corner
      - Wrong bits
      - Access (ns)
-     - Write flip
    * - ``tt_1v80_27c``
      - 0
-     - 2.00
-     - 0.28
+     - 2.05
    * - ``ss_1v62_m40c``
      - 0
-     - 3.02
-     - 0.28
+     - 3.04
    * - ``ff_1v98_125c``
      - 0
-     - 1.60
-     - 0.30
+     - 1.61
    * - ``sf_1v62_125c``
      - 0
-     - 2.42
-     - 0.29
+     - 2.48
    * - ``fs_1v62_125c``
      - 0
-     - 2.60
-     - 0.38
+     - 2.61
 
-Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, kick the largest drop of the high column 15 bitline from then until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write enable (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 382 ps, ``ff_1v98_125c``, schematic), no wrong bit in ``byte_write``, the model's access under 5 ns (2.92 ns at worst, ``ss_1v62_m40c``), and the model within 10% of the 16x16 path (1.38% at worst, ``sf_1v62_125c``). The model's stage from the replica trip to ``sae`` at 16x16 is 0.183 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
+Split is the difference of the column 15 bitlines when ``isolate`` crosses vdd/2 and the amplifier inputs are cut off, the split at the amplifier the difference of bit 15's amplifier inputs when ``sae`` crosses vdd/2, kick the largest drop of the high column 15 bitline from the cut until the precharge, swing the largest drop of a column 15 bitline when the wordline falls, and write flip the time for the written column 15 cell to flip as a share of its wordline pulse (own row, at most 0.5; 0.38 at worst, ``fs_1v62_125c``). The project's own rows also hold, at every corner: no overlap of the precharge with a wordline or a write enable (0 ps), no output set after a reset that aborts a read (0 bits), the last of 15 amplifiers resolved before the precharge, with a 3 sigma offset against the smallest split (at least 345 ps, ``ff_1v98_125c``, extracted periphery), no wrong bit in ``byte_write``, the model's access under 5 ns (2.91 ns at worst, ``ss_1v62_m40c``), and the model within 10% of the 16x16 path (0.65% at worst, ``ff_1v98_125c``). The model's stage from the replica trip to ``sae`` at 16x16 is 0.240 ns at typical against the plan's 0.4 ns (own row ``sense_delay``).
 
-``byte_write`` writes words 5 and 10 a byte at a time under the masks 01 and 10, with the masked byte's ``din`` the inverse of what it holds and a write of the other byte between each write and its read, then both bytes under the mask 11, and reads each word back: ten cycles. Its access is that of its four reads, of which the first after reset, with every output rising, is the slowest; at ``ss_1v62_m40c`` it is 0.08 ns longer than the slowest read of ``pattern``, whose first read leaves bit 0 low. The write flip counts the writes that enable the byte of bit 15.
+``byte_write`` writes words 5 and 10 a byte at a time under the masks 01 and 10, with the masked byte's ``din`` the inverse of what it holds and a write of the other byte between each write and its read, then both bytes under the mask 11, and reads each word back: ten cycles. Its access is that of its four reads, of which the first after reset, with every output rising, is the slowest; at ``ss_1v62_m40c`` it is a little longer than the slowest read of ``pattern``, whose first read leaves bit 0 low. The write flip counts the writes that enable the byte of bit 15.
 
 One read
 ~~~~~~~~
@@ -250,12 +260,12 @@ One read
 .. image:: read_waveform.png
    :alt: One read at the typical corner
 
-The plot is read 48 of the ``pattern`` run at ``tt_1v80_27c`` (word 15, 0xAAAA, extracted column) in the clean-clone CI run on commit 0d41ac8. ``rwl`` rises 0.85 ns after the clock edge and the wordline of word 15 at 0.86 ns. ``isolate`` rises at 1.02 ns, the wordline falls and ``sae`` rises at 1.16 ns, and ``dout15`` crosses vdd/2 at 1.74 ns. The waveforms are saved every 0.1 ns, so fast edges look coarse.
+The plot is read 48 of the ``pattern`` run at ``tt_1v80_27c`` (word 15, 0xAAAA, extracted column) in the clean-clone CI run on commit 0d41ac8, before the periphery was drawn; it was not drawn again with the extracted slice. ``rwl`` rises 0.85 ns after the clock edge and the wordline of word 15 at 0.86 ns. ``isolate`` rises at 1.02 ns, the wordline falls and ``sae`` rises at 1.16 ns, and ``dout15`` crosses vdd/2 at 1.74 ns. The waveforms are saved every 0.1 ns, so fast edges look coarse.
 
 Read energy by block
 ~~~~~~~~~~~~~~~~~~~~
 
-The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit 0d41ac8, extracted column, with the routed input registers. The sign-off does not run this bench, since no row reads it. The budget is that of the second design.
+The ``energy`` bench types out the macro with a supply for each block and reads three words whose outputs all change, as the reads of ``pattern`` do. Its figures come from ``signoff sim signoff/edeon.toml energy --corner tt_1v80_27c`` on commit 0d41ac8, extracted column, with the routed input registers. The sign-off does not run this bench, since no row reads it, and it was not run again with the extracted slice, where it gives the whole periphery as one block. The budget is that of the second design.
 
 .. list-table:: Energy a read at ``tt_1v80_27c``
    :header-rows: 1
@@ -291,12 +301,12 @@ The ``energy`` bench types out the macro with a supply for each block and reads 
      - **3.24**
      - **2.79**
 
-In the timer, ``sae`` takes 0.19 pJ, ``wl_en`` 0.17 pJ, ``isolate`` 0.12 pJ, ``pre_b`` 0.11 pJ and ``trip`` 0.08 pJ; ``write_go`` and the two write enables take under 0.001 pJ on a read. The byte mask's registers sit behind the write clock gate with ``din``, so the registers take no more on a read than before the mask (0.27 pJ). The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ, and the bench's 0.1 ns step moves a block's figure by up to 0.03 pJ between runs of circuits that differ elsewhere (design notes, "Energy trims of the read path"). The read energy row is missed and out of reach in this architecture after three recorded attempts and the last four trims found in the netlists. It stays open in ``signoff/pending`` with its best figure, 3.28 pJ in ``pattern`` (3.44 pJ before the trims). The floor lies in the array, whose charge a read is the cell current times the time the wordline is open, and in the timer, whose global nets are the gate loads of 16 or 17 blocks. The attempts, the trims and the floor are in the design notes (notes "Read energy, second design", "Read energy after the byte mask" and "Energy trims of the read path").
+In the timer, ``sae`` takes 0.19 pJ, ``wl_en`` 0.17 pJ, ``isolate`` 0.12 pJ, ``pre_b`` 0.11 pJ and ``trip`` 0.08 pJ; ``write_go`` and the two write enables take under 0.001 pJ on a read. The byte mask's registers sit behind the write clock gate with ``din``, so the registers take no more on a read than before the mask (0.27 pJ). The total differs a little from ``pattern`` because the words, the addresses and the cycles read differ, and the bench's 0.1 ns step moves a block's figure by up to 0.03 pJ between runs of circuits that differ elsewhere (design notes, "Energy trims of the read path"). The read energy row is missed and out of reach in this architecture after three recorded attempts and the last four trims found in the netlists. It stays open in ``signoff/pending`` with its best figure, 3.28 pJ in ``pattern`` (3.44 pJ before the trims), on the schematic slice; with the slice drawn and extracted it is 4.44 pJ (commit 93778ef), since every copy of the periphery adds wire to ``sae``, the bitlines, the sense outputs and its output latch. The floor lies in the array, whose charge a read is the cell current times the time the wordline is open, and in the timer, whose global nets are the gate loads of 16 or 17 blocks. The attempts, the trims and the floor are in the design notes (notes "Read energy, second design", "Read energy after the byte mask" and "Energy trims of the read path").
 
 Standby current by block
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``standby`` bench holds the macro idle after a reset, with the clock stopped, ``ce`` low and a supply for each block, and averages each supply's current from 30 to 40 ns. The figures come from the same clean-clone run (commit 0d41ac8) at ``ff_1v98_125c``, where leakage is largest.
+The ``standby`` bench holds the macro idle after a reset, with the clock stopped, ``ce`` low and a supply for each block, and averages each supply's current from 30 to 40 ns. The figures by block come from the clean-clone run on commit 0d41ac8 at ``ff_1v98_125c``, where leakage is largest, before the periphery was drawn; on the extracted slice the bench gives the periphery as one block and was not split again.
 
 .. list-table:: Standby current at ``ff_1v98_125c``
    :header-rows: 1
@@ -330,15 +340,27 @@ The histograms come from ``make mismatch`` on commit 5f9d711, with the 0.64 um i
 Corners outside sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench, ``byte_write`` among them, was also run at seven crossing corners (``make crossings`` on commit 5f9d711, with the byte write and the energy trims): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every row of the specification and every own row held there, with no wrong bit in ``byte_write``; two budget figures missed. The amplifier resolved 100 mV in 559.2 ps at ``ss_1v62_125c`` against its 500 ps budget, 48 ps more than before the 0.64 um isolation devices (design notes, "Amplifier slow at slow and hot" and "Energy trims of the read path"). The output edges, 10-90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the output driver was cut to 1/0.42 um; the output still settles within 0.61 ns of the sense output, inside the second design's 0.8 ns (design notes, "Read energy, second design"). The slowest read there took 3.03 ns (``byte_write`` at ``ss_1v62_125c``) and the smallest split was 681 mV (``pattern_short`` at ``ss_1v62_125c``). ``doc/crossings.rst`` has the record.
+Each block's shortest bench, ``byte_write`` among them, was also run at seven crossing corners (``make crossings`` on commit 5f9d711, with the byte write and the energy trims): slow and hot, fast at low supply and hot, fast and cold at high supply, both skewed processes cold, and the estimated wire loads at the far ends of their spread. Every row of the specification and every own row held there, with no wrong bit in ``byte_write``; two budget figures missed. The amplifier resolved 100 mV in 559.2 ps at ``ss_1v62_125c`` against its 500 ps budget, 48 ps more than before the 0.64 um isolation devices (design notes, "Amplifier slow at slow and hot" and "Energy trims of the read path"). The output edges, 10-90% into 10 fF, took up to 219 ps against the first design's 150 ps at five of the seven corners, since the output driver was cut to 1/0.42 um; the output still settles within 0.61 ns of the sense output, inside the second design's 0.8 ns (design notes, "Read energy, second design"). The slowest read there took 3.03 ns (``byte_write`` at ``ss_1v62_125c``) and the smallest split was 681 mV (``pattern_short`` at ``ss_1v62_125c``). The drawn slice's own row and the offset ran again at the seven crossings on commit 16ab585: ``sae`` to ``dout`` took 0.55 to 1.29 ns (at most 1.3 ns), and the offset sigma of the extracted periphery 12.9 to 15.2 mV over 50 samples, over the 12 mV that the split budgets at every crossing and over the row's 15 mV, held at typical, at ``ff_1v98_125c_wire_high``. ``doc/crossings.rst`` has the record.
 
-Drawn unit
-~~~~~~~~~~
+Drawn bit slice
+~~~~~~~~~~~~~~~
 
-.. image:: edeon_unit_layout.png
-   :alt: The drawn unit
+.. list-table::
+   :widths: 70 30
 
-Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the kit's ordinary logic rules: 16 data cells beside 16 replica cells in mirrored rows, with their precharge at the top: two 0.42 um devices on ``bl`` and ``blb``, and one on ``rbl``. The unit is 14.06 by 26.88 um, with cells of 5.53 by 1.55 um. In the same clean-clone run, ``signoff/edeon_unit.toml`` found no DRC violation in KLayout or Magic, matched 195 devices and 23 ports in LVS, extracted 90.7 fF of wiring, and gave a bit 15 split of 175 to 220 mV over the five corners when ``rbl`` crosses vdd/2 (at least 100 mV).
+   * - .. image:: edeon_unit_layout.png
+          :alt: The drawn unit
+     - .. image:: edeon_io_layout.png
+          :alt: The drawn column periphery
+
+Column 15 and the replica column are drawn by ``layout/edeon_unit.py`` under the kit's ordinary logic rules (left): 16 data cells beside 16 replica cells in mirrored rows, with their precharge at the top: two 0.42 um devices on ``bl`` and ``blb``, and one on ``rbl``. The unit is 14.06 by 26.88 um, with cells of 5.53 by 1.55 um. In the clean-clone run on commit 93778ef, ``signoff/edeon_unit.toml`` found no DRC violation in KLayout or Magic, matched 195 devices and 23 ports in LVS, and gave a bit 15 split of 175 to 219 mV over the five corners when ``rbl`` crosses vdd/2 (at least 100 mV).
+
+The periphery of one bit, ``edeon_io``, is drawn by ``layout/edeon_io.py`` at the same 5.53 um pitch, 30.24 um tall (right): write pull-downs, hold devices, isolation pair, amplifier and its pfets, output latch and driver, and the write logic at the bottom. It sits under its column with the two boundaries touching, and 16 copies abut side by side on ``vdd``, ``vss``, ``sae``, ``isolate``, ``we_en`` and ``rst_n``; the ``we_en`` line is cut where bits 7 and 8 meet, since the two bytes have their own write enables. The isolation pfets, the input pair and the latch nfets are mirror pairs about the column's axis, with the current running down in both halves, a dummy at each end of each row, and the same inner diffusion; ``bl`` and ``blb`` reach the pair by mirrored met2 of equal length, ``sae`` comes down in two mirrored spines, and the ``disarmed`` node of the output latch is shielded from the sense outputs. In the same run ``signoff/edeon_io.toml`` found no DRC violation, matched 43 devices and 12 ports, extracted 61.20 fF of wiring, and timed ``sae`` at vdd/2 to ``dout`` within 10% of vdd at 0.67 to 1.26 ns over the five corners with a 100 mV split and 10 fF (at most 1.3 ns).
+
+Every macro bench simulates column 15 and the replica column, and all 16 copies of ``edeon_io``, as extracted, with capacitance only.
+
+What the drawn pair does not model
+   The kit's devices carry random mismatch only: each device's threshold and current factor get their own draw from the ``_mm`` sections, scaled by its area. They carry no gradient across the die, no well proximity (the shift of a device's threshold near the edge of its n-well) and no stress from the trench isolation around a diffusion, and the extraction gives capacitance only. A linear gradient across the input pair adds an offset that the mirror does not cancel, where a common-centroid cross-quad would. The layout keeps the mirror: a cross-quad fits the width, but its two inputs would cross between its rows, so the two sides would no longer carry the same wire, and the drawn slice's offset has so far come from its wiring, not from its devices (``doc/design_review.rst``, case 34). Neither a gradient nor well proximity can be checked with these models, so the layout spends no area on guarding against them beyond the dummies and the equal distance of both halves from every well edge that the mirror gives. The offset sigma of the drawn slice is 14.29 mV at ``tt_1v80_27c`` against 9.21 mV on the schematic at the same sizes, with the same random mismatch; the cause of that spread was not found (design notes, "Offset spread wider on the drawn slice").
 
 Timing model
 ------------

@@ -1084,6 +1084,9 @@ Offset search undecided at slow and hot
 Offset spread wider on the drawn slice
    On the third draw the 50 samples of ``offset`` at ``tt_1v80_27c`` give a sigma of 14.29 mV with the slice extracted and 9.21 mV on the schematic at the same sizes (``signoff sim signoff/edeon.toml offset --corner tt_1v80_27c -j 3``, with ``--schematic`` for the second, commit ee67717). The row's 15 mV holds, and the schematic holds the plan's 12 mV, but the drawn slice does not. At the seven crossing corners the drawn slice gives 12.9 to 15.2 mV (``doc/crossings.rst``). The mean moved by no more than 2.4 mV from the schematic's at three corners, and the coupling of the sense outputs onto the inputs does not make the spread (note "Results of the third draw"). The cause was not found: the extracted devices carry the schematic's widths and lengths, and the dummies have all their terminals on a rail. It stays recorded here and in the crossings. The split that the amplifier sees in ``pattern`` (``sense_input_split``, over 300 mV at ``ss_1v62_m40c`` and ``tt_1v80_27c``) stands far above three sigmas of 15 mV and 50 mV.
 
+Timer fault no longer measured
+   With the ``sae`` driver doubled, the planted timer fault, which drew that driver ten times too long, no longer moved ``sense_delay``: in the clean-clone CI run on commit 337bee6 the ``model`` bench's own read of the macro returned a wrong ``dout0``, the bench exited with an error, and signoff does not count a row that prints no figure as caught. The fault now draws the driver 0.5 um long for 0.15 um, a slipped digit, and ``sense_delay`` reads 0.784 ns against 0.4 ns at ``tt_1v80_27c`` in a copy of the project with it planted (``signoff sim signoff/edeon.toml model --corner tt_1v80_27c``, commit 337bee6).
+
 Output left set by a short reset at slow and cold
    The clean-clone CI run on commit 1eac4cc failed ``reset_read`` at ``ss_1v62_m40c``: after the reset pulse of 0.6 ns that aborts the read at 1.4 ns, all 16 outputs stayed at the 1 of the read before. A copy of the bench with the output latch of bit 0 probed (``signoff sim signoff/edeon.toml reset_read --corner ss_1v62_m40c``, then ngspice on the run folder with a 40 ps step) showed ``q_b`` rising to only 0.96 V before the pulse ended, so ``q`` never fell. The drawn slice had put 3.35 fF of wire on ``q_b``, and the driver's gates had doubled, while ``clear_up_reset`` was still 0.42 um. The slices' ``rst_n`` wire, 3.3 fF each, also blunted the pulse: it reached the latches at 0.17 V, and only for about 0.2 ns. ``clear_up_reset`` is now 0.84 um, drawn as such, and a ``sky130_fd_sc_hd__buf_4`` in ``edeon_core`` drives the 16 slices' ``rst_n`` from the macro's pin. The timer's reset pull-up on ``sae_b``, ``saebp2``, doubled to 2 um with the ``sae`` driver whose gate it charges; that alone did not mend the case. ``reset_read`` then holds at ``ss_1v62_m40c`` (0 bits), and ``io_resolution`` reads 1.256 ns there.
 
