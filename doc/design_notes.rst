@@ -444,6 +444,9 @@ Offset search undecided at slow corners
    After the amplifier was cut to the offset's area, the 30-sample ``offset`` runs of ``make mismatch`` on commit f9a319e printed no figure for any sample at ``ss_1v62_m40c`` and ``fs_1v62_125c``: every search stopped at its first step, a split of 0, with neither output down. At ``ss_1v62_m40c`` the bench's ``sae`` takes about 0.8 ns to rise into its 112 fF stand-in load, and with 10 mV on the inputs the smaller latch fell about 0.75 ns after ``sae`` crossed vdd/2, at 2.2 ns, past the end of the 2 ns step. Each step now runs to 3 ns. With no mismatch the search then ends at -0.5 mV at ``ss_1v62_m40c`` and -1.3 mV at ``fs_1v62_125c``. In the macro the split at the cut is at least 646 mV (``pattern``), so the slow regeneration near zero input costs no access time.
 
 
+Standby bench not rebuilt with the core
+   The clean-clone CI run on commit 5eee9b7 failed its check of the generated views: ``benches/standby.sp``, which types out ``edeon_core``, differed from the one built from source, since the core had gained the reset driver of the output latches and the Makefile rebuilt that deck only when ``scripts/make_benches.py`` or ``scripts/pattern_plan.py`` changed. A working tree with an older build had compared it equal. The Makefile now rebuilds it when ``cells/edeon_core.spice`` changes, as it already did for ``benches/energy.sp``, and the committed deck was built again.
+
 Byte write
 ----------
 
